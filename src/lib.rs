@@ -1,0 +1,6 @@
+pub mod bitcell;
+pub mod layers;
+pub mod layout;
+pub mod lef;
+pub mod netlist;
+pub mod views;
