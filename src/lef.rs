@@ -111,3 +111,19 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
     library_out.macros.push(lef_macro);
     Ok(library_out)
 }
+
+/// LEF text of an abstract. lef21 ends the MACRO line with a semicolon,
+/// which LEF does not have and lef21's own reader refuses, so it is dropped.
+pub fn to_text(library: &LefLibrary) -> Result<String, String> {
+    let text = library.to_string().map_err(|e| format!("LEF writer: {e:?}"))?;
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let trimmed = line.trim_end();
+        match trimmed.strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) => out.push_str(&format!("MACRO {}", name.trim())),
+            None => out.push_str(trimmed),
+        }
+        out.push('\n');
+    }
+    Ok(out)
+}

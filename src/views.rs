@@ -22,9 +22,7 @@ pub fn cell_views() -> Result<Views, String> {
     let layout = bitcell::tile_layout();
     let mut gds = Vec::new();
     layout.to_gds(bitcell::TILE)?.write(&mut gds).map_err(|e| format!("GDS writer: {e:?}"))?;
-    let abstract_view = lef::abstract_of(&layout, bitcell::TILE, &bitcell::TILE_PINS)?
-        .to_string()
-        .map_err(|e| format!("LEF writer: {e:?}"))?;
+    let abstract_view = lef::to_text(&lef::abstract_of(&layout, bitcell::TILE, &bitcell::TILE_PINS)?)?;
 
     Ok(vec![
         (PathBuf::from("spice").join(format!("{}.spice", bitcell.name)), bitcell.to_spice().into_bytes()),

@@ -1,0 +1,102 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("abbtrack-cli-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn run(args: &[&str]) -> (i32, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_abbtrack")).args(args).output().unwrap();
+    (
+        output.status.code().unwrap_or(-1),
+        String::from_utf8_lossy(&output.stdout).into_owned(),
+        String::from_utf8_lossy(&output.stderr).into_owned(),
+    )
+}
+
+fn files_under(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    if let Ok(entries) = std::fs::read_dir(folder) {
+        for entry in entries.flatten() {
+            let path = entry.path();
+            if path.is_dir() {
+                found.extend(files_under(&path));
+            } else {
+                found.push(path);
+            }
+        }
+    }
+    found
+}
+
+fn one_line_error(code: i32, stdout: &str, stderr: &str) {
+    assert_ne!(code, 0);
+    assert!(stdout.is_empty(), "stdout: {stdout}");
+    assert_eq!(stderr.trim_end().lines().count(), 1, "stderr: {stderr}");
+    assert!(stderr.starts_with("abbtrack: "), "stderr: {stderr}");
+}
+
+#[test]
+fn cells_writes_every_view() {
+    let out = scratch("good");
+    let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{stderr}");
+    assert_eq!(stdout.lines().count(), 4);
+    for name in ["spice/bitcell.spice", "spice/bitcell_tile.spice", "gds/bitcell_tile.gds", "lef/bitcell_tile.lef"] {
+        assert!(out.join(name).metadata().unwrap().len() > 0, "{name}");
+    }
+    assert_eq!(files_under(&out).len(), 4, "stray files left");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn unknown_kit_fails_and_writes_nothing() {
+    let out = scratch("kit");
+    let (code, stdout, stderr) = run(&["cells", "--kit", "nokit", "--out", out.to_str().unwrap()]);
+    one_line_error(code, &stdout, &stderr);
+    assert!(stderr.contains("nokit"));
+    assert!(files_under(&out).is_empty());
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn unwritable_folder_fails_and_writes_nothing() {
+    let out = scratch("blocked");
+    let blocker = out.join("not_a_folder");
+    std::fs::write(&blocker, b"x").unwrap();
+    let (code, stdout, stderr) = run(&["cells", "--out", blocker.join("views").to_str().unwrap()]);
+    one_line_error(code, &stdout, &stderr);
+    assert_eq!(files_under(&out), vec![blocker.clone()]);
+    assert_eq!(std::fs::read(&blocker).unwrap(), b"x");
+    std::fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn unknown_option_and_missing_value_fail() {
+    for args in [
+        vec!["cells", "--frobnicate"],
+        vec!["cells", "--out"],
+        vec!["cells"],
+        vec!["--frobnicate"],
+        vec![],
+    ] {
+        let (code, stdout, stderr) = run(&args);
+        one_line_error(code, &stdout, &stderr);
+    }
+}
+
+#[test]
+fn existing_views_survive_a_failed_run() {
+    let out = scratch("keep");
+    let (code, _, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{stderr}");
+    let before = std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap();
+    let (code, _, _) = run(&["cells", "--kit", "nokit", "--out", out.to_str().unwrap()]);
+    assert_ne!(code, 0);
+    assert_eq!(std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(), before);
+    assert_eq!(files_under(&out).len(), 4);
+    std::fs::remove_dir_all(&out).unwrap();
+}
