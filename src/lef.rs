@@ -17,6 +17,10 @@ pub enum PinKind {
     Ground,
 }
 
+fn touches(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
 fn um(nm: i32) -> LefDecimal {
     LefDecimal::new(nm as i64, 3)
 }
@@ -44,17 +48,30 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
     for (name, kind) in pins {
         let mut by_layer: Vec<(Layer, Vec<Rect>)> = Vec::new();
         for label in cell.labels.iter().filter(|l| l.text == *name) {
-            let index = flat
+            let start = flat
                 .iter()
-                .enumerate()
-                .filter(|(_, s)| s.layer == label.layer && s.rect.contains(&label.rect))
-                .max_by_key(|(_, s)| s.rect.area_nm2())
-                .map(|(i, _)| i)
+                .position(|s| s.layer == label.layer && s.rect.contains(&label.rect))
                 .ok_or_else(|| format!("{top}: label {name} lies off its metal"))?;
-            used[index] = true;
+
+            // the labelled rectangle and all metal of that layer touching it
+            let mut piece = vec![start];
+            let mut next = 0;
+            while next < piece.len() {
+                let rect = flat[piece[next]].rect;
+                for (index, shape) in flat.iter().enumerate() {
+                    if shape.layer == label.layer && !piece.contains(&index) && touches(&rect, &shape.rect) {
+                        piece.push(index);
+                    }
+                }
+                next += 1;
+            }
+            let rects: Vec<Rect> = piece.iter().filter(|i| !used[**i]).map(|i| flat[*i].rect).collect();
+            for index in piece {
+                used[index] = true;
+            }
             match by_layer.iter_mut().find(|(l, _)| *l == label.layer) {
-                Some((_, rects)) => rects.push(flat[index].rect),
-                None => by_layer.push((label.layer, vec![flat[index].rect])),
+                Some((_, existing)) => existing.extend(rects),
+                None => by_layer.push((label.layer, rects)),
             }
         }
         if by_layer.is_empty() {
@@ -126,4 +143,42 @@ pub fn to_text(library: &LefLibrary) -> Result<String, String> {
         out.push('\n');
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::Cell;
+
+    fn library() -> Library {
+        let mut cell = Cell::new("block", Rect::new(0, 0, 1000, 1000));
+        cell.rect(Layer::Metal1, Rect::new(0, 0, 500, 200));
+        cell.rect(Layer::Metal1, Rect::new(500, 0, 700, 600));
+        cell.rect(Layer::Metal1, Rect::new(0, 800, 1000, 1000));
+        cell.rect(Layer::Metal2, Rect::new(0, 0, 200, 1000));
+        cell.label(Layer::Metal1, "A", Rect::new(100, 50, 200, 150));
+        let mut library = Library::default();
+        library.add(cell);
+        library
+    }
+
+    fn rect_count(geometries: &[LefLayerGeometries]) -> usize {
+        geometries.iter().map(|g| g.geometries.len()).sum()
+    }
+
+    #[test]
+    fn pin_takes_touching_metal_and_the_rest_is_obstruction() {
+        let lef = abstract_of(&library(), "block", &[("A", PinKind::Input)]).unwrap();
+        let lef_macro = &lef.macros[0];
+        assert_eq!(rect_count(&lef_macro.pins[0].ports[0].layers), 2);
+        assert_eq!(rect_count(&lef_macro.obs), 2);
+        let text = to_text(&lef).unwrap();
+        assert!(text.contains("MACRO block\n"));
+    }
+
+    #[test]
+    fn unlabelled_pin_and_stray_label_fail() {
+        assert!(abstract_of(&library(), "block", &[("A", PinKind::Input), ("B", PinKind::Input)]).is_err());
+        assert!(abstract_of(&library(), "block", &[]).is_err());
+    }
 }
