@@ -51,7 +51,7 @@ schematic prototype of the fixed plan.
      - The sizing model includes the whole X path and the footer charge. Where
        the RBL is light, it delays the start of the RBL discharge by a nearly
        corner-free time D rather than adding RBL load, because D costs the same
-       at every corner and extra load costs 2.1 times more at SS. Case 2-2 below
+       at every corner and extra load costs 2.1 times more at SS. Case 2 below
        sets where D is taken from.
      - ``abbtrack --check`` prints X fall against DONE at ff_hot, ss_cold and
        the crossed corners for both instances, and compare gives a push-out
@@ -147,15 +147,15 @@ Cases of the second review
 ==========================
 
 A second review of the plan gave four cases, filed as issue 4 (Cases from a
-second review of the plan). We call them case 2-1 to case 2-4, in the order of
+second review of the plan). We call them case 1 to case 4, in the order of
 the issue. They were found by reading the plan and the specification, and
 nothing was simulated for them. Read against the plan as written, all four
 hold. For each one we now put a rule into the description of the part it
 touches, and the case stays on the pending list until that part is built.
 
 Severity is our own judgement. Cases 2-1 and 2-3 are high, because each lets a
-block with a timing or data error pass every row, and case 2-2 is high because
-it breaks the timing scheme as soon as sizing selects the RWL tap. Case 2-4
+block with a timing or data error pass every row, and case 2 is high because
+it breaks the timing scheme as soon as sizing selects the RWL tap. Case 4
 is medium, because the plan already defines CE correctly and only the pattern
 bench fails to catch a block that ignores it.
 
@@ -169,7 +169,7 @@ bench fails to catch a block that ignores it.
      - Severity
      - Rule for the part it touches
      - Status
-   * - Case 2-1: plain reference contains D
+   * - Case 1: plain reference contains D
      - Suppose sizing picks an RWL delay D of 80 ps. At ss_cold the adaptive
        path fires SAE 80 ps after a plain replica path would, but ``_plain``
        has the same tap, so ss_penalty reads about 0 ps instead of eight times
@@ -181,7 +181,7 @@ bench fails to catch a block that ignores it.
        driver, with no RC tap, so ss_penalty includes any delay D. D is not
        counted towards push-out.
      - not built yet. Pending row ``review:issue4-1``.
-   * - Case 2-2: tapped RWL follows CLK, not WLEN
+   * - Case 2: tapped RWL follows CLK, not WLEN
      - The RC line is driven by the TWL from the CLK edge, so an RWL tapped
        from it bypasses WLEN. With D = 80 ps and a one-shot of two FO4 delays,
        the RWL rises 20 ps early at ff_hot and 124 ps early at ss_cold, so X
@@ -192,7 +192,7 @@ bench fails to catch a block that ignores it.
      - Any RWL delay sits in its own RC branch after the WLEN-gated RWL
        driver. The TWL line serves TWL_RC only.
      - not built yet. Pending row ``review:issue4-2``.
-   * - Case 2-3: no setup or hold times
+   * - Case 3: no setup or hold times
      - The datasheet gives only minimum high, low and cycle times. At ss_cold,
        if ADDR moves from row 5 to row 6 only 20 ps before CLK rises, and latch
        and predecoder take 408 ps against 204 ps from CLK to WLEN, row 5
@@ -205,7 +205,7 @@ bench fails to catch a block that ignores it.
        simulated at all three corners. The pattern bench moves inputs at those
        limits.
      - not built yet. Pending row ``review:issue4-3``.
-   * - Case 2-4: pattern never takes CE low
+   * - Case 4: pattern never takes CE low
      - A block whose control logic leaves CE out of the WLEN one-shot writes
        row 3 in a cycle with CE low and WE high, or replaces DOUT with CE low
        and WE low. Every bench only makes enabled reads and writes, so all rows

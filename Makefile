@@ -1,0 +1,45 @@
+# abbtrack: tool, cell views and sign-off
+
+CARGO ?= cargo
+SIGNOFF ?= signoff
+
+SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs')
+TOOL := build/bin/abbtrack
+CELLS := build/cells
+VIEWS := $(CELLS)/spice/bitcell.spice $(CELLS)/spice/bitcell_tile.spice \
+	$(CELLS)/gds/bitcell_tile.gds $(CELLS)/lef/bitcell_tile.lef
+CONFIGS := signoff/sram16x4.toml signoff/sram16x16.toml
+
+# Runs a command in a subshell, prints its wall time and keeps its exit status.
+timed = ( start=$$(date +%s); $(2); status=$$?; \
+	echo "time: $(1) took $$(( $$(date +%s) - start )) s"; exit $$status )
+
+.PHONY: all test clean
+
+all: $(TOOL) $(VIEWS)
+
+# tool
+target/release/abbtrack: $(SOURCES)
+	$(CARGO) build --release --locked
+	touch $@
+
+$(TOOL): target/release/abbtrack
+	install -D -m 755 $< $@
+
+# views
+$(VIEWS) &: $(TOOL)
+	$(TOOL) cells --out $(CELLS)
+
+# Both sign-off runs go ahead even when the first fails, and the recipe fails
+# at the end. They run one after the other because each uses every core.
+test:
+	@$(call timed,cargo test,$(CARGO) test --locked)
+	@$(call timed,make,$(MAKE) --no-print-directory all)
+	@failed=""; \
+	for config in $(CONFIGS); do \
+		$(call timed,signoff run $$config,$(SIGNOFF) run $$config) || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
+
+clean:
+	rm -rf build target

@@ -1,0 +1,62 @@
+# abbtrack
+
+abbtrack generates small single-port SRAM instances on IHP SG13G2 whose sense and wordline timing comes from an adaptive replica bitline. At the fast corner a tracking wordline cuts part of the replica load early, so the sense enable moves out and the bitline differential grows, while at the slow corner the replica path behaves like a plain one and adds no delay. The first instances are `sram16x4` and `sram16x16`.
+
+This release builds the 6T bitcell and its tile with ties, as SPICE, GDS and LEF, and the cell bench that sign-off runs on it. The instances themselves are not built yet, and `signoff/pending` lists every row that is still open.
+
+## Building and testing
+
+On a fresh machine with the tools below, two commands are needed:
+
+```sh
+make
+make test
+```
+
+`make` builds the tool with `cargo build --release --locked`, installs it as `build/bin/abbtrack` and writes the cell views into `build/cells`. `make test` runs `cargo test --locked`, then `make`, then `signoff run` on `signoff/sram16x4.toml` and `signoff/sram16x16.toml` one after the other. Both sign-off runs go ahead even when the first one fails, and `make test` fails at the end if either did. The wall time of each stage is printed. `make clean` removes `build/` and `target/`.
+
+The views are written as follows:
+
+| file | contents |
+|---|---|
+| `build/cells/spice/bitcell.spice` | the 6T bitcell |
+| `build/cells/spice/bitcell_tile.spice` | the bitcell tile with its ties |
+| `build/cells/gds/bitcell_tile.gds` | layout of the tile |
+| `build/cells/lef/bitcell_tile.lef` | abstract of the tile |
+
+Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
+
+CI runs `.ci/run`, which installs the Debian packages it needs, checks that the EDA tools and the PDK are in place, prints `signoff/pending` and then calls `make test`. It fetches the crates into `build/` and works with an empty `HOME`.
+
+## Required tools
+
+| tool | use |
+|---|---|
+| Rust with cargo | builds and tests the tool |
+| ngspice | runs the benches |
+| Magic | extraction |
+| Netgen | LVS |
+| KLayout | DRC |
+| IHP SG13G2 PDK | found under `PDK_ROOT` (default `/opt/pdk`) |
+| `signoff` | the project's sign-off command |
+
+The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` exits with 0 and means that everything that failed is listed in `signoff/pending`. `SIGNOFF FAIL` and `SIGNOFF ERROR` exit non-zero and fail `make test`.
+
+## Crates
+
+| crate | version | use |
+|---|---|---|
+| `gds21` | 3.0.0-pre.2 | GDS writer |
+| `lef21` | 3.0.0-pre.2 | LEF writer |
+
+Both are the newest versions that crates.io serves. The lef21 writer ends each MACRO line with a semicolon that LEF does not have, so the tool drops it before writing the file. `Cargo.lock` is committed, and every build uses `--locked`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `src/` | the `abbtrack` crate (command line, netlist model, layout, GDS and LEF writers) |
+| `benches/` | ngspice bench templates |
+| `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
+| `tests/cases/` | inputs that we write ourselves |
+| `doc/` | the datasheet and the design review table |
