@@ -3,4 +3,5 @@ pub mod layers;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod snm;
 pub mod views;

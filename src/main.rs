@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use abbtrack::views;
 
-const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2]";
+const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2] | abbtrack snm FORCED_Q FORCED_QB";
 
 fn cells(args: &[String]) -> Result<(), String> {
     let mut out: Option<PathBuf> = None;
@@ -32,6 +32,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("cells") => cells(&args[1..]),
+        Some("snm") => abbtrack::snm::main(&args[1..]),
         Some("--help") | Some("-h") => {
             println!("{USAGE}");
             Ok(())

@@ -1,0 +1,106 @@
+=========
+Datasheet
+=========
+
+Bitcell
+=======
+
+The bitcell is our own 6T cell, drawn under the kit's ordinary logic rules
+(SG13G2 Layout Rules, section 5) with no SRAM-area relaxation. Vertical poly
+crosses one N strip, which holds both pass gates and both pull-downs, and one P
+strip above it with the two pull-ups. The cross-couple contacts sit in the gap
+between the strips, on two levels. The wordline runs on Metal1 along the bottom
+edge and VDD on Metal1 along the top edge, where it is shared with the mirrored
+neighbour. BL, VSS and BLB run on Metal2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+   * - pull-down (PDL, PDR)
+     - ``sg13_lv_nmos``
+     - 0.45 / 0.13
+   * - pass gate (PGL, PGR)
+     - ``sg13_lv_nmos``
+     - 0.30 / 0.13
+   * - pull-up (PUL, PUR)
+     - ``sg13_lv_pmos``
+     - 0.15 / 0.13
+
+The cell measures 2.67 um by 2.46 um, or 6.57 um2. The kit's own bitcell in
+the ``sg13g2_sram`` macros (cell ``RM_IHPSG13_1P_BITKIT_CELL``, 3.11 um by
+1.99 um in the macro GDS) takes 6.19 um2, so ours is 6% larger. The kit cell is
+a peer for comparison only and is not used.
+
+Bitcell tile
+============
+
+A lone bitcell has no well or substrate ties, so it is signed off inside the
+bitcell tile (``bitcell_tile``). The tile holds a tap column, 0.80 um wide, and
+two bitcells on one bitline pair, mirrored about the shared VDD rail. The tap
+column has a substrate tie beside each N strip and an n-well tie under the VDD
+rail, and Metal3 joins its VSS line to the bitcells' VSS line. The upper
+bitcell is an unselected neighbour, and its wordline is tied to VSS in the tap
+column. The tile measures 3.47 um by 4.92 um, or 17.07 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - WL
+     - Metal1
+     - wordline of the lower bitcell
+   * - BL, BLB
+     - Metal2
+     - bitline pair of both bitcells
+   * - VDD
+     - Metal1
+     - supply, also the n-well tie
+   * - VSS
+     - Metal2
+     - ground, also the substrate ties
+   * - Q, QB
+     - Metal1
+     - storage nodes of the lower bitcell, for the cell bench
+
+Cell bench
+==========
+
+The cell bench (``benches/cell.sp``) holds WL, BL and BLB at VDD. It first
+finds the read current of the lower cell with Q low, the cell left to hold its
+own state. It then sweeps Q through the Q port and records QB, and sweeps QB
+and records Q. ``abbtrack snm`` takes the largest square that fits in each
+lobe of the butterfly and prints the smaller one as ``read_snm_mv``. The
+figures below are on the extracted tile. The nominal ones come from
+``signoff sim signoff/sram16x4.toml cell --corner CORNER --samples 0 -j 2``
+and the mismatch ones from ``signoff run signoff/sram16x4.toml`` with the
+locked 16 samples. Both were run in the session that built the tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read current, nominal (uA)
+     - Read SNM, nominal (mV)
+     - Read SNM, mean minus 3 sigma (mV)
+   * - tt
+     - 73.9
+     - 237.5
+     - 209.0
+   * - ff_hot
+     - 101.9
+     - 184.4
+     - 154.1
+   * - ss_cold
+     - 40.2
+     - 248.4
+     - 218.8
+
+At tt the read current spreads over 70.0 uA to 79.5 uA in the 16 samples, a
+sigma over mean of 0.034. Both stretch rows are met (read SNM at least 100 mV,
+read-current spread at most 0.1). The read currents at ff_hot and ss_cold are
+close to the 102 uA and 40 uA that the plan assumed for the replica timing.
