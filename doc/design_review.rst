@@ -151,7 +151,8 @@ second review of the plan). We call them case 1 to case 4, in the order of
 the issue. They were found by reading the plan and the specification, and
 nothing was simulated for them. Read against the plan as written, all four
 hold. For each one we now put a rule into the description of the part it
-touches, and the case stays on the pending list until that part is built.
+touches, in ``doc/timing_path.rst``, and the case stays on the pending list
+until that part is built.
 
 Severity is our own judgement. Cases 2-1 and 2-3 are high, because each lets a
 block with a timing or data error pass every row, and case 2 is high because
@@ -179,7 +180,8 @@ bench fails to catch a block that ignores it.
      - high
      - The ``_plain`` variant drives its RWL straight from its WLEN-gated
        driver, with no RC tap, so ss_penalty includes any delay D. D is not
-       counted towards push-out.
+       counted towards push-out, which is taken against a plain reference
+       that keeps the same RC branch.
      - not built yet. Pending row ``review:issue4-1``.
    * - Case 2: tapped RWL follows CLK, not WLEN
      - The RC line is driven by the TWL from the CLK edge, so an RWL tapped

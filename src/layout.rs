@@ -199,11 +199,11 @@ impl Library {
         Ok(())
     }
 
-    /// One GDS library holding `top` and its hierarchy, with fixed dates so
-    /// that the same layout gives the same bytes.
+    /// One GDS library holding `top` and its hierarchy. The dates are the
+    /// Unix epoch, so that the same layout always gives the same bytes.
     pub fn to_gds(&self, top: &str) -> Result<GdsLibrary, String> {
         self.check(top)?;
-        let stamp = GdsDateTime { year: 2026, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+        let stamp = GdsDateTime { year: 1970, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
         let dates = GdsDateTimes { modified: stamp.clone(), accessed: stamp };
         let mut library = GdsLibrary::new(top);
         library.units = GdsUnits::new(1e-3, 1e-9);
