@@ -151,7 +151,7 @@ second review of the plan). We call them case 1 to case 4, in the order of
 the issue. They were found by reading the plan and the specification, and
 nothing was simulated for them. Read against the plan as written, all four
 hold. For each one we now put a rule into the description of the part it
-touches, in ``doc/timing_path.rst``, and the case stays on the pending list
+touches, in our note Timing path: rules for the blocks, and the case stays on the pending list
 until that part is built.
 
 Severity is our own judgement. Cases 2-1 and 2-3 are high, because each lets a

@@ -4,8 +4,8 @@ Timing path: rules for the blocks
 
 The instances are not built yet. This note holds the rules that the parts of
 the self-timing path, its variants and its benches must follow when they are
-built, where they go beyond the plan. Each rule comes from a case of the
-second review in ``doc/design_review.rst``, and each stays on
+built, where they go beyond the plan. Each rule comes from a case in our
+Design review, section Cases of the second review, and each stays on
 ``signoff/pending`` until its part exists.
 
 Replica wordline
