@@ -28,6 +28,15 @@ Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
 
 CI runs `.ci/run`, which installs the Debian packages it needs, checks that the EDA tools and the PDK are in place, prints `signoff/pending` and then calls `make test`. It fetches the crates into `build/` and works with an empty `HOME`.
 
+## Command line
+
+| command | what it does |
+|---|---|
+| `abbtrack cells --out DIR [--kit ihp-sg13g2]` | writes the bitcell and tile netlists, the tile's GDS and its LEF into `DIR` |
+| `abbtrack snm FORCED_Q FORCED_QB` | reads the two butterfly sweeps of the cell bench and prints `read_snm_mv` |
+
+Bad input (an unknown kit, an unknown option, a folder that can't be written, a garbled sweep) gives a one-line error and a non-zero exit, and leaves no half-written file.
+
 ## Required tools
 
 | tool | use |
