@@ -6,7 +6,7 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
-use crate::layers::Layer;
+use crate::layers::{self, Layer};
 use crate::layout::{Library, Rect};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -99,7 +99,7 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
     }
 
     let mut obs = Vec::new();
-    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+    for layer in layers::ALL.into_iter().filter(|l| l.is_metal()) {
         let rects: Vec<Rect> = flat
             .iter()
             .zip(&used)

@@ -39,6 +39,9 @@ pub fn write_views(out: &Path, views: &Views) -> Result<(), String> {
             let target = out.join(relative);
             let folder = target.parent().unwrap_or(out);
             fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+            if target.exists() && !target.is_file() {
+                return Err(format!("cannot write {}: it is not a file", target.display()));
+            }
             let name = target.file_name().and_then(|n| n.to_str()).unwrap_or("view");
             let temporary = folder.join(format!(".{name}.{}.part", std::process::id()));
             staged.push((temporary.clone(), target.clone()));
@@ -52,8 +55,13 @@ pub fn write_views(out: &Path, views: &Views) -> Result<(), String> {
         }
         return Err(message);
     }
-    for (temporary, target) in &staged {
-        fs::rename(temporary, target).map_err(|e| format!("cannot write {}: {e}", target.display()))?;
+    for (done, (temporary, target)) in staged.iter().enumerate() {
+        if let Err(e) = fs::rename(temporary, target) {
+            for (left, _) in &staged[done..] {
+                let _ = fs::remove_file(left);
+            }
+            return Err(format!("cannot write {}: {e}", target.display()));
+        }
     }
     Ok(())
 }

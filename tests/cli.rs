@@ -100,3 +100,20 @@ fn existing_views_survive_a_failed_run() {
     assert_eq!(files_under(&out).len(), 4);
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn a_folder_in_the_way_fails_before_anything_is_replaced() {
+    let out = scratch("in-the-way");
+    let (code, _, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
+    assert_eq!(code, 0, "{stderr}");
+    let before = std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap();
+    std::fs::remove_file(out.join("gds/bitcell_tile.gds")).unwrap();
+    std::fs::create_dir(out.join("gds/bitcell_tile.gds")).unwrap();
+
+    let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
+    one_line_error(code, &stdout, &stderr);
+    assert_eq!(std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(), before);
+    let stray: Vec<PathBuf> = files_under(&out).into_iter().filter(|p| p.to_string_lossy().ends_with(".part")).collect();
+    assert!(stray.is_empty(), "{stray:?}");
+    std::fs::remove_dir_all(&out).unwrap();
+}
