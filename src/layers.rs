@@ -14,6 +14,9 @@ pub enum Layer {
     Via2,
     Metal3,
     NWell,
+    SalBlock,
+    ExtBlock,
+    PolyRes,
     PrBoundary,
 }
 
@@ -24,7 +27,7 @@ pub enum Purpose {
     Text,
 }
 
-pub const ALL: [Layer; 12] = [
+pub const ALL: [Layer; 15] = [
     Layer::Activ,
     Layer::GatPoly,
     Layer::Cont,
@@ -36,6 +39,9 @@ pub const ALL: [Layer; 12] = [
     Layer::Via2,
     Layer::Metal3,
     Layer::NWell,
+    Layer::SalBlock,
+    Layer::ExtBlock,
+    Layer::PolyRes,
     Layer::PrBoundary,
 ];
 
@@ -53,6 +59,9 @@ impl Layer {
             Layer::Via2 => "Via2",
             Layer::Metal3 => "Metal3",
             Layer::NWell => "NWell",
+            Layer::SalBlock => "SalBlock",
+            Layer::ExtBlock => "EXTBlock",
+            Layer::PolyRes => "PolyRes",
             Layer::PrBoundary => "prBoundary",
         }
     }
@@ -70,6 +79,9 @@ impl Layer {
             Layer::Via2 => 29,
             Layer::Metal3 => 30,
             Layer::NWell => 31,
+            Layer::SalBlock => 28,
+            Layer::ExtBlock => 111,
+            Layer::PolyRes => 128,
             Layer::PrBoundary => 189,
         }
     }

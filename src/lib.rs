@@ -1,7 +1,11 @@
 pub mod bitcell;
+pub mod blocks;
+pub mod cells;
+pub mod instance;
 pub mod layers;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod sizes;
 pub mod snm;
 pub mod views;

@@ -41,9 +41,25 @@ pub struct Instance {
     pub connections: Vec<String>,
 }
 
+/// A kit `rppd` poly resistor, unbent. Sizes are the PCell's body `w` and
+/// `l` in nanometres; `bulk` is the substrate node.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rppd {
+    pub name: String,
+    pub plus: String,
+    pub minus: String,
+    pub bulk: String,
+    pub width_nm: i64,
+    pub length_nm: i64,
+}
+
+/// The smallest `rppd` body that the kit's PCell draws.
+pub const RPPD_MIN_NM: i64 = 500;
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Element {
     Mos(Mos),
+    Rppd(Rppd),
     Instance(Instance),
 }
 
@@ -101,6 +117,17 @@ impl Subckt {
         }));
     }
 
+    pub fn rppd(&mut self, name: &str, plus: &str, minus: &str, bulk: &str, width_nm: i64, length_nm: i64) {
+        self.elements.push(Element::Rppd(Rppd {
+            name: name.to_string(),
+            plus: plus.to_string(),
+            minus: minus.to_string(),
+            bulk: bulk.to_string(),
+            width_nm,
+            length_nm,
+        }));
+    }
+
     pub fn instance(&mut self, name: &str, of: &Subckt, connections: &[&str]) {
         self.elements.push(Element::Instance(Instance {
             name: name.to_string(),
@@ -115,7 +142,7 @@ impl Subckt {
             .iter()
             .filter_map(|e| match e {
                 Element::Instance(i) => Some(i.subckt.clone()),
-                Element::Mos(_) => None,
+                Element::Mos(_) | Element::Rppd(_) => None,
             })
             .collect()
     }
@@ -144,6 +171,17 @@ impl Subckt {
                         }
                     }
                     &m.name
+                }
+                Element::Rppd(r) => {
+                    if r.width_nm < RPPD_MIN_NM || r.length_nm < RPPD_MIN_NM {
+                        return Err(format!("{}: {} is below the kit's smallest rppd", self.name, r.name));
+                    }
+                    for net in [&r.plus, &r.minus, &r.bulk] {
+                        if !valid_name(net) {
+                            return Err(format!("{}: {} has a bad net '{net}'", self.name, r.name));
+                        }
+                    }
+                    &r.name
                 }
                 Element::Instance(i) => {
                     let target = library
@@ -198,6 +236,17 @@ impl Subckt {
                     m.fingers
                 )
                 .unwrap(),
+                Element::Rppd(r) => writeln!(
+                    out,
+                    "X{} {} {} {} rppd w={} l={} b=0",
+                    r.name,
+                    r.plus,
+                    r.minus,
+                    r.bulk,
+                    microns(r.width_nm),
+                    microns(r.length_nm)
+                )
+                .unwrap(),
                 Element::Instance(i) => {
                     writeln!(out, "X{} {} {}", i.name, i.connections.join(" "), i.subckt).unwrap()
                 }
@@ -245,6 +294,16 @@ mod tests {
         let mut cell = Subckt::new("cell", &["A", "VSS"]);
         cell.mos("M0", MosKind::Nmos, "A", "A", "VSS", "VSS", 100, 130);
         assert!(cell.check(&[]).is_err());
+    }
+
+    #[test]
+    fn rppd_is_written_unbent_and_checked() {
+        let mut line = Subckt::new("line", &["A", "B", "VSS"]);
+        line.rppd("R0", "A", "B", "VSS", 500, 5000);
+        assert!(line.check(&[]).is_ok());
+        assert!(line.to_spice().contains("XR0 A B VSS rppd w=0.5u l=5u b=0\n"));
+        line.rppd("R1", "A", "B", "VSS", 495, 5000);
+        assert!(line.check(&[]).unwrap_err().contains("smallest rppd"));
     }
 
     #[test]

@@ -1,0 +1,117 @@
+//! Logic gates drawn under the kit's ordinary logic rules. A gate's netlist
+//! and its layout come from the same `Gate` value, and its name carries
+//! its sizes, so two gates of one name are the same cell.
+
+use crate::layout::Library;
+use crate::netlist::{MosKind, Subckt};
+
+pub const LENGTH_NM: i64 = 130;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum GateKind {
+    Inverter,
+    Nand2,
+    Nor2,
+    /// An inverter whose pull-down gate is reached through an NMOS pass
+    /// device with its gate at VDD, so a rising input turns the pull-down
+    /// on only to VDD minus a threshold.
+    ThresholdDrop,
+}
+
+/// Widths in nanometres. `n` and `p` are each device's width (in a NAND2
+/// the series NMOS, in a NOR2 the series PMOS); `pass` is used by the
+/// threshold-drop stage only.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Gate {
+    pub kind: GateKind,
+    pub n_nm: i64,
+    pub p_nm: i64,
+    pub pass_nm: i64,
+}
+
+impl Gate {
+    pub const fn inverter(n_nm: i64, p_nm: i64) -> Gate {
+        Gate { kind: GateKind::Inverter, n_nm, p_nm, pass_nm: 0 }
+    }
+
+    pub const fn nand2(n_nm: i64, p_nm: i64) -> Gate {
+        Gate { kind: GateKind::Nand2, n_nm, p_nm, pass_nm: 0 }
+    }
+
+    pub const fn nor2(n_nm: i64, p_nm: i64) -> Gate {
+        Gate { kind: GateKind::Nor2, n_nm, p_nm, pass_nm: 0 }
+    }
+
+    pub const fn threshold_drop(n_nm: i64, p_nm: i64, pass_nm: i64) -> Gate {
+        Gate { kind: GateKind::ThresholdDrop, n_nm, p_nm, pass_nm }
+    }
+
+    pub fn name(&self) -> String {
+        match self.kind {
+            GateKind::Inverter => format!("inv_n{}_p{}", self.n_nm, self.p_nm),
+            GateKind::Nand2 => format!("nand2_n{}_p{}", self.n_nm, self.p_nm),
+            GateKind::Nor2 => format!("nor2_n{}_p{}", self.n_nm, self.p_nm),
+            GateKind::ThresholdDrop => format!("tdinv_n{}_p{}_s{}", self.n_nm, self.p_nm, self.pass_nm),
+        }
+    }
+
+    pub fn inputs(&self) -> &'static [&'static str] {
+        match self.kind {
+            GateKind::Inverter | GateKind::ThresholdDrop => &["A"],
+            GateKind::Nand2 | GateKind::Nor2 => &["A", "B"],
+        }
+    }
+
+    /// Inputs, then Y, VDD and VSS.
+    pub fn ports(&self) -> Vec<&'static str> {
+        let mut ports = self.inputs().to_vec();
+        ports.extend(["Y", "VDD", "VSS"]);
+        ports
+    }
+
+    pub fn netlist(&self) -> Subckt {
+        let name = self.name();
+        let mut cell = Subckt::new(&name, &self.ports());
+        let (n, p, l) = (self.n_nm, self.p_nm, LENGTH_NM);
+        match self.kind {
+            GateKind::Inverter => {
+                cell.mos("N", MosKind::Nmos, "Y", "A", "VSS", "VSS", n, l);
+                cell.mos("P", MosKind::Pmos, "Y", "A", "VDD", "VDD", p, l);
+            }
+            GateKind::Nand2 => {
+                cell.mos("NA", MosKind::Nmos, "Y", "A", "NS", "VSS", n, l);
+                cell.mos("NB", MosKind::Nmos, "NS", "B", "VSS", "VSS", n, l);
+                cell.mos("PA", MosKind::Pmos, "Y", "A", "VDD", "VDD", p, l);
+                cell.mos("PB", MosKind::Pmos, "Y", "B", "VDD", "VDD", p, l);
+            }
+            GateKind::Nor2 => {
+                cell.mos("NA", MosKind::Nmos, "Y", "A", "VSS", "VSS", n, l);
+                cell.mos("NB", MosKind::Nmos, "Y", "B", "VSS", "VSS", n, l);
+                cell.mos("PA", MosKind::Pmos, "PS", "A", "VDD", "VDD", p, l);
+                cell.mos("PB", MosKind::Pmos, "Y", "B", "PS", "VDD", p, l);
+            }
+            GateKind::ThresholdDrop => {
+                cell.mos("S", MosKind::Nmos, "A", "VDD", "NG", "VSS", self.pass_nm, l);
+                cell.mos("N", MosKind::Nmos, "Y", "NG", "VSS", "VSS", n, l);
+                cell.mos("P", MosKind::Pmos, "Y", "A", "VDD", "VDD", p, l);
+            }
+        }
+        cell
+    }
+
+    pub fn check(&self) -> Result<(), String> {
+        let widths: &[i64] = match self.kind {
+            GateKind::ThresholdDrop => &[self.n_nm, self.p_nm, self.pass_nm],
+            _ => &[self.n_nm, self.p_nm],
+        };
+        if widths.iter().any(|w| *w < 150 || *w > 20_000 || w % 5 != 0) {
+            return Err(format!("{}: widths must lie on the 5 nm grid between 0.15 and 20 um", self.name()));
+        }
+        Ok(())
+    }
+
+    /// The layout: the gate's own cell, top first, in a library.
+    pub fn layout(&self) -> Result<Library, String> {
+        Err(format!("{}: the gate layout is not drawn yet", self.name()))
+    }
+}

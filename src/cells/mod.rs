@@ -1,0 +1,3 @@
+pub mod gates;
+pub mod rc_line;
+pub mod tracking_row;
