@@ -74,11 +74,13 @@ The cell bench (``benches/cell.sp``) holds WL, BL and BLB at VDD. It first
 finds the read current of the lower cell with Q low, the cell left to hold its
 own state. It then sweeps Q through the Q port and records QB, and sweeps QB
 and records Q. ``abbtrack snm`` takes the largest square that fits in each
-lobe of the butterfly and prints the smaller one as ``read_snm_mv``. The
-figures below are on the extracted tile. The nominal ones come from
-``signoff sim signoff/sram16x4.toml cell --corner CORNER --samples 0 -j 2``
-and the mismatch ones from ``signoff run signoff/sram16x4.toml`` with the
-locked 16 samples. Both were run in the session that built the tile.
+lobe of the butterfly and prints the smaller one as ``read_snm_mv``.
+
+The figures below are on the extracted tile, from runs on commit ``4bee685``
+after ``make``. The nominal ones come from
+``signoff sim signoff/sram16x4.toml cell --corner CORNER --samples 0 -j 2``,
+run once for each of tt, ff_hot and ss_cold. The mismatch ones come from
+``signoff run signoff/sram16x4.toml -j 2`` with the locked 16 samples.
 
 .. list-table::
    :header-rows: 1

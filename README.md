@@ -58,7 +58,7 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 | `gds21` | 3.0.0-pre.2 | GDS writer |
 | `lef21` | 3.0.0-pre.2 | LEF writer |
 
-Both are the newest versions that crates.io serves. The lef21 writer ends each MACRO line with a semicolon that LEF does not have, so the tool drops it before writing the file. `Cargo.lock` is committed, and every build uses `--locked`.
+Both are the newest versions that the registry serves. The lef21 writer ends each MACRO line with a semicolon that LEF does not have, so the tool drops it before writing the file. `Cargo.lock` is committed, and every build uses `--locked`.
 
 ## Repository
 
