@@ -3,16 +3,16 @@ Design review
 =============
 
 The plan was read by reviewers who looked for ways in which it could fail. We
-keep their findings here together with the fix that
-went into the plan. Every row names the test or run that covers it, or the row
-of ``signoff/pending`` that says the test is not built yet.
+keep their findings here, as given in Design review of the architecture,
+together with the fix that went into the plan. Every row names the test or run
+that covers it, or the row of ``signoff/pending`` that says the test is not
+built yet.
 
 Findings R1 to R8
 =================
 
-These come from the document Design review of the architecture. Three
-reviewers each looked for one kind of failure, and R8 was found later on a
-schematic prototype of the fixed plan.
+Three reviewers each looked for one kind of failure, and R8 was found later on
+a schematic prototype of the fixed plan.
 
 .. list-table::
    :header-rows: 1
@@ -48,11 +48,11 @@ schematic prototype of the fixed plan.
        after X falls, which adds about 15 ps. One fixed and one variable cell
        trip a bitline-loaded RBL in 39 to 71 ps, so X arrives after the trip
        and there is no push-out.
-     - The sizing model includes the whole X path and the footer charge. Where
-       the RBL is light, it delays the start of the RBL discharge by a nearly
-       corner-free time D rather than adding RBL load, because D costs the same
-       at every corner and extra load costs 2.1 times more at SS. Case 2 below
-       sets where D is taken from.
+     - The sizing model includes the whole X path and the footer charge, and
+       the GD chain starts from the clock edge (R8). With these the schematic
+       prototype reached 61 ps of push-out at ff_hot without delaying the RBL
+       start. The first fix also delayed the RBL start by an RWL tap on the RC
+       line, and that tap was dropped after R9 and R10.
      - ``abbtrack --check`` prints X fall against DONE at ff_hot, ss_cold and
        the crossed corners for both instances, and compare gives a push-out
        above zero at ff_hot. Pending row ``review:R2``.
@@ -88,7 +88,8 @@ schematic prototype of the fixed plan.
      - ``signoff run`` runs drc, lvs, pex and lef on the cell
        ``bitcell_tile``. The cell bench prints ``read_snm_mv`` and ``iread_ua``
        at tt, ff_hot and ss_cold.
-     - covered in issue 2
+     - built. ``signoff run`` runs drc, lvs, pex and lef on
+       ``bitcell_tile`` and the cell bench on its extracted netlist.
    * - R5: precharge and WLEN sequencing
      - medium
      - If the RBL precharge turns on when WLEN falls, DONE clears while CLK is
@@ -124,7 +125,7 @@ schematic prototype of the fixed plan.
      - If the RBL is restored soon after DONE, a light RBL never reaches 10% of
        VDD at ss_cold, and ``x_lag_ps`` has no value.
      - The RBL stays low until CLK falls (see R5), and the read bench holds CLK
-       high for longer than the RBL takes to reach 10% at ss_cold.
+       high until X has fallen (see R16).
      - The read bench prints ``x_lag_ps`` for every sample at ss_cold. Pending
        row ``review:R7``.
      - not built yet
@@ -143,78 +144,170 @@ schematic prototype of the fixed plan.
        prints the push-out at ff_hot. Pending row ``review:R8``.
      - not built yet
 
-Cases of the second review
-==========================
+Findings R9 to R12
+==================
 
-A second review of the plan gave four cases, filed as issue 4 (Cases from a
-second review of the plan). We call them case 1 to case 4, in the order of
-the issue. They were found by reading the plan and the specification, and
-nothing was simulated for them. Read against the plan as written, all four
-hold. For each one we now put a rule into the description of the part it
-touches, in our note Timing path: rules for the blocks, and the case stays on the pending list
-until that part is built.
-
-Severity is our own judgement. Cases 2-1 and 2-3 are high, because each lets a
-block with a timing or data error pass every row, and case 2 is high because
-it breaks the timing scheme as soon as sizing selects the RWL tap. Case 4
-is medium, because the plan already defines CE correctly and only the pattern
-bench fails to catch a block that ignores it.
+A second reading of the plan against the specification gave four more cases.
+Nothing was simulated for them. The fix for R9 and R10 drops the RWL tap on
+the RC line, so there is one plain reference, and the RWL of both the block and
+its ``_plain`` variant comes from the WLEN-gated driver.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 28 8 8 30 12
+   :widths: 12 8 28 28 26 10
 
-   * - Case
-     - Failing case
-     - Held for the plan
+   * - Finding
      - Severity
-     - Rule for the part it touches
+     - Failing case
+     - Fix
+     - Test or run
      - Status
-   * - Case 1: plain reference contains D
-     - Suppose sizing picks an RWL delay D of 80 ps. At ss_cold the adaptive
-       path fires SAE 80 ps after a plain replica path would, but ``_plain``
-       has the same tap, so ss_penalty reads about 0 ps instead of eight times
-       its limit. The sae_delay row does not catch it either, because the
-       prototype's 766 ps only grows to 846 ps.
-     - yes, by reading
+   * - R9: the plain reference contained the RWL delay
      - high
-     - The ``_plain`` variant drives its RWL straight from its WLEN-gated
-       driver, with no RC tap, so ss_penalty includes any delay D. D is not
-       counted towards push-out, which is taken against a plain reference
-       that keeps the same RC branch.
-     - not built yet. Pending row ``review:issue4-1``.
-   * - Case 2: tapped RWL follows CLK, not WLEN
-     - The RC line is driven by the TWL from the CLK edge, so an RWL tapped
-       from it bypasses WLEN. With D = 80 ps and a one-shot of two FO4 delays,
-       the RWL rises 20 ps early at ff_hot and 124 ps early at ss_cold, so X
-       loses time instead of gaining 80 ps. The RWL also stays high after DONE,
-       and the replica cells fight the RBL precharge when CLK falls.
-     - yes, by reading
+     - Suppose sizing picks an RWL tap on the RC line with a delay D of 80 ps.
+       At ss_cold a plain replica path without the tap fires SAE at T and the
+       adaptive path at T + 80 ps, but the ``_plain`` variant has the same tap,
+       so ss_penalty reads about 0 ps. The sae_delay row does not catch it
+       either, because the prototype's 766 ps only grows to 846 ps.
+     - The RWL tap is dropped. Both blocks drive their RWL from the WLEN-gated
+       driver, the same cell as the wordline drivers, so the two compare rows
+       see the same RBL start.
+     - The compare bench on both instances, and the netlist of the plain
+       block, which has no path from the RC line to the RWL. Pending row
+       ``review:R9``.
+     - not built yet
+   * - R10: an RWL tapped from the RC line followed CLK, not WLEN
      - high
-     - Any RWL delay sits in its own RC branch after the WLEN-gated RWL
-       driver. The TWL line serves TWL_RC only.
-     - not built yet. Pending row ``review:issue4-2``.
-   * - Case 3: no setup or hold times
-     - The datasheet gives only minimum high, low and cycle times. At ss_cold,
-       if ADDR moves from row 5 to row 6 only 20 ps before CLK rises, and latch
-       and predecoder take 408 ps against 204 ps from CLK to WLEN, row 5
-       stays selected for about 180 ps with the write drivers on and can be
-       overwritten. An input that changes just after the edge can also pass
-       the latch before it closes. No bench moves inputs near the edge.
-     - yes, by reading
+     - The RC line is driven from the CLK edge, so an RWL tapped from it
+       bypasses WLEN. With D = 80 ps and a one-shot of two FO4 delays, the RWL
+       rose 20 ps early at ff_hot and 124 ps early at ss_cold. It also stayed
+       high after DONE, so the replica cells fought the RBL precharge when CLK
+       fell.
+     - As for R9. The RC line serves TWL_RC alone, and the RWL rises with WLEN
+       and falls at DONE.
+     - The timing block bench prints the RWL fall against DONE at each corner.
+       Pending row ``review:R10``.
+     - not built yet
+   * - R11: no setup or hold times
      - high
-     - The datasheet gets setup and hold times for CE, WE, ADDR and DIN,
-       simulated at all three corners. The pattern bench moves inputs at those
-       limits.
-     - not built yet. Pending row ``review:issue4-3``.
-   * - Case 4: pattern never takes CE low
-     - A block whose control logic leaves CE out of the WLEN one-shot writes
-       row 3 in a cycle with CE low and WE high, or replaces DOUT with CE low
-       and WE low. Every bench only makes enabled reads and writes, so all rows
-       pass, and LVS passes because the layout matches the faulty netlist.
-     - yes, by reading
+     - At ss_cold ADDR moves from row 5 to row 6 only 20 ps before CLK rises.
+       With 408 ps through latch and predecoder and 204 ps from CLK to WLEN,
+       row 5 stays selected for about 180 ps with the write drivers on and is
+       overwritten. An input that changes just after the edge can pass the
+       latch before it closes. No bench moved inputs near the edge, so every
+       row passed.
+     - The datasheet gives setup and hold times of CE, WE, ADDR and DIN against
+       the rising CLK edge at each corner, and the design must meet them. They
+       are measured on the extracted instance (see R13).
+     - The row and control bench gives a first estimate at the three corners,
+       and the pattern bench changes its inputs exactly at the datasheet's
+       limits. Pending row ``review:R11``.
+     - not built yet
+   * - R12: the pattern never took CE low
      - medium
-     - The pattern bench gets CE-low cycles with WE high and with WE low. A
-       changed stored bit, or a DOUT bit that changes before the next read,
-       counts as an error.
-     - not built yet. Pending row ``review:issue4-4``.
+     - A block whose control leaves CE out of the WLEN one-shot writes row 3 in
+       a cycle with CE low and WE high, or replaces DOUT with CE low and WE
+       low. Every bench made only enabled reads and writes, and LVS matches the
+       faulty netlist, so all rows passed.
+     - The pattern bench contains CE-low cycles with WE high and with WE low.
+       A changed stored bit, or a DOUT bit that changes before the next enabled
+       read, counts as an error.
+     - The pattern row on both instances. Pending row ``review:R12``.
+     - not built yet
+
+Findings R13 to R17
+===================
+
+After R9 to R12 were taken and the build order was added, one reviewer read
+the changed plan. The RWL change held in the cases worked. Both compare blocks
+see the same RWL, the write pulse stays near 280 ps at ss_cold, and the RWL
+stays on for about 250 ps after DONE, so the RBL reaches 10% of VDD. Five
+faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 28 28 26 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R13: setup and hold measured on a block with part of its clock load
+     - high
+     - On its own bench the clock buffer of the row and control block drives
+       only the 22 input latches of ``sram16x16``. In the instance it also
+       drives the TWL driver, the GD input, the one-shot, the RBL precharge and
+       the column precharges. With 30% more load on a last stage of about
+       102 ps at ss_cold, the latches close about 30 ps later, so an ADDR
+       change at the block's hold limit passes the open latch and writes the
+       wrong row. The setup time also depends on CLK to WLEN, which is in the
+       timing block.
+     - The datasheet's setup and hold times are measured on the extracted
+       instance. The block bench gives only a first estimate, with the
+       instance's clock load on the buffer.
+     - The setup and hold study on the extracted instance at the three
+       corners, and the pattern bench with its inputs at those limits. Pending
+       row ``review:R13``.
+     - not built yet
+   * - R14: the tracking bench asked for a GD crossing that the design prevents
+     - high
+     - At ss_cold the threshold-drop stage sits near its threshold (its gate at
+       about 1.08 V minus 0.55 V), so TWL_GD makes no transition before the TWL
+       falls. A CLK to TWL_GD delay cannot be measured there, and a figure that
+       cannot be measured fails, so the tracking block would fail sign-off at
+       ss_cold in every run.
+     - The tracking bench reports the TWL_GD voltage when TWL_RC crosses
+       VDD/2, which exists at every corner. It is above VDD/2 at ff_hot and
+       below VDD/2 at ss_cold.
+     - The tracking bench at tt, ff_hot and ss_cold. Pending row
+       ``review:R14``.
+     - not built yet
+   * - R15: the early-precharge patch may not fail the pattern row
+     - medium
+     - DONE lowers WLEN and raises SAE at about the same time. A precharge that
+       returns at WLEN low leaves about 0.3 V of a 0.83 V to 1.3 V
+       differential, and even a 90 ps lead leaves about 40 mV of the right
+       sign. The pattern runs without mismatch, the equalizer never reverses
+       the differential and no cell flips, so DOUT is right and the row passes.
+     - The fault stays entered against the pattern row. The read bench prints
+       the SAE to precharge margin, and where the patch is not caught it is
+       listed as a miss with this calculation.
+     - The early-precharge fault entry in ``signoff run`` on both instances.
+       Pending row ``review:R15``.
+     - not built yet
+   * - R16: X lag cannot be measured with a short CLK high time
+     - medium
+     - At ss_cold the RBL trips at least 264 ps after CLK (204 ps to WLEN and
+       about 60 ps of discharge), and X falls about 659 ps after the 10%
+       point. That is at about 0.92 ns, after SAE at 766 ps. A CLK high time
+       that only outlasts the 10% point, or the datasheet's minimum high time,
+       drops the TWL before the RC far end rises. X then never falls and the
+       ss_x_lag row fails at every sample.
+     - The benches that measure X hold CLK high until X has fallen at every
+       sample and crossing (about 1.5 ns at ss_cold), and a run in which X has
+       not fallen fails.
+     - The timing and read benches at ss_cold with mismatch. Pending row
+       ``review:R16``.
+     - not built yet
+   * - R17: the CI budget no longer closed
+     - medium
+     - At 25 s per extracted ``sram16x16`` read on two cores, a pattern of up
+       to 24 cycles takes about 600 s. Three corners and the early-precharge
+       patch give 30 minutes for the ``sram16x16`` patterns alone. Reads and
+       fault compares add about 15 minutes and ``sram16x4`` about 15 more,
+       before the DRC, LVS, extraction and bench of any block and before any
+       setup and hold search.
+     - Every block bench is timed when it is built and enters the budget
+       table. The setup and hold and trim searches run as studies outside CI,
+       and CI runs the pattern once per corner at the limits that they found.
+     - The budget table and the stage times that ``.ci/run`` prints. Pending
+       row ``review:R17``.
+     - not built yet
+
+One more point of this review was taken. Every block that holds
+bitcell-outline cells (the tracking row, the replica column and the column)
+needs tap cells, for the reason given in R4. The drc and lvs checks of
+``signoff run`` cover it on each of these blocks, and none of them is a cell of
+the sign-off configurations yet.
