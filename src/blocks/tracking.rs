@@ -29,13 +29,13 @@ pub struct Gates {
 }
 
 pub const GATES: Gates = Gates {
-    driver_in: Gate::inverter(500, 1000),
+    driver_in: Gate::inverter(1000, 2000),
     driver_out: Gate::inverter(1000, 2000),
     clock: Gate::inverter(300, 600),
-    and: Gate::nor2(500, 1000),
-    threshold_drop: Gate::threshold_drop(1000, 500, 500),
+    and: Gate::nor2(500, 2000),
+    threshold_drop: Gate::threshold_drop(1500, 500, 500),
     inverter: Gate::inverter(500, 1000),
-    buffer_in: Gate::inverter(300, 600),
+    buffer_in: Gate::inverter(500, 1000),
     buffer_out: Gate::inverter(500, 1000),
     nor: Gate::nor2(1000, 2000),
 };
