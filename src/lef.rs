@@ -12,6 +12,7 @@ use crate::layout::{Library, Rect};
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum PinKind {
     Input,
+    Output,
     Inout,
     Power,
     Ground,
@@ -79,6 +80,7 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
         }
         let (direction, use_) = match kind {
             PinKind::Input => (LefPinDirection::Input, LefPinUse::Signal),
+            PinKind::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
             PinKind::Inout => (LefPinDirection::Inout, LefPinUse::Signal),
             PinKind::Power => (LefPinDirection::Inout, LefPinUse::Power),
             PinKind::Ground => (LefPinDirection::Inout, LefPinUse::Ground),

@@ -1,18 +1,52 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use abbtrack::instance::Instance;
+use abbtrack::sizes::{self, Sizes};
 use abbtrack::views;
 
-const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2] | abbtrack snm FORCED_Q FORCED_QB";
+const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2] [--instance sramRxC ...] \
+[--threshold-drop N] [--gd-inverters N] [--rc-segments N] [--rc-length-um L] | abbtrack snm FORCED_Q FORCED_QB";
+
+fn count(option: &str, value: Option<&String>) -> Result<u32, String> {
+    let value = value.ok_or_else(|| format!("{option} needs a whole number"))?;
+    value.parse().map_err(|_| format!("{option} takes a whole number, not '{value}'"))
+}
+
+/// A length in micrometres, to the nearest nanometre; it must lie on the 5 nm grid.
+fn microns(option: &str, value: Option<&String>) -> Result<i64, String> {
+    let value = value.ok_or_else(|| format!("{option} needs a length in um"))?;
+    let number: f64 = value.parse().map_err(|_| format!("{option} takes a length in um, not '{value}'"))?;
+    if !number.is_finite() || number <= 0.0 || number > 1000.0 {
+        return Err(format!("{option} takes a length from 0 to 1000 um, not '{value}'"));
+    }
+    let nm = (number * 1000.0).round() as i64;
+    if (number * 1000.0 - nm as f64).abs() > 1e-6 || nm % 5 != 0 {
+        return Err(format!("{option} must lie on the 5 nm grid, not '{value}'"));
+    }
+    Ok(nm)
+}
 
 fn cells(args: &[String]) -> Result<(), String> {
     let mut out: Option<PathBuf> = None;
     let mut kit = views::KIT.to_string();
+    let mut instances: Vec<Instance> = Vec::new();
+    let mut sizes: Sizes = sizes::PROTOTYPE;
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
             "--out" => out = Some(rest.next().ok_or("--out needs a folder")?.into()),
             "--kit" => kit = rest.next().ok_or("--kit needs a name")?.clone(),
+            "--instance" => {
+                let instance = Instance::parse(rest.next().ok_or("--instance needs a name such as sram16x4")?)?;
+                if !instances.contains(&instance) {
+                    instances.push(instance);
+                }
+            }
+            "--threshold-drop" => sizes.gd.threshold_drop = count(arg, rest.next())?,
+            "--gd-inverters" => sizes.gd.inverters = count(arg, rest.next())?,
+            "--rc-segments" => sizes.rc.segments = count(arg, rest.next())?,
+            "--rc-length-um" => sizes.rc.length_nm = microns(arg, rest.next())?,
             other => return Err(format!("unknown option '{other}' for cells ({USAGE})")),
         }
     }
@@ -20,7 +54,12 @@ fn cells(args: &[String]) -> Result<(), String> {
         return Err(format!("unknown kit '{kit}': only {} is supported", views::KIT));
     }
     let out = out.ok_or_else(|| format!("cells needs --out DIR ({USAGE})"))?;
-    let built = views::cell_views()?;
+    sizes.check()?;
+
+    let mut built = views::cell_views()?;
+    for instance in &instances {
+        views::merge(&mut built, views::tracking_views(instance, &sizes)?)?;
+    }
     views::write_views(&out, &built)?;
     for (path, _) in &built {
         println!("wrote {}", out.join(path).display());

@@ -6,7 +6,14 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::bitcell;
-use crate::lef;
+use crate::blocks::tracking;
+use crate::cells::gates::Gate;
+use crate::cells::{rc_line, tracking_row};
+use crate::instance::Instance;
+use crate::layout::Library;
+use crate::lef::{self, PinKind};
+use crate::netlist::Subckt;
+use crate::sizes::Sizes;
 
 pub const KIT: &str = "ihp-sg13g2";
 
@@ -30,6 +37,81 @@ pub fn cell_views() -> Result<Views, String> {
         (PathBuf::from("gds").join(format!("{}.gds", bitcell::TILE)), gds),
         (PathBuf::from("lef").join(format!("{}.lef", bitcell::TILE)), abstract_view.into_bytes()),
     ])
+}
+
+fn spice_view(cell: &Subckt) -> (PathBuf, Vec<u8>) {
+    (PathBuf::from("spice").join(format!("{}.spice", cell.name)), cell.to_spice().into_bytes())
+}
+
+/// The GDS and LEF of a laid-out cell.
+fn layout_views(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Result<Views, String> {
+    let mut gds = Vec::new();
+    library.to_gds(top)?.write(&mut gds).map_err(|e| format!("GDS writer: {e:?}"))?;
+    let abstract_view = lef::to_text(&lef::abstract_of(library, top, pins)?)?;
+    Ok(vec![
+        (PathBuf::from("gds").join(format!("{top}.gds")), gds),
+        (PathBuf::from("lef").join(format!("{top}.lef")), abstract_view.into_bytes()),
+    ])
+}
+
+fn gate_pins(gate: &Gate) -> Vec<(&'static str, PinKind)> {
+    let mut pins: Vec<(&str, PinKind)> = gate.inputs().iter().map(|name| (*name, PinKind::Input)).collect();
+    pins.extend([("Y", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
+    pins
+}
+
+pub const TRACKING_PINS: [(&str, PinKind); 6] = [
+    ("CLK", PinKind::Input),
+    ("X", PinKind::Output),
+    ("TWL_GD", PinKind::Output),
+    ("TWL_RC", PinKind::Output),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
+const ROW_PINS: [(&str, PinKind); 3] = [("TWL", PinKind::Input), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
+const LINE_PINS: [(&str, PinKind); 3] = [("IN", PinKind::Input), ("OUT", PinKind::Output), ("VSS", PinKind::Ground)];
+
+/// The bench template, filled with an instance's name.
+pub fn tracking_bench(instance: &Instance) -> String {
+    include_str!("../benches/tracking.sp").replace("%instance%", &instance.name())
+}
+
+/// Every view of an instance's tracking block: the netlist of each
+/// subcircuit, the layout and abstract of the block and of each cell it
+/// places, and the filled bench.
+pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String> {
+    let gates = &tracking::GATES;
+    let mut views: Views = tracking::netlists(instance, sizes, gates)?.iter().map(spice_view).collect();
+
+    for gate in tracking::used_gates(sizes, gates) {
+        views.extend(layout_views(&gate.layout()?, &gate.name(), &gate_pins(&gate))?);
+    }
+    let row = tracking_row::row_layout(instance.columns)?;
+    views.extend(layout_views(&row, &tracking_row::row_name(instance.columns), &ROW_PINS)?);
+    let line = rc_line::layout(&sizes.rc)?;
+    views.extend(layout_views(&line, &rc_line::name(&sizes.rc), &LINE_PINS)?);
+    let block = tracking::layout(instance, sizes, gates)?;
+    views.extend(layout_views(&block, &tracking::name(instance), &TRACKING_PINS)?);
+
+    views.push((
+        PathBuf::from("benches").join(instance.name()).join("tracking.sp"),
+        tracking_bench(instance).into_bytes(),
+    ));
+    Ok(views)
+}
+
+/// Adds views, once each. Two instances share cells of one name, which
+/// must then be the same bytes.
+pub fn merge(into: &mut Views, more: Views) -> Result<(), String> {
+    for (path, bytes) in more {
+        match into.iter().find(|(existing, _)| *existing == path) {
+            Some((_, existing)) if *existing == bytes => {}
+            Some(_) => return Err(format!("two different views would be written to {}", path.display())),
+            None => into.push((path, bytes)),
+        }
+    }
+    Ok(())
 }
 
 pub fn write_views(out: &Path, views: &Views) -> Result<(), String> {

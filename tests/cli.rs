@@ -117,3 +117,33 @@ fn a_folder_in_the_way_fails_before_anything_is_replaced() {
     assert!(stray.is_empty(), "{stray:?}");
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn bad_instance_and_size_options_fail_and_write_nothing() {
+    let out = scratch("sizes");
+    let folder = out.to_str().unwrap();
+    for extra in [
+        vec!["--instance"],
+        vec!["--instance", "sram12x4"],
+        vec!["--instance", "sram16x65"],
+        vec!["--instance", "ram16x4"],
+        vec!["--instance", "sram16x4", "--threshold-drop", "0"],
+        vec!["--instance", "sram16x4", "--threshold-drop", "5", "--gd-inverters", "5"],
+        vec!["--instance", "sram16x4", "--gd-inverters", "2"],
+        vec!["--instance", "sram16x4", "--gd-inverters", "two"],
+        vec!["--instance", "sram16x4", "--rc-segments", "33"],
+        vec!["--instance", "sram16x4", "--rc-segments", "-1"],
+        vec!["--instance", "sram16x4", "--rc-segments"],
+        vec!["--instance", "sram16x4", "--rc-length-um", "0.495"],
+        vec!["--instance", "sram16x4", "--rc-length-um", "5.002"],
+        vec!["--instance", "sram16x4", "--rc-length-um", "nan"],
+        vec!["--instance", "sram16x4", "--rc-length-um", "5um"],
+    ] {
+        let mut args = vec!["cells", "--out", folder];
+        args.extend(extra.iter().copied());
+        let (code, stdout, stderr) = run(&args);
+        one_line_error(code, &stdout, &stderr);
+        assert!(files_under(&out).is_empty(), "{extra:?} left files");
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}

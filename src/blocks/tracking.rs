@@ -8,6 +8,7 @@
 use crate::cells::gates::Gate;
 use crate::cells::{rc_line, tracking_row};
 use crate::instance::Instance;
+use crate::layout::Library;
 use crate::netlist::Subckt;
 use crate::sizes::Sizes;
 
@@ -63,6 +64,25 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
             (gate, net)
         })
         .collect()
+}
+
+/// The distinct gates of the block, in the order of first use.
+pub fn used_gates(sizes: &Sizes, gates: &Gates) -> Vec<Gate> {
+    let mut all = vec![gates.driver_in, gates.driver_out, gates.buffer_in, gates.buffer_out, gates.clock, gates.and];
+    all.extend(chain(sizes, gates).into_iter().map(|(gate, _)| gate));
+    all.push(gates.nor);
+    let mut used: Vec<Gate> = Vec::new();
+    for gate in all {
+        if !used.contains(&gate) {
+            used.push(gate);
+        }
+    }
+    used
+}
+
+/// The block's layout, top first.
+pub fn layout(instance: &Instance, _sizes: &Sizes, _gates: &Gates) -> Result<Library, String> {
+    Err(format!("{}: the block layout is not drawn yet", name(instance)))
 }
 
 /// Every subcircuit of the block, the block first, each once.
