@@ -1,1 +1,2 @@
 pub mod tracking;
+pub mod route;

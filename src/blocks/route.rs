@@ -1,0 +1,125 @@
+//! Channel routing for blocks: every net gets one Metal3 track across a
+//! channel, and every pin a Metal2 vertical from its landing to that track.
+//! Gates keep to Metal1, so the verticals may pass over them.
+
+use crate::layers::Layer;
+use crate::layout::{Cell, Rect};
+
+pub const VIA: i32 = 190;
+pub const WIRE: i32 = 200;
+pub const PITCH: i32 = 480;
+/// A via's centre to the end of the wire that encloses it.
+const END: i32 = VIA / 2 + 50;
+/// Metal2 and Metal3 pieces are at least this long, so that a stub meets
+/// the kit's smallest metal area.
+const MIN_LENGTH: i32 = 720;
+
+/// A landing for a via: its centre and the metal it lies on.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub x: i32,
+    pub y: i32,
+    pub layer: Layer,
+}
+
+impl Pin {
+    pub fn new(net: &str, x: i32, y: i32, layer: Layer) -> Pin {
+        Pin { net: net.to_string(), x, y, layer }
+    }
+}
+
+pub fn via(cell: &mut Cell, layer: Layer, x: i32, y: i32) {
+    cell.rect(layer, Rect::centered(x, y, VIA, VIA));
+}
+
+/// A vertical Metal2 wire between two via centres.
+pub fn metal2_vertical(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
+    let (low, high) = (y0.min(y1) - END, y0.max(y1) + END);
+    let grow = (MIN_LENGTH - (high - low)).max(0);
+    cell.rect(Layer::Metal2, Rect::new(x - WIRE / 2, low - grow / 2 - grow % 2, x + WIRE / 2, high + grow / 2));
+}
+
+/// A horizontal Metal3 wire between two via centres.
+pub fn metal3_horizontal(cell: &mut Cell, y: i32, x0: i32, x1: i32) {
+    let (low, high) = (x0.min(x1) - END, x0.max(x1) + END);
+    let grow = (MIN_LENGTH - (high - low)).max(0);
+    cell.rect(Layer::Metal3, Rect::new(low - grow / 2 - grow % 2, y - WIRE / 2, high + grow / 2, y + WIRE / 2));
+}
+
+/// Routes `pins` through a channel whose lowest track lies at `y0`, one
+/// track a net in the order of first appearance. Returns each net's track
+/// height. Pins of different nets must be a pitch apart in x.
+pub fn channel(cell: &mut Cell, pins: &[Pin], y0: i32) -> Result<Vec<(String, i32)>, String> {
+    for (index, a) in pins.iter().enumerate() {
+        if !matches!(a.layer, Layer::Metal1 | Layer::Metal2) {
+            return Err(format!("pin of {} lies on {}, not Metal1 or Metal2", a.net, a.layer.name()));
+        }
+        if let Some(b) = pins[index + 1..].iter().find(|b| b.net != a.net && (a.x - b.x).abs() < PITCH) {
+            return Err(format!("pins of {} and {} are closer than {} nm in x", a.net, b.net, PITCH));
+        }
+    }
+    let mut tracks: Vec<(String, i32)> = Vec::new();
+    for pin in pins {
+        if !tracks.iter().any(|(net, _)| *net == pin.net) {
+            tracks.push((pin.net.clone(), y0 + PITCH * tracks.len() as i32));
+        }
+    }
+    for (net, y) in &tracks {
+        let on_net: Vec<&Pin> = pins.iter().filter(|p| p.net == *net).collect();
+        let low = on_net.iter().map(|p| p.x).min().unwrap_or(0);
+        let high = on_net.iter().map(|p| p.x).max().unwrap_or(0);
+        metal3_horizontal(cell, *y, low, high);
+        for pin in on_net {
+            if pin.layer == Layer::Metal1 {
+                via(cell, Layer::Via1, pin.x, pin.y);
+            }
+            metal2_vertical(cell, pin.x, pin.y, *y);
+            via(cell, Layer::Via2, pin.x, *y);
+        }
+    }
+    Ok(tracks)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pins() -> Vec<Pin> {
+        vec![
+            Pin::new("A", 0, 0, Layer::Metal1),
+            Pin::new("B", 480, 0, Layer::Metal1),
+            Pin::new("A", 2000, 5000, Layer::Metal2),
+        ]
+    }
+
+    #[test]
+    fn each_net_gets_one_track_in_order() {
+        let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
+        let tracks = channel(&mut cell, &pins(), 1000).unwrap();
+        assert_eq!(tracks, vec![("A".to_string(), 1000), ("B".to_string(), 1480)]);
+        assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via1).count(), 2);
+        assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via2).count(), 3);
+        assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
+    }
+
+    #[test]
+    fn close_pins_of_two_nets_fail() {
+        let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
+        let mut close = pins();
+        close[1].x = 475;
+        assert!(channel(&mut cell, &close, 1000).unwrap_err().contains("closer"));
+        close[1].x = 480;
+        close[1].layer = Layer::Metal3;
+        assert!(channel(&mut cell, &close, 1000).is_err());
+    }
+
+    #[test]
+    fn short_stubs_meet_the_smallest_area() {
+        let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
+        metal2_vertical(&mut cell, 500, 1000, 1000);
+        let stub = cell.shapes[0].rect;
+        assert!(stub.area_nm2() >= 144_000);
+        assert_eq!(stub.width(), WIRE);
+    }
+}
