@@ -2,7 +2,9 @@
 //! and its layout come from the same `Gate` value, and its name carries
 //! its sizes, so two gates of one name are the same cell.
 
-use crate::layout::Library;
+use crate::cells::gate_layout;
+use crate::layout::{Library, Rect};
+use crate::lef::PinKind;
 use crate::netlist::{MosKind, Subckt};
 
 pub const LENGTH_NM: i64 = 130;
@@ -110,8 +112,35 @@ impl Gate {
         Ok(())
     }
 
-    /// The layout: the gate's own cell, top first, in a library.
+    /// The layout: the gate's own cell, alone in a library.
     pub fn layout(&self) -> Result<Library, String> {
-        Err(format!("{}: the gate layout is not drawn yet", self.name()))
+        let mut library = Library::default();
+        library.add(gate_layout::draw(self)?);
+        Ok(library)
+    }
+
+    /// Pin kinds for the LEF abstract. The LEF writer has no output kind,
+    /// so Y is written as inout.
+    pub fn pins(&self) -> Vec<(&'static str, PinKind)> {
+        let mut pins: Vec<(&'static str, PinKind)> = self.inputs().iter().map(|name| (*name, PinKind::Input)).collect();
+        pins.extend([("Y", PinKind::Inout), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
+        pins
+    }
+
+    /// The Metal1 pads of the signal pins (inputs and Y), in the gate's own
+    /// coordinates. Each takes a Via1 at its centre.
+    pub fn pin_rects(&self) -> Result<Vec<(&'static str, Rect)>, String> {
+        let library = self.layout()?;
+        let cell = library.get(&self.name())?;
+        let mut pins = Vec::new();
+        for name in self.inputs().iter().chain(&["Y"]) {
+            let label = cell
+                .labels
+                .iter()
+                .find(|l| l.text == *name)
+                .ok_or_else(|| format!("{}: pin {name} is not labelled", self.name()))?;
+            pins.push((*name, label.rect));
+        }
+        Ok(pins)
     }
 }

@@ -1,3 +1,4 @@
+pub mod gate_layout;
 pub mod gates;
 pub mod rc_line;
 pub mod tracking_row;
