@@ -1,0 +1,102 @@
+use std::collections::BTreeSet;
+
+use abbtrack::blocks::tracking;
+use abbtrack::cells::gate_layout::{PIN_HEIGHT, PIN_WIDTH, RAIL_WIDTH, ROW_HEIGHT, WIDTH_GRID};
+use abbtrack::cells::gates::Gate;
+
+fn block_gates() -> Vec<Gate> {
+    let g = tracking::GATES;
+    vec![
+        g.driver_in,
+        g.driver_out,
+        g.clock,
+        g.and,
+        g.threshold_drop,
+        g.inverter,
+        g.buffer_in,
+        g.buffer_out,
+        g.nor,
+        Gate::nand2(500, 1000),
+    ]
+}
+
+#[test]
+fn netlists_match_expected_subcircuits() {
+    let gates = [
+        Gate::inverter(500, 1000),
+        Gate::nand2(500, 1000),
+        Gate::nor2(1000, 2000),
+        Gate::threshold_drop(1000, 500, 500),
+    ];
+    for gate in gates {
+        let name = gate.name();
+        let expected = std::fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
+        let expected = expected.replace("0.1.0", env!("CARGO_PKG_VERSION"));
+        assert_eq!(gate.netlist().to_spice(), expected, "{name}");
+    }
+}
+
+#[test]
+fn block_gates_draw_inside_a_common_row() {
+    for gate in block_gates() {
+        let name = gate.name();
+        let library = gate.layout().unwrap_or_else(|e| panic!("{e}"));
+        library.check(&name).unwrap();
+        let cell = library.get(&name).unwrap();
+        assert_eq!(cell.boundary.height(), ROW_HEIGHT, "{name}");
+        assert_eq!((cell.boundary.x0, cell.boundary.y0), (0, 0), "{name}");
+        assert_eq!(cell.boundary.width() % WIDTH_GRID, 0, "{name}");
+
+        let labels: BTreeSet<&str> = cell.labels.iter().map(|l| l.text.as_str()).collect();
+        let ports: BTreeSet<&str> = gate.ports().into_iter().collect();
+        assert_eq!(labels, ports, "{name}");
+        assert_eq!(cell.labels.len(), ports.len(), "{name}");
+
+        let flat = library.flatten(&name).unwrap();
+        assert!(flat.iter().all(|s| cell.boundary.contains(&s.rect)), "{name}");
+    }
+}
+
+#[test]
+fn pins_take_a_via_apart_from_each_other_and_the_rails() {
+    for gate in block_gates() {
+        let name = gate.name();
+        let pins = gate.pin_rects().unwrap();
+        let width = gate.layout().unwrap().get(&name).unwrap().boundary.width();
+        assert_eq!(pins.len(), gate.inputs().len() + 1, "{name}");
+        for (pin, rect) in &pins {
+            assert!(rect.width() >= PIN_WIDTH && rect.height() >= PIN_HEIGHT, "{name} {pin}");
+            assert!(rect.y0 > RAIL_WIDTH && rect.y1 < ROW_HEIGHT - RAIL_WIDTH, "{name} {pin}");
+            let x = rect.center().0;
+            assert!(x >= 240 && x <= width - 240, "{name} {pin}");
+        }
+        for (index, (a, first)) in pins.iter().enumerate() {
+            for (b, second) in &pins[index + 1..] {
+                let apart = (first.center().0 - second.center().0).abs();
+                assert!(apart >= 480, "{name}: {a} and {b} are {apart} nm apart");
+            }
+        }
+    }
+}
+
+#[test]
+fn widths_at_the_limits() {
+    assert!(Gate::inverter(20_000, 20_000).layout().is_ok());
+    assert!(Gate::nor2(150, 150).layout().is_ok());
+
+    let past = Gate::inverter(20_005, 20_000).layout().unwrap_err();
+    assert!(past.contains("20 um"), "{past}");
+    let unfolded = Gate::inverter(150, 20_000).layout().unwrap_err();
+    assert!(unfolded.contains("no folding fits"), "{unfolded}");
+    let pass = Gate::threshold_drop(300, 600, 1_200).layout().unwrap_err();
+    assert!(pass.contains("0.69 um"), "{pass}");
+}
+
+#[test]
+fn garbled_widths_fail() {
+    for gate in
+        [Gate::inverter(-500, 1000), Gate::nand2(0, 0), Gate::nor2(502, 1000), Gate::threshold_drop(1000, 500, 0)]
+    {
+        assert!(gate.layout().is_err(), "{}", gate.name());
+    }
+}
