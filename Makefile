@@ -3,11 +3,12 @@
 CARGO ?= cargo
 SIGNOFF ?= signoff
 
-SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs')
+SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs') benches/tracking.sp
 TOOL := build/bin/abbtrack
 CELLS := build/cells
-VIEWS := $(CELLS)/spice/bitcell.spice $(CELLS)/spice/bitcell_tile.spice \
-	$(CELLS)/gds/bitcell_tile.gds $(CELLS)/lef/bitcell_tile.lef
+INSTANCES := sram16x4 sram16x16
+# every view and filled bench is written in one run of the tool
+VIEWS := $(CELLS)/written
 CONFIGS := signoff/sram16x4.toml signoff/sram16x16.toml
 
 # Runs a command in a subshell, prints its wall time and keeps its exit status.
@@ -27,8 +28,9 @@ $(TOOL): target/release/abbtrack
 	install -D -m 755 $< $@
 
 # views
-$(VIEWS) &: $(TOOL)
-	$(TOOL) cells --out $(CELLS)
+$(VIEWS): $(TOOL)
+	$(TOOL) cells --out $(CELLS) $(addprefix --instance ,$(INSTANCES)) > $(CELLS).list
+	mv $(CELLS).list $@
 
 # Both sign-off runs go ahead even when the first fails, and the recipe fails
 # at the end. They run one after the other because each uses every core.

@@ -7,7 +7,6 @@ use std::path::{Path, PathBuf};
 
 use crate::bitcell;
 use crate::blocks::tracking;
-use crate::cells::gates::Gate;
 use crate::cells::{rc_line, tracking_row};
 use crate::instance::Instance;
 use crate::layout::Library;
@@ -54,12 +53,6 @@ fn layout_views(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Resul
     ])
 }
 
-fn gate_pins(gate: &Gate) -> Vec<(&'static str, PinKind)> {
-    let mut pins: Vec<(&str, PinKind)> = gate.inputs().iter().map(|name| (*name, PinKind::Input)).collect();
-    pins.extend([("Y", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
-    pins
-}
-
 pub const TRACKING_PINS: [(&str, PinKind); 6] = [
     ("CLK", PinKind::Input),
     ("X", PinKind::Output),
@@ -68,9 +61,6 @@ pub const TRACKING_PINS: [(&str, PinKind); 6] = [
     ("VDD", PinKind::Power),
     ("VSS", PinKind::Ground),
 ];
-
-const ROW_PINS: [(&str, PinKind); 3] = [("TWL", PinKind::Input), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
-const LINE_PINS: [(&str, PinKind); 3] = [("IN", PinKind::Input), ("OUT", PinKind::Output), ("VSS", PinKind::Ground)];
 
 /// The bench template, filled with an instance's name.
 pub fn tracking_bench(instance: &Instance) -> String {
@@ -85,12 +75,12 @@ pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, Strin
     let mut views: Views = tracking::netlists(instance, sizes, gates)?.iter().map(spice_view).collect();
 
     for gate in tracking::used_gates(sizes, gates) {
-        views.extend(layout_views(&gate.layout()?, &gate.name(), &gate_pins(&gate))?);
+        views.extend(layout_views(&gate.layout()?, &gate.name(), &gate.pins())?);
     }
     let row = tracking_row::row_layout(instance.columns)?;
-    views.extend(layout_views(&row, &tracking_row::row_name(instance.columns), &ROW_PINS)?);
+    views.extend(layout_views(&row, &tracking_row::row_name(instance.columns), &tracking_row::PINS)?);
     let line = rc_line::layout(&sizes.rc)?;
-    views.extend(layout_views(&line, &rc_line::name(&sizes.rc), &LINE_PINS)?);
+    views.extend(layout_views(&line, &rc_line::name(&sizes.rc), &rc_line::PINS)?);
     let block = tracking::layout(instance, sizes, gates)?;
     views.extend(layout_views(&block, &tracking::name(instance), &TRACKING_PINS)?);
 

@@ -33,18 +33,33 @@ pub fn via(cell: &mut Cell, layer: Layer, x: i32, y: i32) {
     cell.rect(layer, Rect::centered(x, y, VIA, VIA));
 }
 
+/// How far each end of a wire of this length must grow, on the grid.
+fn grow_to_minimum(length: i32) -> i32 {
+    let short = (MIN_LENGTH - length).max(0);
+    let step = 2 * crate::layout::GRID_NM;
+    (short + step - 1) / step * crate::layout::GRID_NM
+}
+
 /// A vertical Metal2 wire between two via centres.
 pub fn metal2_vertical(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
     let (low, high) = (y0.min(y1) - END, y0.max(y1) + END);
-    let grow = (MIN_LENGTH - (high - low)).max(0);
-    cell.rect(Layer::Metal2, Rect::new(x - WIRE / 2, low - grow / 2 - grow % 2, x + WIRE / 2, high + grow / 2));
+    let grow = grow_to_minimum(high - low);
+    cell.rect(Layer::Metal2, Rect::new(x - WIRE / 2, low - grow, x + WIRE / 2, high + grow));
 }
 
 /// A horizontal Metal3 wire between two via centres.
 pub fn metal3_horizontal(cell: &mut Cell, y: i32, x0: i32, x1: i32) {
     let (low, high) = (x0.min(x1) - END, x0.max(x1) + END);
-    let grow = (MIN_LENGTH - (high - low)).max(0);
-    cell.rect(Layer::Metal3, Rect::new(low - grow / 2 - grow % 2, y - WIRE / 2, high + grow / 2, y + WIRE / 2));
+    let grow = grow_to_minimum(high - low);
+    cell.rect(Layer::Metal3, Rect::new(low - grow, y - WIRE / 2, high + grow, y + WIRE / 2));
+}
+
+/// Pins of different nets need a pitch between their verticals. Pins of
+/// one net may share a vertical, but a vertical offset by less than a
+/// pitch would put two overlapping vias on the track.
+pub fn too_close(a: &Pin, b: &Pin) -> bool {
+    let apart = (a.x - b.x).abs();
+    apart < PITCH && (a.net != b.net || apart != 0)
 }
 
 /// Routes `pins` through a channel whose lowest track lies at `y0`, one
@@ -55,7 +70,7 @@ pub fn channel(cell: &mut Cell, pins: &[Pin], y0: i32) -> Result<Vec<(String, i3
         if !matches!(a.layer, Layer::Metal1 | Layer::Metal2) {
             return Err(format!("pin of {} lies on {}, not Metal1 or Metal2", a.net, a.layer.name()));
         }
-        if let Some(b) = pins[index + 1..].iter().find(|b| b.net != a.net && (a.x - b.x).abs() < PITCH) {
+        if let Some(b) = pins[index + 1..].iter().find(|b| too_close(a, b)) {
             return Err(format!("pins of {} and {} are closer than {} nm in x", a.net, b.net, PITCH));
         }
     }
@@ -110,6 +125,10 @@ mod tests {
         close[1].x = 475;
         assert!(channel(&mut cell, &close, 1000).unwrap_err().contains("closer"));
         close[1].x = 480;
+        close[2].x = 5;
+        assert!(channel(&mut cell, &close, 1000).unwrap_err().contains("closer"));
+        close[2].x = 0;
+        assert!(channel(&mut Cell::new("c", Rect::new(0, 0, 3000, 6000)), &close, 1000).is_ok());
         close[1].layer = Layer::Metal3;
         assert!(channel(&mut cell, &close, 1000).is_err());
     }
@@ -118,8 +137,11 @@ mod tests {
     fn short_stubs_meet_the_smallest_area() {
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
         metal2_vertical(&mut cell, 500, 1000, 1000);
-        let stub = cell.shapes[0].rect;
-        assert!(stub.area_nm2() >= 144_000);
-        assert_eq!(stub.width(), WIRE);
+        metal3_horizontal(&mut cell, 1000, 500, 505);
+        for shape in &cell.shapes {
+            assert!(shape.rect.area_nm2() >= 144_000);
+            assert!(shape.rect.on_grid());
+            assert_eq!(shape.rect.width().min(shape.rect.height()), WIRE);
+        }
     }
 }

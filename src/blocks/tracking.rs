@@ -7,8 +7,10 @@
 
 use crate::cells::gates::Gate;
 use crate::cells::{rc_line, tracking_row};
+use crate::blocks::route::{self, Pin};
 use crate::instance::Instance;
-use crate::layout::Library;
+use crate::layers::Layer;
+use crate::layout::{Cell, Library, Rect};
 use crate::netlist::Subckt;
 use crate::sizes::Sizes;
 
@@ -80,9 +82,175 @@ pub fn used_gates(sizes: &Sizes, gates: &Gates) -> Vec<Gate> {
     used
 }
 
-/// The block's layout, top first.
-pub fn layout(instance: &Instance, _sizes: &Sizes, _gates: &Gates) -> Result<Library, String> {
-    Err(format!("{}: the block layout is not drawn yet", name(instance)))
+/// Left edge of the gate row and the upper cells; the two supply straps
+/// run on Metal2 to its left.
+const STRAP_VSS: i32 = 350;
+const STRAP_VDD: i32 = 950;
+const STRAP_WIDTH: i32 = 300;
+const FIRST_X: i32 = 1440;
+/// Space between the gate row's top and the lowest track, and between the
+/// highest track and the upper cells.
+const CHANNEL_MARGIN: i32 = 720;
+/// Space between the tracking row and the RC line.
+const LINE_GAP: i32 = 1440;
+
+/// One placed gate with the nets on its pins, inputs first.
+struct Placed {
+    gate: Gate,
+    nets: Vec<String>,
+}
+
+/// The gates in the order they are placed along the row.
+fn row_order(sizes: &Sizes, gates: &Gates) -> Vec<Placed> {
+    let placed = |gate: Gate, _label: &str, nets: &[&str]| Placed {
+        gate,
+        nets: nets.iter().map(|n| n.to_string()).collect(),
+    };
+    let mut order = vec![
+        placed(gates.clock, "ck", &["CLK", "CLKB"]),
+        placed(gates.driver_in, "drv0", &["CLK", "TWLB"]),
+        placed(gates.driver_out, "drv1", &["TWLB", "TWL"]),
+        placed(gates.and, "and", &["CLKB", "TWLB", "GD0"]),
+    ];
+    let mut input = "GD0".to_string();
+    for (index, (stage, output)) in chain(sizes, gates).into_iter().enumerate() {
+        order.push(placed(stage, &format!("gd{index}"), &[&input, &output]));
+        input = output;
+    }
+    order.push(placed(gates.nor, "nor", &["TWL_GD", "TWL_RC", "X"]));
+    order.push(placed(gates.buffer_out, "buf1", &["RCB", "TWL_RC"]));
+    order.push(placed(gates.buffer_in, "buf0", &["RCE", "RCB"]));
+    order
+}
+
+fn label_centres(library: &Library, cell: &str, text: &str) -> Result<Vec<(i32, i32, Layer)>, String> {
+    let found: Vec<(i32, i32, Layer)> = library
+        .get(cell)?
+        .labels
+        .iter()
+        .filter(|l| l.text == text)
+        .map(|l| {
+            let (x, y) = l.rect.center();
+            (x, y, l.layer)
+        })
+        .collect();
+    if found.is_empty() {
+        return Err(format!("{cell} has no label {text}"));
+    }
+    Ok(found)
+}
+
+/// The block's layout, top first: the gates in one row at the bottom, a
+/// routing channel of Metal3 tracks above it, and the tracking row and the
+/// RC line side by side on top.
+pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Library, String> {
+    sizes.check()?;
+    let top = name(instance);
+    let mut library = Library::default();
+    let mut pins: Vec<Pin> = Vec::new();
+
+    // gate row
+    let order = row_order(sizes, gates);
+    let mut x = FIRST_X;
+    let mut placements = Vec::new();
+    let mut gate_height = 0;
+    for placed in &order {
+        let drawn = placed.gate.layout()?;
+        let cell = drawn.get(&placed.gate.name())?.clone();
+        gate_height = cell.boundary.height();
+        for ((_, rect), net) in placed.gate.pin_rects()?.into_iter().zip(&placed.nets) {
+            let (px, py) = rect.center();
+            pins.push(Pin::new(net, x + px, py, Layer::Metal1));
+        }
+        placements.push((cell.clone(), x));
+        x += cell.boundary.width();
+        library.add(cell);
+    }
+    let row_end = x;
+
+    // upper cells, moved right until no pin comes too close to another net's
+    let row = tracking_row::row_layout(instance.columns)?;
+    let row_name = tracking_row::row_name(instance.columns);
+    let line = rc_line::layout(&sizes.rc)?;
+    let line_name = rc_line::name(&sizes.rc);
+    let row_cell = row.get(&row_name)?.clone();
+    let line_cell = line.get(&line_name)?.clone();
+    let twl = label_centres(&row, &row_name, "TWL")?;
+    let near = *twl.iter().min_by_key(|p| p.0).unwrap();
+    let far = *twl.iter().max_by_key(|p| p.0).unwrap();
+    let line_in = label_centres(&line, &line_name, "IN")?[0];
+    let line_out = label_centres(&line, &line_name, "OUT")?[0];
+    let nets = 12 + chain(sizes, gates).len() as i32;
+    let upper_y = gate_height + 2 * CHANNEL_MARGIN + nets * route::PITCH;
+    let mut row_x = FIRST_X;
+    let upper_pins = loop {
+        let line_x = row_x + row_cell.boundary.width() + LINE_GAP;
+        let upper = vec![
+            Pin::new("TWL", row_x + near.0, upper_y + near.1, near.2),
+            Pin::new("TWL_FAR", row_x + far.0, upper_y + far.1, far.2),
+            Pin::new("TWL_FAR", line_x + line_in.0, upper_y + line_in.1, line_in.2),
+            Pin::new("RCE", line_x + line_out.0, upper_y + line_out.1, line_out.2),
+        ];
+        let clash = upper.iter().any(|u| pins.iter().any(|p| route::too_close(p, u)));
+        if !clash {
+            break upper;
+        }
+        row_x += crate::layout::GRID_NM * 48;
+        if row_x > row_end + 100_000 {
+            return Err(format!("{top}: no place for the tracking row clears the gate pins"));
+        }
+    };
+    let line_x = row_x + row_cell.boundary.width() + LINE_GAP;
+    pins.extend(upper_pins);
+
+    let width = (line_x + line_cell.boundary.width()).max(row_end) + FIRST_X / 2;
+    let height = upper_y + row_cell.boundary.height().max(line_cell.boundary.height());
+    let mut block = Cell::new(&top, Rect::new(0, 0, width, height));
+    for (cell, x) in &placements {
+        block.place(cell, *x, 0, false);
+    }
+    block.place(&row_cell, row_x, upper_y, false);
+    block.place(&line_cell, line_x, upper_y, false);
+    for cell in row.cells.values().chain(line.cells.values()) {
+        library.add(cell.clone());
+    }
+
+    // signal routing
+    let tracks = route::channel(&mut block, &pins, gate_height + CHANNEL_MARGIN)?;
+    let mut labelled = 0;
+    for (net, y) in &tracks {
+        if ["CLK", "X", "TWL_GD", "TWL_RC"].contains(&net.as_str()) {
+            let x = pins.iter().filter(|p| p.net == *net).map(|p| p.x).min().unwrap_or(0);
+            block.label(Layer::Metal3, net, Rect::centered(x, *y, 100, 100));
+            labelled += 1;
+        }
+    }
+    if labelled != 4 {
+        return Err(format!("{top}: a port has no track"));
+    }
+
+    // supplies: Metal1 rails reach two Metal2 straps on the left
+    let rail = 480;
+    block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, FIRST_X, rail));
+    block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, FIRST_X, gate_height));
+    block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, upper_y, row_x, upper_y + 280));
+    let row_vdd = upper_y + row_cell.boundary.height();
+    block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_vdd - 160, row_x, row_vdd));
+    block.rect(Layer::Metal1, Rect::centered(STRAP_VDD, row_vdd - 145, STRAP_WIDTH, 290));
+    for (x, y) in [(STRAP_VSS, rail / 2), (STRAP_VSS, upper_y + 140), (STRAP_VDD, gate_height - rail / 2), (STRAP_VDD, row_vdd - 145)] {
+        route::via(&mut block, Layer::Via1, x, y);
+    }
+    block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, upper_y + 280));
+    block.rect(Layer::Metal2, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, STRAP_VDD + STRAP_WIDTH / 2, row_vdd));
+    block.label(Layer::Metal2, "VSS", Rect::centered(STRAP_VSS, upper_y / 2, 100, 100));
+    block.label(Layer::Metal2, "VDD", Rect::centered(STRAP_VDD, upper_y / 2, 100, 100));
+
+    // the RC line's ground joins the row's ground rail
+    block.rect(Layer::Metal1, Rect::new(row_x + row_cell.boundary.width() - 400, upper_y + 50, line_x + 300, upper_y + 280));
+
+    library.add(block);
+    library.check(&top)?;
+    Ok(library)
 }
 
 /// Every subcircuit of the block, the block first, each once.

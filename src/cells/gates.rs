@@ -119,11 +119,10 @@ impl Gate {
         Ok(library)
     }
 
-    /// Pin kinds for the LEF abstract. The LEF writer has no output kind,
-    /// so Y is written as inout.
+    /// Pin kinds for the LEF abstract.
     pub fn pins(&self) -> Vec<(&'static str, PinKind)> {
         let mut pins: Vec<(&'static str, PinKind)> = self.inputs().iter().map(|name| (*name, PinKind::Input)).collect();
-        pins.extend([("Y", PinKind::Inout), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
+        pins.extend([("Y", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
         pins
     }
 

@@ -29,7 +29,7 @@ pub fn netlist(line: &RcLine) -> Subckt {
     cell
 }
 
-pub const PINS: [(&str, PinKind); 3] = [("IN", PinKind::Input), ("OUT", PinKind::Inout), ("VSS", PinKind::Ground)];
+pub const PINS: [(&str, PinKind); 3] = [("IN", PinKind::Input), ("OUT", PinKind::Output), ("VSS", PinKind::Ground)];
 
 /// rppd sheet resistance (RSRPPD) and metal-to-body resistance of one head
 /// (RCRPPD), targets of the SG13G2 Process Specification, section 2.8.
