@@ -35,7 +35,7 @@ pub const PROTOTYPE: Sizes = Sizes {
     variable_cells: 5,
     footer_nm: 4000,
     gd: GdChain { threshold_drop: 1, inverters: 1 },
-    rc: RcLine { segments: 6, width_nm: 500, length_nm: 5000, load_width_nm: 2000, load_length_nm: 300 },
+    rc: RcLine { segments: 6, width_nm: 500, length_nm: 5000, load_width_nm: 2000, load_length_nm: 200 },
 };
 
 /// Bounds that keep a block drawable and its bench meaningful.

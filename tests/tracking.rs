@@ -61,7 +61,7 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
     let names: BTreeSet<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(library.structs[0].name, "sram16x4_tracking");
     let mut expected: BTreeSet<String> = tracking::used_gates(&PROTOTYPE, &tracking::GATES).iter().map(|g| g.name()).collect();
-    for cell in ["sram16x4_tracking", "tracking_row_c4", "twl_load", "tracking_row_tap", "bitcell", "rc_line_6x5000_w500_c2000x300"] {
+    for cell in ["sram16x4_tracking", "tracking_row_c4", "twl_load", "tracking_row_tap", "bitcell", "rc_line_6x5000_w500_c2000x200"] {
         expected.insert(cell.to_string());
     }
     assert_eq!(names, expected.iter().map(String::as_str).collect());
