@@ -15,10 +15,12 @@ meas tran rc_rise when v(twl_rc)=$&half rise=1
 meas tran x_fall when v(x)=$&half fall=1
 meas tran x_rise when v(x)=$&half rise=1
 meas tran gd_at_rc find v(twl_gd) at=$&rc_rise
+meas tran gd_peak max v(twl_gd) from=$&clk_rise to=$&clk_fall
 let rc_ps = (rc_rise - clk_rise) * 1e12
 let x_ps = (x_fall - clk_rise) * 1e12
 let gd_at_rc_mv = gd_at_rc * 1e3
+let gd_peak_mv = gd_peak * 1e3
 let x_recover_ps = (x_rise - clk_fall) * 1e12
-print rc_ps x_ps gd_at_rc_mv x_recover_ps
+print rc_ps x_ps gd_at_rc_mv gd_peak_mv x_recover_ps
 .endc
 .end
