@@ -31,7 +31,7 @@ pub const CELL_HEIGHT: i32 = 2460;
 pub const TAP_WIDTH: i32 = 800;
 
 // contact columns and poly lines
-const C: [i32; 5] = [255, 765, 1335, 1905, 2415];
+pub const C: [i32; 5] = [255, 765, 1335, 1905, 2415];
 const P: [i32; 4] = [510, 1050, 1620, 2160];
 
 // strips
@@ -42,16 +42,22 @@ const P_BOTTOM: i32 = 1850;
 const P_PAD: i32 = 300;
 const P_MID: i32 = P_BOTTOM + P_PAD / 2;
 
-const CONT: i32 = 160;
-const VIA: i32 = 190;
+pub const CONT: i32 = 160;
+pub const VIA: i32 = 190;
 const POLY: i32 = 130;
 const POLY_PAD: i32 = 300;
 
 // cross-couple contacts: gate_R (input Q) low, gate_L (input QB) high
 const CROSS_Q: (i32, i32) = (1515, 1150);
 const CROSS_QB: (i32, i32) = (1155, 1630);
-const WL_Y: i32 = 240;
+pub const WL_Y: i32 = 240;
 const N_CONT_Y: i32 = N_BOTTOM + 150;
+
+// Metal1 and well edges
+pub const N_METAL_BOTTOM: i32 = N_CONT_Y - 130;
+pub const STORAGE_TOP: i32 = P_MID + 130;
+pub const VDD_BOTTOM: i32 = CELL_HEIGHT - 150;
+pub const WELL_BOTTOM: i32 = 1400;
 
 pub const PORTS: [&str; 7] = ["WL", "BL", "BLB", "VDD", "VSS", "Q", "QB"];
 
@@ -128,10 +134,10 @@ pub fn bitcell_layout() -> Cell {
 
     // Metal1: wordline, supply rail and local nets
     cell.rect(Layer::Metal1, Rect::new(0, WL_Y - 80, CELL_WIDTH, WL_Y + 80));
-    cell.rect(Layer::Metal1, Rect::new(0, 2310, CELL_WIDTH, CELL_HEIGHT));
+    cell.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, CELL_WIDTH, CELL_HEIGHT));
     cell.rect(Layer::Metal1, Rect::new(C[2] - 130, P_MID - 80, C[2] + 130, CELL_HEIGHT));
     for x in [C[1], C[3]] {
-        cell.rect(Layer::Metal1, Rect::new(x - 80, N_CONT_Y - 130, x + 80, P_MID + 130));
+        cell.rect(Layer::Metal1, Rect::new(x - 80, N_METAL_BOTTOM, x + 80, STORAGE_TOP));
     }
     cell.rect(Layer::Metal1, Rect::new(C[1] - 80, CROSS_Q.1 - 80, CROSS_Q.0 + 130, CROSS_Q.1 + 80));
     cell.rect(Layer::Metal1, Rect::new(CROSS_QB.0 - 130, CROSS_QB.1 - 80, C[3] + 80, CROSS_QB.1 + 80));
@@ -139,17 +145,17 @@ pub fn bitcell_layout() -> Cell {
     // bitline and ground landings, Via1 and Metal2
     let landing_y = 840;
     for x in [C[0], C[4]] {
-        cell.rect(Layer::Metal1, Rect::new(x - 105, N_CONT_Y - 130, x + 105, landing_y + 145));
+        cell.rect(Layer::Metal1, Rect::new(x - 105, N_METAL_BOTTOM, x + 105, landing_y + 145));
         via1(&mut cell, x, landing_y);
     }
-    cell.rect(Layer::Metal1, Rect::new(C[2] - 160, N_CONT_Y - 130, C[2] + 160, 815));
+    cell.rect(Layer::Metal1, Rect::new(C[2] - 160, N_METAL_BOTTOM, C[2] + 160, 815));
     via1(&mut cell, C[2], 670);
     for x in [C[0], C[2], C[4]] {
         cell.rect(Layer::Metal2, Rect::new(x - 100, 0, x + 100, CELL_HEIGHT));
     }
 
     // wells and implant
-    cell.rect(Layer::NWell, Rect::new(0, 1400, CELL_WIDTH, CELL_HEIGHT));
+    cell.rect(Layer::NWell, Rect::new(0, WELL_BOTTOM, CELL_WIDTH, CELL_HEIGHT));
     cell.rect(Layer::PSd, Rect::new(0, 1500, CELL_WIDTH, CELL_HEIGHT));
     cell
 }
@@ -181,10 +187,10 @@ pub fn tap_layout() -> Cell {
     via1(&mut cell, vss_x, 4140);
 
     // n-well tie under the shared VDD rail
-    cell.rect(Layer::NWell, Rect::new(0, 1400, TAP_WIDTH, height - 1400));
+    cell.rect(Layer::NWell, Rect::new(0, WELL_BOTTOM, TAP_WIDTH, height - WELL_BOTTOM));
     cell.rect(Layer::Activ, Rect::new(300, CELL_HEIGHT - 200, 650, CELL_HEIGHT + 200));
     contact(&mut cell, 475, CELL_HEIGHT);
-    cell.rect(Layer::Metal1, Rect::new(0, 2310, TAP_WIDTH, height - 2310));
+    cell.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, TAP_WIDTH, height - VDD_BOTTOM));
 
     cell.rect(Layer::Metal2, Rect::new(vss_x - 100, 0, vss_x + 100, height));
     cell

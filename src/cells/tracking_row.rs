@@ -2,7 +2,9 @@
 //! storage nodes and bitlines are tied, so that the TWL sees the gate and
 //! wire load of a real wordline and nothing in the row ever switches.
 
-use crate::bitcell::{self, CELL_HEIGHT, CELL_WIDTH};
+use crate::bitcell::{
+    self, C, CELL_HEIGHT, CELL_WIDTH, CONT, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, VIA, WELL_BOTTOM, WL_Y,
+};
 use crate::instance::MAX_COLUMNS;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -30,23 +32,10 @@ pub const LATCH_UP_REACH: i32 = 20_000;
 
 pub const PINS: [(&str, PinKind); 3] = [("TWL", PinKind::Input), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
 
-// bitcell contact columns and rows (bitcell coordinates)
-const BL_X: i32 = 255;
-const VSS_X: i32 = 1335;
-const QB_X: i32 = 1905;
-const BLB_X: i32 = 2415;
-const N_METAL_BOTTOM: i32 = 500;
-const STORAGE_TOP: i32 = 2130;
-const WL_BOTTOM: i32 = 160;
-const VDD_BOTTOM: i32 = 2310;
-const WELL_BOTTOM: i32 = 1400;
-
-const CONT: i32 = 160;
-const VIA: i32 = 190;
-
 // rails and ties (row coordinates)
 const VSS_TOP: i32 = 280;
 const RAIL_VIA_Y: i32 = 175;
+const TWL_PAD_BOTTOM: i32 = CELL_Y + WL_Y - 80;
 const TWL_PAD_TOP: i32 = CELL_Y + 370;
 const P_TIE: Rect = Rect { x0: 80, y0: 30, x1: 720, y1: 330 };
 const N_TIE: Rect = Rect { x0: 240, y0: 2000, x1: 560, y1: 2400 };
@@ -90,13 +79,13 @@ pub fn load_layout() -> Cell {
 
     // BL and Q to VSS, QB and BLB to VDD
     let bar = |x0: i32, x1: i32| Rect::new(x0, up(N_METAL_BOTTOM), x1, up(N_METAL_BOTTOM + 160));
-    load.rect(Layer::Metal1, bar(BL_X - 105, VSS_X + 160));
-    load.rect(Layer::Metal1, bar(QB_X - 80, BLB_X + 105));
-    load.rect(Layer::Metal1, Rect::new(QB_X - 80, up(STORAGE_TOP), QB_X + 80, up(VDD_BOTTOM)));
+    load.rect(Layer::Metal1, bar(C[0] - 105, C[2] + 160));
+    load.rect(Layer::Metal1, bar(C[3] - 80, C[4] + 105));
+    load.rect(Layer::Metal1, Rect::new(C[3] - 80, up(STORAGE_TOP), C[3] + 80, up(VDD_BOTTOM)));
 
     // VSS line down to the rail
-    load.rect(Layer::Metal2, Rect::new(VSS_X - 145, RAIL_VIA_Y - VIA / 2 - 5, VSS_X + 145, CELL_Y));
-    load.rect(Layer::Via1, Rect::centered(VSS_X, RAIL_VIA_Y, VIA, VIA));
+    load.rect(Layer::Metal2, Rect::new(C[2] - 145, RAIL_VIA_Y - VIA / 2 - 5, C[2] + 145, CELL_Y));
+    load.rect(Layer::Via1, Rect::centered(C[2], RAIL_VIA_Y, VIA, VIA));
     load
 }
 
@@ -105,7 +94,7 @@ pub fn load_layout() -> Cell {
 pub fn tap_layout() -> Cell {
     let mut tap = Cell::new(TAP, Rect::new(0, 0, TAP_WIDTH, ROW_HEIGHT));
     rails(&mut tap, TAP_WIDTH);
-    tap.rect(Layer::Metal1, Rect::new(0, up(WL_BOTTOM), TAP_WIDTH, TWL_PAD_TOP));
+    tap.rect(Layer::Metal1, Rect::new(0, TWL_PAD_BOTTOM, TAP_WIDTH, TWL_PAD_TOP));
 
     // substrate tie
     tap.rect(Layer::Activ, P_TIE);
@@ -169,7 +158,7 @@ pub fn row_layout(columns: u32) -> Result<Library, String> {
 
     // pins in the end taps, TWL on its via landings
     let pin = |x: i32, y: i32| Rect::centered(x, y, 100, 100);
-    let twl_y = (up(WL_BOTTOM) + TWL_PAD_TOP) / 2;
+    let twl_y = (TWL_PAD_BOTTOM + TWL_PAD_TOP) / 2;
     row.label(Layer::Metal1, "TWL", pin(TAP_WIDTH / 2, twl_y));
     row.label(Layer::Metal1, "TWL", pin(width - TAP_WIDTH / 2, twl_y));
     row.label(Layer::Metal1, "VDD", pin(TAP_WIDTH / 2, (up(VDD_BOTTOM) + ROW_HEIGHT) / 2));
