@@ -106,3 +106,53 @@ At tt the read current spreads over 70.0 uA to 79.5 uA in the 16 samples, a
 sigma over mean of 0.034. Both stretch rows are met (read SNM at least 100 mV,
 read-current spread at most 0.1). The read currents at ff_hot and ss_cold are
 close to the 102 uA and 40 uA that the plan assumed for the replica timing.
+
+Tracking block
+==============
+
+Each instance has its own tracking block, ``sram16x4_tracking`` and
+``sram16x16_tracking``, which turns the rising CLK edge into node X. Its
+circuit, layout and figures at the three corners are in our note Tracking
+block. The blocks measure 29.08 um by 25.92 um and 58.08 um by 25.92 um. The
+simulated figures below come from ``signoff sim signoff/NAME.toml tracking
+--corner CORNER`` on the extracted blocks at commit ``d11b518``, and the drawn
+resistance from the unit tests of the RC line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sram16x4
+     - sram16x16
+   * - CLK to TWL_RC at tt, simulated
+     - 619 ps
+     - 701 ps
+   * - CLK to TWL_RC at tt, hand calculation
+     - 604 ps
+     - 604 ps
+   * - RC line resistance, drawn and by hand
+     - 16.44 kohm
+     - 16.44 kohm
+   * - CLK to X at ff_hot (GD tap)
+     - 216.7 ps
+     - 216.5 ps
+   * - CLK to X at ss_cold (RC tap)
+     - 1000.7 ps
+     - 1124.5 ps
+   * - CLK fall to X rise, worst corner (ss_cold)
+     - 976.9 ps
+     - 1097.9 ps
+
+The hand calculation takes the line's Elmore delay from the kit's ``rppd``
+sheet and head resistance and the line's capacitance, plus four FO4 delays
+for the TWL driver and the far-end buffer. It does not count the load of the
+tracking row, which is why ``sram16x16`` lies further from it.
+
+Clock
+=====
+
+The whole self-timed access must end within the CLK high time, and X must be
+back high before the next rising edge. Until the instances are built and
+characterized, the datasheet sets the minimum CLK low time to 1.5 ns, the CLK
+high time that the plan expects the benches to need at ss_cold. The tracking
+block's X recovery is checked against it in our sign-off configurations.

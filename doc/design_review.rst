@@ -40,7 +40,12 @@ a schematic prototype of the fixed plan.
        a non-zero exit. Compare on the extracted netlist gives at least 50 ps of
        push-out at ff_hot and a penalty within 10 ps at ss_cold. Pending row
        ``review:R1``.
-     - not built yet
+     - partly built. The tracking block's GD chain has one threshold-drop
+       stage. On the extracted block it takes X down 216.5 ps after CLK at
+       ff_hot and 474.1 ps at tt, and at ss_cold TWL_GD stays below 20 mV for
+       3 ns, while our FO4 inverter is 2.2 times slower at ss_cold than at
+       ff_hot (note Tracking block, section Gate delay against the GD chain).
+       The table, the sizing test and the compare runs do not exist yet.
    * - R2: X is slower than a light RBL at FF
      - high
      - Before any GD stage, the AND, one inverter and the NOR take about 95 ps
@@ -142,7 +147,10 @@ a schematic prototype of the fixed plan.
        at ff_hot and no penalty at ss_cold.
      - The read bench prints ``x_lag_ps`` at every ss_cold sample, and compare
        prints the push-out at ff_hot. Pending row ``review:R8``.
-     - not built yet
+     - partly built. The tracking block drives the TWL from CLK and starts the
+       GD chain from the clock with the AND folded into a NOR2, and its bench
+       shows X falling at every corner with CLK held high. The read and compare
+       benches do not exist yet.
 
 Findings R9 to R12
 ==================
@@ -261,9 +269,11 @@ faults were found.
      - The tracking bench reports the TWL_GD voltage when TWL_RC crosses
        VDD/2, which exists at every corner. It is above VDD/2 at ff_hot and
        below VDD/2 at ss_cold.
-     - The tracking bench at tt, ff_hot and ss_cold. Pending row
-       ``review:R14``.
-     - not built yet
+     - The tracking bench at tt, ff_hot and ss_cold.
+     - built. ``signoff run`` on both configurations runs the tracking bench on
+       the extracted block at the three corners. It prints ``gd_at_rc_mv``,
+       and the stretch rows ``tracking_gd_first`` (at least 660 mV at ff_hot)
+       and ``tracking_rc_first`` (at most 540 mV at ss_cold) were met.
    * - R15: the early-precharge patch may not fail the pattern row
      - medium
      - DONE lowers WLEN and raises SAE at about the same time. A precharge that
@@ -304,10 +314,13 @@ faults were found.
        and CI runs the pattern once per corner at the limits that they found.
      - The budget table and the stage times that ``.ci/run`` prints. Pending
        row ``review:R17``.
-     - not built yet
+     - partly built. The tracking bench was timed on two cores (note Tracking
+       block, section Budget). The budget table and the pattern runs do not
+       exist yet.
 
 One more point of this review was taken. Every block that holds
 bitcell-outline cells (the tracking row, the replica column and the column)
 needs tap cells, for the reason given in R4. The drc and lvs checks of
-``signoff run`` cover it on each of these blocks, and none of them is a cell of
-the sign-off configurations yet.
+``signoff run`` cover it on each of these blocks. The tracking row is a cell of
+both sign-off configurations, on its own and inside the tracking block, and
+passes both. The replica column and the column are not built yet.

@@ -147,3 +147,24 @@ fn bad_instance_and_size_options_fail_and_write_nothing() {
     }
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn cells_with_an_instance_writes_its_tracking_block() {
+    let out = scratch("instance");
+    let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap(), "--instance", "sram16x4", "--instance", "sram16x4"]);
+    assert_eq!(code, 0, "{stderr}");
+    for name in [
+        "spice/sram16x4_tracking.spice",
+        "gds/sram16x4_tracking.gds",
+        "lef/sram16x4_tracking.lef",
+        "spice/tracking_row_c4.spice",
+        "gds/tdinv_n1500_p500_s500.gds",
+        "benches/sram16x4/tracking.sp",
+    ] {
+        assert!(out.join(name).metadata().unwrap().len() > 0, "{name}");
+    }
+    let bench = std::fs::read_to_string(out.join("benches/sram16x4/tracking.sp")).unwrap();
+    assert!(bench.contains(" sram16x4_tracking\n") && !bench.contains('%'));
+    assert_eq!(files_under(&out).len(), stdout.lines().count(), "a file was written twice or left over");
+    std::fs::remove_dir_all(&out).unwrap();
+}

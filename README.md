@@ -2,7 +2,7 @@
 
 abbtrack generates small single-port SRAM instances on IHP SG13G2 whose sense and wordline timing comes from an adaptive replica bitline. At the fast corner a tracking wordline cuts part of the replica load early, so the sense enable moves out and the bitline differential grows, while at the slow corner the replica path behaves like a plain one and adds no delay. The first instances are `sram16x4` and `sram16x16`.
 
-This release builds the 6T bitcell and its tile with ties, as SPICE, GDS and LEF, and the cell bench that sign-off runs on it. The instances themselves are not built yet, and `signoff/pending` lists every row that is still open.
+This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X, with its gates, tracking row and RC line. Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
 
 ## Building and testing
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` builds the tool with `cargo build --release --locked`, installs it as `build/bin/abbtrack` and writes the cell views into `build/cells`. `make test` runs `cargo test --locked`, then `make`, then `signoff run` on `signoff/sram16x4.toml` and `signoff/sram16x16.toml` one after the other. Both sign-off runs go ahead even when the first one fails, and `make test` fails at the end if either did. The wall time of each stage is printed. `make clean` removes `build/` and `target/`.
+`make` builds the tool with `cargo build --release --locked`, installs it as `build/bin/abbtrack` and writes the views of both instances into `build/cells` (the list of files goes to `build/cells/written`). `make test` runs `cargo test --locked`, then `make`, then `signoff run` on `signoff/sram16x4.toml` and `signoff/sram16x16.toml` one after the other. Both sign-off runs go ahead even when the first one fails, and `make test` fails at the end if either did. The wall time of each stage is printed. `make clean` removes `build/` and `target/`.
 
 The views are written as follows:
 
@@ -23,6 +23,9 @@ The views are written as follows:
 | `build/cells/spice/bitcell_tile.spice` | the bitcell tile with its ties |
 | `build/cells/gds/bitcell_tile.gds` | layout of the tile |
 | `build/cells/lef/bitcell_tile.lef` | abstract of the tile |
+| `build/cells/spice/NAME_tracking.spice` | the tracking block of instance NAME, which includes the netlists of its gates (`inv_*`, `nor2_*`, `tdinv_*`), its tracking row (`tracking_row_cC`, `twl_load`) and its RC line (`rc_line_*`), one subcircuit to a file |
+| `build/cells/gds/CELL.gds`, `build/cells/lef/CELL.lef` | layout and abstract of the tracking block and of each gate, tracking row and RC line it places |
+| `build/cells/benches/NAME/tracking.sp` | the tracking bench filled for instance NAME |
 
 Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
 
@@ -32,10 +35,12 @@ CI runs `.ci/run`, which installs the Debian packages it needs, checks that the 
 
 | command | what it does |
 |---|---|
-| `abbtrack cells --out DIR [--kit ihp-sg13g2]` | writes the bitcell and tile netlists, the tile's GDS and its LEF into `DIR` |
+| `abbtrack cells --out DIR [--kit ihp-sg13g2] [--instance sramRxC ...]` | writes the bitcell and tile views into `DIR`, and for each instance its tracking block's views and filled bench |
+| `... [--threshold-drop N] [--gd-inverters N]` | sets the GD chain (default one threshold-drop stage and one inverter; each threshold-drop stage takes an inverter, further inverters come in pairs) |
+| `... [--rc-segments N] [--rc-length-um L]` | sets the RC line (default six segments of 5 um) |
 | `abbtrack snm FORCED_Q FORCED_QB` | reads the two butterfly sweeps of the cell bench and prints `read_snm_mv` |
 
-Bad input (an unknown kit, an unknown option, a folder that can't be written, a garbled sweep) gives a one-line error and a non-zero exit, and leaves no half-written file.
+Until the sizing step exists, the sizes are the prototype's of the plan, and the options above override them for a trial. Bad input (an unknown kit or option, an instance name that is not `sramRxC` with R a power of two from 16 to 256 and C from 1 to 64, a size out of range, a folder that can't be written, a garbled sweep) gives a one-line error and a non-zero exit, and leaves no half-written file.
 
 ## Required tools
 
@@ -64,8 +69,10 @@ Both are the newest versions that the registry serves. The lef21 writer ends eac
 
 | path | contents |
 |---|---|
-| `src/` | the `abbtrack` crate (command line, netlist model, layout, GDS and LEF writers) |
-| `benches/` | ngspice bench templates |
+| `src/` | the `abbtrack` crate (command line, sizes, netlist model, layout, GDS and LEF writers) |
+| `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line |
+| `src/blocks/` | one file for each block, and the channel router |
+| `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`) |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `tests/cases/` | inputs that we write ourselves |
-| `doc/` | the datasheet and the design review table |
+| `doc/` | the datasheet, the design review table and the note on the tracking block |
