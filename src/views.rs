@@ -24,18 +24,9 @@ pub fn cell_views() -> Result<Views, String> {
     let tile = bitcell::tile_netlist();
     bitcell.check(&[])?;
     tile.check(&[&bitcell])?;
-
-    let layout = bitcell::tile_layout();
-    let mut gds = Vec::new();
-    layout.to_gds(bitcell::TILE)?.write(&mut gds).map_err(|e| format!("GDS writer: {e:?}"))?;
-    let abstract_view = lef::to_text(&lef::abstract_of(&layout, bitcell::TILE, &bitcell::TILE_PINS)?)?;
-
-    Ok(vec![
-        (PathBuf::from("spice").join(format!("{}.spice", bitcell.name)), bitcell.to_spice().into_bytes()),
-        (PathBuf::from("spice").join(format!("{}.spice", tile.name)), tile.to_spice().into_bytes()),
-        (PathBuf::from("gds").join(format!("{}.gds", bitcell::TILE)), gds),
-        (PathBuf::from("lef").join(format!("{}.lef", bitcell::TILE)), abstract_view.into_bytes()),
-    ])
+    let mut views = vec![spice_view(&bitcell), spice_view(&tile)];
+    views.extend(layout_views(&bitcell::tile_layout(), bitcell::TILE, &bitcell::TILE_PINS)?);
+    Ok(views)
 }
 
 fn spice_view(cell: &Subckt) -> (PathBuf, Vec<u8>) {
@@ -52,15 +43,6 @@ fn layout_views(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Resul
         (PathBuf::from("lef").join(format!("{top}.lef")), abstract_view.into_bytes()),
     ])
 }
-
-pub const TRACKING_PINS: [(&str, PinKind); 6] = [
-    ("CLK", PinKind::Input),
-    ("X", PinKind::Output),
-    ("TWL_GD", PinKind::Output),
-    ("TWL_RC", PinKind::Output),
-    ("VDD", PinKind::Power),
-    ("VSS", PinKind::Ground),
-];
 
 /// The bench template, filled with an instance's name.
 pub fn tracking_bench(instance: &Instance) -> String {
@@ -82,7 +64,7 @@ pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, Strin
     let line = rc_line::layout(&sizes.rc)?;
     views.extend(layout_views(&line, &rc_line::name(&sizes.rc), &rc_line::PINS)?);
     let block = tracking::layout(instance, sizes, gates)?;
-    views.extend(layout_views(&block, &tracking::name(instance), &TRACKING_PINS)?);
+    views.extend(layout_views(&block, &tracking::name(instance), &tracking::PINS)?);
 
     views.push((
         PathBuf::from("benches").join(instance.name()).join("tracking.sp"),

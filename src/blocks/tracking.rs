@@ -11,10 +11,20 @@ use crate::blocks::route::{self, Pin};
 use crate::instance::Instance;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
+use crate::lef::PinKind;
 use crate::netlist::Subckt;
 use crate::sizes::Sizes;
 
 pub const PORTS: [&str; 6] = ["CLK", "X", "TWL_GD", "TWL_RC", "VDD", "VSS"];
+
+pub const PINS: [(&str, PinKind); 6] = [
+    ("CLK", PinKind::Input),
+    ("X", PinKind::Output),
+    ("TWL_GD", PinKind::Output),
+    ("TWL_RC", PinKind::Output),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
 
 /// Gate sizes of the block, in nanometres. These are design choices of the
 /// block, not outputs of the sizing step.
@@ -68,15 +78,45 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
         .collect()
 }
 
+/// One gate of the block with its instance name and the nets on its pins,
+/// inputs first and the output last.
+pub struct Stage {
+    pub gate: Gate,
+    pub label: String,
+    pub nets: Vec<String>,
+}
+
+/// Every gate of the block in the order it is placed along the gate row.
+/// The netlist and the layout both come from this list.
+pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
+    let stage = |gate: Gate, label: &str, nets: &[&str]| Stage {
+        gate,
+        label: label.to_string(),
+        nets: nets.iter().map(|n| n.to_string()).collect(),
+    };
+    let mut order = vec![
+        stage(gates.clock, "ck", &["CLK", "CLKB"]),
+        stage(gates.driver_in, "drv0", &["CLK", "TWLB"]),
+        stage(gates.driver_out, "drv1", &["TWLB", "TWL"]),
+        stage(gates.and, "and", &["CLKB", "TWLB", "GD0"]),
+    ];
+    let mut input = "GD0".to_string();
+    for (index, (gate, output)) in chain(sizes, gates).into_iter().enumerate() {
+        order.push(stage(gate, &format!("gd{index}"), &[&input, &output]));
+        input = output;
+    }
+    order.push(stage(gates.nor, "nor", &["TWL_GD", "TWL_RC", "X"]));
+    order.push(stage(gates.buffer_out, "buf1", &["RCB", "TWL_RC"]));
+    order.push(stage(gates.buffer_in, "buf0", &["RCE", "RCB"]));
+    order
+}
+
 /// The distinct gates of the block, in the order of first use.
 pub fn used_gates(sizes: &Sizes, gates: &Gates) -> Vec<Gate> {
-    let mut all = vec![gates.driver_in, gates.driver_out, gates.buffer_in, gates.buffer_out, gates.clock, gates.and];
-    all.extend(chain(sizes, gates).into_iter().map(|(gate, _)| gate));
-    all.push(gates.nor);
     let mut used: Vec<Gate> = Vec::new();
-    for gate in all {
-        if !used.contains(&gate) {
-            used.push(gate);
+    for stage in stages(sizes, gates) {
+        if !used.contains(&stage.gate) {
+            used.push(stage.gate);
         }
     }
     used
@@ -93,35 +133,6 @@ const FIRST_X: i32 = 1440;
 const CHANNEL_MARGIN: i32 = 720;
 /// Space between the tracking row and the RC line.
 const LINE_GAP: i32 = 1440;
-
-/// One placed gate with the nets on its pins, inputs first.
-struct Placed {
-    gate: Gate,
-    nets: Vec<String>,
-}
-
-/// The gates in the order they are placed along the row.
-fn row_order(sizes: &Sizes, gates: &Gates) -> Vec<Placed> {
-    let placed = |gate: Gate, _label: &str, nets: &[&str]| Placed {
-        gate,
-        nets: nets.iter().map(|n| n.to_string()).collect(),
-    };
-    let mut order = vec![
-        placed(gates.clock, "ck", &["CLK", "CLKB"]),
-        placed(gates.driver_in, "drv0", &["CLK", "TWLB"]),
-        placed(gates.driver_out, "drv1", &["TWLB", "TWL"]),
-        placed(gates.and, "and", &["CLKB", "TWLB", "GD0"]),
-    ];
-    let mut input = "GD0".to_string();
-    for (index, (stage, output)) in chain(sizes, gates).into_iter().enumerate() {
-        order.push(placed(stage, &format!("gd{index}"), &[&input, &output]));
-        input = output;
-    }
-    order.push(placed(gates.nor, "nor", &["TWL_GD", "TWL_RC", "X"]));
-    order.push(placed(gates.buffer_out, "buf1", &["RCB", "TWL_RC"]));
-    order.push(placed(gates.buffer_in, "buf0", &["RCE", "RCB"]));
-    order
-}
 
 fn label_centres(library: &Library, cell: &str, text: &str) -> Result<Vec<(i32, i32, Layer)>, String> {
     let found: Vec<(i32, i32, Layer)> = library
@@ -150,15 +161,15 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let mut pins: Vec<Pin> = Vec::new();
 
     // gate row
-    let order = row_order(sizes, gates);
+    let order = stages(sizes, gates);
     let mut x = FIRST_X;
     let mut placements = Vec::new();
     let mut gate_height = 0;
-    for placed in &order {
-        let drawn = placed.gate.layout()?;
-        let cell = drawn.get(&placed.gate.name())?.clone();
+    for stage in &order {
+        let drawn = stage.gate.layout()?;
+        let cell = drawn.get(&stage.gate.name())?.clone();
         gate_height = cell.boundary.height();
-        for ((_, rect), net) in placed.gate.pin_rects()?.into_iter().zip(&placed.nets) {
+        for ((_, rect), net) in stage.gate.pin_rects()?.into_iter().zip(&stage.nets) {
             let (px, py) = rect.center();
             pins.push(Pin::new(net, x + px, py, Layer::Metal1));
         }
@@ -259,32 +270,15 @@ pub fn netlists(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Vec
     let row = tracking_row::row_netlist(instance.columns);
     let line = rc_line::netlist(&sizes.rc);
     let mut block = Subckt::new(&name(instance), &PORTS);
-    let mut used: Vec<Gate> = Vec::new();
-    let mut gate = |block: &mut Subckt, label: &str, gate: Gate, nets: &[&str]| {
-        block.instance(label, &gate.netlist(), nets);
-        if !used.contains(&gate) {
-            used.push(gate);
-        }
-    };
-
-    // TWL driver, row and RC line
-    gate(&mut block, "drv0", gates.driver_in, &["CLK", "TWLB", "VDD", "VSS"]);
-    gate(&mut block, "drv1", gates.driver_out, &["TWLB", "TWL", "VDD", "VSS"]);
+    for stage in stages(sizes, gates) {
+        let mut nets: Vec<&str> = stage.nets.iter().map(String::as_str).collect();
+        nets.extend(["VDD", "VSS"]);
+        block.instance(&stage.label, &stage.gate.netlist(), &nets);
+    }
     block.instance("row", &row, &["TWL", "VDD", "VSS"]);
     block.instance("line", &line, &["TWL", "RCE", "VSS"]);
-    gate(&mut block, "buf0", gates.buffer_in, &["RCE", "RCB", "VDD", "VSS"]);
-    gate(&mut block, "buf1", gates.buffer_out, &["RCB", "TWL_RC", "VDD", "VSS"]);
 
-    // GD chain from the clock
-    gate(&mut block, "ck", gates.clock, &["CLK", "CLKB", "VDD", "VSS"]);
-    gate(&mut block, "and", gates.and, &["CLKB", "TWLB", "GD0", "VDD", "VSS"]);
-    let mut input = "GD0".to_string();
-    for (index, (stage, output)) in chain(sizes, gates).into_iter().enumerate() {
-        gate(&mut block, &format!("gd{index}"), stage, &[&input, &output, "VDD", "VSS"]);
-        input = output;
-    }
-    gate(&mut block, "nor", gates.nor, &["TWL_GD", "TWL_RC", "X", "VDD", "VSS"]);
-
+    let used = used_gates(sizes, gates);
     let mut all = vec![block, row, tracking_row::load_netlist(), crate::bitcell::bitcell_netlist(), line];
     all.extend(used.iter().map(Gate::netlist));
     for gate in &used {
