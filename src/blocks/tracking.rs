@@ -5,6 +5,7 @@
 //! AND of CLK and the TWL near end, and threshold-drop stages follow.
 //! X is the NOR of TWL_GD and TWL_RC.
 
+use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
 use crate::cells::{rc_line, tracking_row};
 use crate::blocks::route::{self, Pin};
@@ -122,11 +123,11 @@ pub fn used_gates(sizes: &Sizes, gates: &Gates) -> Vec<Gate> {
     used
 }
 
-/// Left edge of the gate row and the upper cells; the two supply straps
-/// run on Metal2 to its left.
+// supply straps on Metal2, left of the cells
 const STRAP_VSS: i32 = 350;
 const STRAP_VDD: i32 = 950;
 const STRAP_WIDTH: i32 = 300;
+/// Left edge of the gate row and of the tracking row.
 const FIRST_X: i32 = 1440;
 /// Space between the gate row's top and the lowest track, and between the
 /// highest track and the upper cells.
@@ -191,8 +192,11 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let far = *twl.iter().max_by_key(|p| p.0).unwrap();
     let line_in = label_centres(&line, &line_name, "IN")?[0];
     let line_out = label_centres(&line, &line_name, "OUT")?[0];
-    let nets = 12 + chain(sizes, gates).len() as i32;
-    let upper_y = gate_height + 2 * CHANNEL_MARGIN + nets * route::PITCH;
+    let mut nets: Vec<&str> = order.iter().flat_map(|stage| stage.nets.iter().map(String::as_str)).collect();
+    nets.push("TWL_FAR");
+    nets.sort();
+    nets.dedup();
+    let upper_y = gate_height + 2 * CHANNEL_MARGIN + nets.len() as i32 * route::PITCH;
     let mut row_x = FIRST_X;
     let upper_pins = loop {
         let line_x = row_x + row_cell.boundary.width() + LINE_GAP;
@@ -241,7 +245,7 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     }
 
     // supplies: Metal1 rails reach two Metal2 straps on the left
-    let rail = 480;
+    let rail = gate_layout::RAIL_WIDTH;
     block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, FIRST_X, rail));
     block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, FIRST_X, gate_height));
     block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, upper_y, row_x, upper_y + 280));
