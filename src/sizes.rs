@@ -54,7 +54,7 @@ impl GdChain {
         if self.inverters > MAX_INVERTERS {
             return Err(format!("the GD chain takes at most {MAX_INVERTERS} inverters, not {}", self.inverters));
         }
-        if self.inverters < self.threshold_drop || (self.inverters - self.threshold_drop) % 2 != 0 {
+        if self.inverters < self.threshold_drop || !(self.inverters - self.threshold_drop).is_multiple_of(2) {
             return Err(format!(
                 "the GD chain needs one inverter after each threshold-drop stage and further inverters in pairs, \
                  so {} threshold-drop stages cannot take {} inverters",
