@@ -11,6 +11,7 @@ use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
 use crate::netlist::{MosKind, Subckt};
+use crate::rules::{CONT, ENDCAP, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, VIA, VIA_END};
 
 pub const BITCELL: &str = "bitcell";
 pub const TAP: &str = "bitcell_tap";
@@ -41,11 +42,6 @@ const N_DOWN_TOP: i32 = N_BOTTOM + SIZES.pull_down.0 as i32;
 const P_BOTTOM: i32 = 1850;
 const P_PAD: i32 = 300;
 const P_MID: i32 = P_BOTTOM + P_PAD / 2;
-
-pub const CONT: i32 = 160;
-pub const VIA: i32 = 190;
-const POLY: i32 = 130;
-const POLY_PAD: i32 = 300;
 
 // cross-couple contacts: gate_R (input Q) low, gate_L (input QB) high
 const CROSS_Q: (i32, i32) = (1515, 1150);
@@ -109,15 +105,15 @@ pub fn bitcell_layout() -> Cell {
 
     // poly: wordline gates with their contact pads below the strip
     for x in [P[0], P[3]] {
-        cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, WL_Y - 150, x + POLY / 2, N_PASS_TOP + 180));
+        cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, WL_Y - 150, x + POLY / 2, N_PASS_TOP + ENDCAP));
         cell.rect(Layer::GatPoly, Rect::centered(x, WL_Y, POLY_PAD, POLY_PAD));
         contact(&mut cell, x, WL_Y);
     }
 
     // poly: inverter gates and the cross-couple pads in the gap
-    let gate_top = P_MID + pull_up / 2 + 180;
+    let gate_top = P_MID + pull_up / 2 + ENDCAP;
     for x in [P[1], P[2]] {
-        cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, N_BOTTOM - 180, x + POLY / 2, gate_top));
+        cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, N_BOTTOM - ENDCAP, x + POLY / 2, gate_top));
     }
     for (x, y) in [CROSS_Q, CROSS_QB] {
         cell.rect(Layer::GatPoly, Rect::centered(x, y, POLY_PAD, POLY_PAD));
@@ -133,25 +129,26 @@ pub fn bitcell_layout() -> Cell {
     }
 
     // Metal1: wordline, supply rail and local nets
-    cell.rect(Layer::Metal1, Rect::new(0, WL_Y - 80, CELL_WIDTH, WL_Y + 80));
+    let half = M1_WIDTH / 2;
+    cell.rect(Layer::Metal1, Rect::new(0, WL_Y - half, CELL_WIDTH, WL_Y + half));
     cell.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, CELL_WIDTH, CELL_HEIGHT));
     cell.rect(Layer::Metal1, Rect::new(C[2] - 130, P_MID - 80, C[2] + 130, CELL_HEIGHT));
     for x in [C[1], C[3]] {
-        cell.rect(Layer::Metal1, Rect::new(x - 80, N_METAL_BOTTOM, x + 80, STORAGE_TOP));
+        cell.rect(Layer::Metal1, Rect::new(x - half, N_METAL_BOTTOM, x + half, STORAGE_TOP));
     }
-    cell.rect(Layer::Metal1, Rect::new(C[1] - 80, CROSS_Q.1 - 80, CROSS_Q.0 + 130, CROSS_Q.1 + 80));
-    cell.rect(Layer::Metal1, Rect::new(CROSS_QB.0 - 130, CROSS_QB.1 - 80, C[3] + 80, CROSS_QB.1 + 80));
+    cell.rect(Layer::Metal1, Rect::new(C[1] - half, CROSS_Q.1 - half, CROSS_Q.0 + 130, CROSS_Q.1 + half));
+    cell.rect(Layer::Metal1, Rect::new(CROSS_QB.0 - 130, CROSS_QB.1 - half, C[3] + half, CROSS_QB.1 + half));
 
     // bitline and ground landings, Via1 and Metal2
     let landing_y = 840;
     for x in [C[0], C[4]] {
-        cell.rect(Layer::Metal1, Rect::new(x - 105, N_METAL_BOTTOM, x + 105, landing_y + 145));
+        cell.rect(Layer::Metal1, Rect::new(x - 105, N_METAL_BOTTOM, x + 105, landing_y + VIA / 2 + VIA_END));
         via1(&mut cell, x, landing_y);
     }
     cell.rect(Layer::Metal1, Rect::new(C[2] - 160, N_METAL_BOTTOM, C[2] + 160, 815));
     via1(&mut cell, C[2], 670);
     for x in [C[0], C[2], C[4]] {
-        cell.rect(Layer::Metal2, Rect::new(x - 100, 0, x + 100, CELL_HEIGHT));
+        cell.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, CELL_HEIGHT));
     }
 
     // wells and implant
@@ -168,8 +165,9 @@ pub fn tap_layout() -> Cell {
     let vss_x = 350;
 
     // wordlines pass through
-    cell.rect(Layer::Metal1, Rect::new(0, WL_Y - 80, TAP_WIDTH, WL_Y + 80));
-    cell.rect(Layer::Metal1, Rect::new(0, height - WL_Y - 80, TAP_WIDTH, height - WL_Y + 80));
+    let half = M1_WIDTH / 2;
+    cell.rect(Layer::Metal1, Rect::new(0, WL_Y - half, TAP_WIDTH, WL_Y + half));
+    cell.rect(Layer::Metal1, Rect::new(0, height - WL_Y - half, TAP_WIDTH, height - WL_Y + half));
     cell.rect(Layer::Metal1, Rect::centered(vss_x, height - WL_Y, 210, 290));
     via1(&mut cell, vss_x, height - WL_Y);
 
@@ -192,7 +190,7 @@ pub fn tap_layout() -> Cell {
     contact(&mut cell, 475, CELL_HEIGHT);
     cell.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, TAP_WIDTH, height - VDD_BOTTOM));
 
-    cell.rect(Layer::Metal2, Rect::new(vss_x - 100, 0, vss_x + 100, height));
+    cell.rect(Layer::Metal2, Rect::new(vss_x - MN_WIDTH / 2, 0, vss_x + MN_WIDTH / 2, height));
     cell
 }
 
@@ -210,7 +208,8 @@ pub fn tile_layout() -> Library {
     for x in [350, cell_vss] {
         tile.rect(Layer::Via2, Rect::centered(x, CELL_HEIGHT, VIA, VIA));
     }
-    tile.rect(Layer::Metal3, Rect::new(350 - 145, CELL_HEIGHT - 100, cell_vss + 145, CELL_HEIGHT + 100));
+    let (end, half) = (VIA / 2 + VIA_END, MN_WIDTH / 2);
+    tile.rect(Layer::Metal3, Rect::new(350 - end, CELL_HEIGHT - half, cell_vss + end, CELL_HEIGHT + half));
 
     let pin = |x: i32, y: i32| Rect::centered(x, y, 100, 100);
     tile.label(Layer::Metal1, "WL", pin(TAP_WIDTH + 1400, WL_Y));

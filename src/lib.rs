@@ -6,6 +6,7 @@ pub mod layers;
 pub mod layout;
 pub mod lef;
 pub mod netlist;
+pub mod rules;
 pub mod sizes;
 pub mod snm;
 pub mod views;

@@ -4,12 +4,11 @@
 
 use crate::layers::Layer;
 use crate::layout::{Cell, Rect};
+use crate::rules::{MN_WIDTH, VIA, VIA_END};
 
-pub const VIA: i32 = 190;
-pub const WIRE: i32 = 200;
 pub const PITCH: i32 = 480;
 /// A via's centre to the end of the wire that encloses it.
-const END: i32 = VIA / 2 + 50;
+const END: i32 = VIA / 2 + VIA_END;
 /// Metal2 and Metal3 pieces are at least this long, so that a stub meets
 /// the kit's smallest metal area.
 const MIN_LENGTH: i32 = 720;
@@ -44,14 +43,14 @@ fn grow_to_minimum(length: i32) -> i32 {
 pub fn metal2_vertical(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
     let (low, high) = (y0.min(y1) - END, y0.max(y1) + END);
     let grow = grow_to_minimum(high - low);
-    cell.rect(Layer::Metal2, Rect::new(x - WIRE / 2, low - grow, x + WIRE / 2, high + grow));
+    cell.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, low - grow, x + MN_WIDTH / 2, high + grow));
 }
 
 /// A horizontal Metal3 wire between two via centres.
 pub fn metal3_horizontal(cell: &mut Cell, y: i32, x0: i32, x1: i32) {
     let (low, high) = (x0.min(x1) - END, x0.max(x1) + END);
     let grow = grow_to_minimum(high - low);
-    cell.rect(Layer::Metal3, Rect::new(low - grow, y - WIRE / 2, high + grow, y + WIRE / 2));
+    cell.rect(Layer::Metal3, Rect::new(low - grow, y - MN_WIDTH / 2, high + grow, y + MN_WIDTH / 2));
 }
 
 /// Pins of different nets need a pitch between their verticals. Pins of
@@ -141,7 +140,7 @@ mod tests {
         for shape in &cell.shapes {
             assert!(shape.rect.area_nm2() >= 144_000);
             assert!(shape.rect.on_grid());
-            assert_eq!(shape.rect.width().min(shape.rect.height()), WIRE);
+            assert_eq!(shape.rect.width().min(shape.rect.height()), MN_WIDTH);
         }
     }
 }

@@ -5,6 +5,9 @@
 use crate::cells::gates::{Gate, GateKind};
 use crate::layers::Layer;
 use crate::layout::{Cell, Rect};
+use crate::rules::{
+    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV,
+};
 
 pub const ROW_HEIGHT: i32 = 5280;
 pub const RAIL_WIDTH: i32 = 480;
@@ -15,17 +18,9 @@ pub const PIN_WIDTH: i32 = 290;
 pub const PIN_HEIGHT: i32 = 330;
 pub const MAX_FINGERS: usize = 32;
 
-// rules used below (SG13G2 Layout Rules, sections 5.1 to 5.16)
-const CONT: i32 = 160;
-const CONT_PITCH: i32 = 340;
-const ENCLOSURE: i32 = 70;
-const CONT_PAD: i32 = CONT / 2 + ENCLOSURE;
-const POLY_TO_ACTIV: i32 = 70;
-const POLY: i32 = 130;
-const POLY_PAD: i32 = 300;
-const ENDCAP: i32 = 180;
-const STRIP: i32 = 160;
-const M1_END: i32 = 50;
+// pads, strips and the narrowest finger (Act.a)
+const CONT_PAD: i32 = CONT / 2 + ACTIV_OVER_CONT;
+const STRIP: i32 = M1_WIDTH;
 const NARROW: i32 = 300;
 const SMALLEST: i32 = 150;
 
@@ -67,7 +62,7 @@ const ROW_SPACE: i32 = 180;
 // margins from the outline: PMOS Activ keeps the NWell enclosure, NMOS
 // Activ half the Activ space, a pin centre half the pin pitch
 const P_MARGIN: i32 = CONT_PAD + 310;
-const N_MARGIN: i32 = CONT_PAD + 105;
+const N_MARGIN: i32 = CONT_PAD + ACTIV_SPACE / 2;
 const PIN_MARGIN: i32 = 240;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -248,6 +243,32 @@ fn poly_contact(cell: &mut Cell, x: i32, y: i32) {
     contact(cell, x, y);
 }
 
+/// A poly bar along `row` over the gates of fingers 0 to `fingers - 1`,
+/// contacted on column 0.
+fn gate_bar(cell: &mut Cell, frame: &Frame, fingers: i32, row: i32) {
+    let half_pad = POLY_PAD / 2;
+    cell.rect(
+        Layer::GatPoly,
+        Rect::new(frame.col(0) - half_pad, row - half_pad, frame.poly(fingers - 1) + POLY / 2, row + half_pad),
+    );
+    contact(cell, frame.col(0), row);
+}
+
+/// Straps from the NMOS to the PMOS drains, joined along `row`.
+fn output_straps(cell: &mut Cell, frame: &Frame, plan: &Plan, row: i32) {
+    let fingers = plan.n.len() as i32;
+    let outputs: Vec<i32> = (1..=fingers).step_by(2).collect();
+    for i in &outputs {
+        let x = frame.col(*i);
+        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, plan.p_bottom + M1_END);
+    }
+    if let (Some(first), Some(last)) = (outputs.first(), outputs.last()) {
+        if first != last {
+            metal(cell, frame.col(*first) - STRIP / 2, row - STRIP / 2, frame.col(*last) + STRIP / 2, row + STRIP / 2);
+        }
+    }
+}
+
 fn pin(cell: &mut Cell, name: &str, x: i32, y: i32) {
     let rect = Rect::centered(x, y, PIN_WIDTH, PIN_HEIGHT);
     cell.rect(Layer::Metal1, rect);
@@ -274,8 +295,8 @@ fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> R
     let count = island.widths.len() as i32;
     let narrowest = island.widths.iter().copied().min().unwrap_or(NARROW);
     let band_back = front - narrowest;
-    let back_bar = (band_back + ENCLOSURE, band_back + ENCLOSURE + CONT);
-    let front_bar = (front - ENCLOSURE - CONT, front - ENCLOSURE);
+    let back_bar = (band_back + ACTIV_OVER_CONT, band_back + ACTIV_OVER_CONT + CONT);
+    let front_bar = (front - ACTIV_OVER_CONT - CONT, front - ACTIV_OVER_CONT);
 
     for (offset, width) in island.widths.iter().enumerate() {
         let index = island.first + offset as i32;
@@ -299,7 +320,7 @@ fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> R
         let height = if shorter < NARROW { NARROW.max(left).max(right) } else { shorter };
         cell.rect(Layer::Activ, region.rect(x - CONT_PAD, front - height, x + CONT_PAD, front));
 
-        let (mut low, mut high) = (front - height + ENCLOSURE, front - ENCLOSURE);
+        let (mut low, mut high) = (front - height + ACTIV_OVER_CONT, front - ACTIV_OVER_CONT);
         let mut reach = Vec::new();
         for (a, b, band) in &island.links {
             if *a < index && index < *b {
@@ -354,14 +375,14 @@ fn rails_and_wells(cell: &mut Cell, width: i32) {
     let (bottom, top) = SUBSTRATE_TIE;
     cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
     cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
-    let inner = SUBSTRATE_TIE_INSET + ENCLOSURE + CONT / 2;
+    let inner = SUBSTRATE_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
     for x in spread(inner, width - inner) {
         contact(cell, x, (bottom + top) / 2);
     }
 
     let (bottom, top) = WELL_TIE;
     cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top));
-    let inner = WELL_TIE_INSET + ENCLOSURE + CONT / 2;
+    let inner = WELL_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
     for x in spread(inner, width - inner) {
         contact(cell, x, (bottom + top) / 2);
     }
@@ -432,25 +453,11 @@ fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region)
 
     // input bar across the channel, contacted beside the first finger
     let row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
-    let half_pad = POLY_PAD / 2;
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(frame.col(0) - half_pad, row - half_pad, frame.poly(fingers - 1) + POLY / 2, row + half_pad),
-    );
-    contact(cell, frame.col(0), row);
+    gate_bar(cell, frame, fingers, row);
     pin(cell, "A", frame.col(0), row);
 
-    // output straps from NMOS to PMOS drains
-    let outputs: Vec<i32> = (1..=fingers).step_by(2).collect();
-    for i in &outputs {
-        let x = frame.col(*i);
-        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, plan.p_bottom + M1_END);
-    }
-    if let (Some(first), Some(last)) = (outputs.first(), outputs.last()) {
-        if first != last {
-            metal(cell, frame.col(*first) - STRIP / 2, row - STRIP / 2, frame.col(*last) + STRIP / 2, row + STRIP / 2);
-        }
-    }
+    // output straps
+    output_straps(cell, frame, plan, row);
     pin(cell, "Y", frame.col(1), row);
     Ok(())
 }
@@ -479,16 +486,7 @@ fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &R
     for j in 0..fingers {
         poly_line(cell, frame.poly(j), plan.n_top - plan.n[j as usize] - ENDCAP, node_row + half_pad);
     }
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(
-            frame.col(0) - half_pad,
-            node_row - half_pad,
-            frame.poly(fingers - 1) + POLY / 2,
-            node_row + half_pad,
-        ),
-    );
-    contact(cell, frame.col(0), node_row);
+    gate_bar(cell, frame, fingers, node_row);
     let node = frame.col(-1);
     metal(cell, node - STRIP / 2, plan.n_top - M1_END, node + STRIP / 2, node_row + STRIP / 2);
     metal(cell, node - STRIP / 2, node_row - STRIP / 2, frame.col(0) + STRIP / 2 + M1_END, node_row + STRIP / 2);
@@ -497,16 +495,7 @@ fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &R
     for j in 0..fingers {
         poly_line(cell, frame.poly(j), input_row - half_pad, plan.p_bottom + plan.p[j as usize] + ENDCAP);
     }
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(
-            frame.col(0) - half_pad,
-            input_row - half_pad,
-            frame.poly(fingers - 1) + POLY / 2,
-            input_row + half_pad,
-        ),
-    );
-    contact(cell, frame.col(0), input_row);
+    gate_bar(cell, frame, fingers, input_row);
     for i in &input_columns {
         let x = frame.col(*i);
         metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, input_row + STRIP / 2);
@@ -526,27 +515,11 @@ fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &R
         Layer::GatPoly,
         Rect::new(frame.poly(first) - POLY / 2, gate_row - half_pad, tie + POLY / 2, gate_row + half_pad),
     );
-    cell.rect(Layer::GatPoly, Rect::centered(tie, gate_row, POLY_PAD, POLY_PAD));
-    contact(cell, tie, gate_row);
+    poly_contact(cell, tie, gate_row);
     metal(cell, tie - STRIP / 2, gate_row - CONT / 2 - M1_END, tie + STRIP / 2, ROW_HEIGHT - RAIL_WIDTH / 2);
 
     // output straps
-    let outputs: Vec<i32> = (1..=fingers).step_by(2).collect();
-    for i in &outputs {
-        let x = frame.col(*i);
-        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, plan.p_bottom + M1_END);
-    }
-    if let (Some(first), Some(last)) = (outputs.first(), outputs.last()) {
-        if first != last {
-            metal(
-                cell,
-                frame.col(*first) - STRIP / 2,
-                input_row - STRIP / 2,
-                frame.col(*last) + STRIP / 2,
-                input_row + STRIP / 2,
-            );
-        }
-    }
+    output_straps(cell, frame, plan, input_row);
     pin(cell, "Y", frame.col(1), input_row);
     Ok(())
 }

@@ -5,6 +5,9 @@ use crate::layers::Layer;
 use crate::layout::{Cell, Label, Library, Rect, Shape};
 use crate::lef::PinKind;
 use crate::netlist::{MosKind, Subckt};
+use crate::rules::{
+    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, POLY_OVER_CONT, POLY_PAD, POLY_TO_ACTIV, VIA,
+};
 use crate::sizes::RcLine;
 
 pub fn name(line: &RcLine) -> String {
@@ -40,14 +43,9 @@ pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
 pub const MAX_SINGLE_ROW: u32 = 8;
 const MAX_FOLDED_ROW: u32 = 7;
 
-// cuts
-const CONT: i32 = 160;
-const CONT_PITCH: i32 = 340;
-const VIA: i32 = 190;
-
 // rppd heads (SG13G2 Layout Rules, section 6.3)
 const HEAD_GAP: i32 = 200;
-const HEAD: i32 = HEAD_GAP + CONT + 70;
+const HEAD: i32 = HEAD_GAP + CONT + POLY_OVER_CONT;
 const IMPLANT_OVER: i32 = 180;
 const SALBLOCK_OVER: i32 = 200;
 const RESISTOR_SPACE: i32 = 200;
@@ -59,7 +57,6 @@ const GATE_CONT: i32 = 300;
 const LOAD_ACTIV: i32 = 600;
 const SD_REACH: i32 = 370;
 const SD_CONT: (i32, i32) = (140, 300);
-const ENDCAP: i32 = 180;
 const NFET_TO_PSD: i32 = 300;
 
 // Metal1
@@ -119,7 +116,7 @@ impl Plan {
         let (load_width, load_length) = (line.load_width_nm as i32, line.load_length_nm as i32);
 
         // two loads sit side by side over every second column
-        let load_span = load_length + 2 * SD_REACH + 210;
+        let load_span = load_length + 2 * SD_REACH + ACTIV_SPACE;
         let pitch = round_up((width + RESISTOR_SPACE).max((load_span + 1) / 2), 10);
 
         let sd_top = LOAD_ACTIV + load_width.max(SD_REACH);
@@ -218,7 +215,7 @@ fn cut_row(from: i32, to: i32, pitch: i32) -> Vec<i32> {
 fn draw_heads(drawing: &mut Drawing, plan: &Plan, column: i32, side: Side) {
     let x = plan.x(column);
     drawing.rect(Layer::GatPoly, side.rect(x, -HEAD, x + plan.width, 0));
-    for cut in cut_row(x + 70, x + plan.width - 70, CONT_PITCH) {
+    for cut in cut_row(x + POLY_OVER_CONT, x + plan.width - POLY_OVER_CONT, CONT_PITCH) {
         drawing.rect(Layer::Cont, side.rect(cut, -HEAD + HEAD_GAP, cut + CONT, -HEAD + HEAD_GAP + CONT));
     }
     drawing.rect(Layer::Metal1, side.rect(x + PAD_INSET, -LINE, x + plan.width - PAD_INSET, 0));
@@ -238,27 +235,27 @@ fn draw_load(drawing: &mut Drawing, plan: &Plan, column: i32, toward: i32, side:
 
     // gate, with a wider pad under a short gate
     drawing.rect(Layer::GatPoly, side.rect(gate0, GATE_PAD.0, gate1, active + width + ENDCAP));
-    if plan.load_length < CONT + 140 {
-        drawing.rect(Layer::GatPoly, side.rect(centre - 150, GATE_PAD.0, centre + 150, GATE_PAD.1));
+    if plan.load_length < POLY_PAD {
+        drawing.rect(Layer::GatPoly, side.rect(centre - POLY_PAD / 2, GATE_PAD.0, centre + POLY_PAD / 2, GATE_PAD.1));
     }
     drawing.rect(Layer::Cont, side.rect(centre - CONT / 2, GATE_CONT, centre + CONT / 2, GATE_CONT + CONT));
-    drawing.rect(Layer::Metal1, side.rect(centre - 130, -LINE, centre + 130, GATE_CONT + CONT + 50));
+    drawing.rect(Layer::Metal1, side.rect(centre - 130, -LINE, centre + 130, GATE_CONT + CONT + M1_END));
 
     // channel and source/drain, which reach past a narrow channel to hold a contact
     drawing.rect(Layer::Activ, side.rect(gate0 - SD_REACH, active, gate1 + SD_REACH, active + width));
     if width < SD_REACH {
-        drawing.rect(Layer::Activ, side.rect(gate0 - SD_REACH, active, gate0 - 70, plan.sd_top));
-        drawing.rect(Layer::Activ, side.rect(gate1 + 70, active, gate1 + SD_REACH, plan.sd_top));
+        drawing.rect(Layer::Activ, side.rect(gate0 - SD_REACH, active, gate0 - POLY_TO_ACTIV, plan.sd_top));
+        drawing.rect(Layer::Activ, side.rect(gate1 + POLY_TO_ACTIV, active, gate1 + SD_REACH, plan.sd_top));
     }
     // The source/drain contacts start 0.14 um into the channel's Activ, so
     // their Metal1 keeps 0.18 um from the gate contact's Metal1 below.
     for x in [gate0 - SD_CONT.1, gate1 + SD_CONT.0] {
         let mut y = active + SD_CONT.0;
-        while y + CONT <= plan.sd_top - 70 {
+        while y + CONT <= plan.sd_top - ACTIV_OVER_CONT {
             drawing.rect(Layer::Cont, side.rect(x, y, x + CONT, y + CONT));
             y += CONT_PITCH;
         }
-        drawing.rect(Layer::Metal1, side.rect(x, active + SD_CONT.0 - 50, x + CONT, plan.tie + 200));
+        drawing.rect(Layer::Metal1, side.rect(x, active + SD_CONT.0 - M1_END, x + CONT, plan.tie + 200));
     }
     (centre - 130, centre + 130)
 }

@@ -2,14 +2,13 @@
 //! storage nodes and bitlines are tied, so that the TWL sees the gate and
 //! wire load of a real wordline and nothing in the row ever switches.
 
-use crate::bitcell::{
-    self, C, CELL_HEIGHT, CELL_WIDTH, CONT, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, VIA, WELL_BOTTOM, WL_Y,
-};
+use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, WELL_BOTTOM, WL_Y};
 use crate::instance::MAX_COLUMNS;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
 use crate::netlist::Subckt;
+use crate::rules::{CONT, M1_END, M1_WIDTH, VIA, VIA_END};
 
 pub const LOAD: &str = "twl_load";
 pub const TAP: &str = "tracking_row_tap";
@@ -23,8 +22,8 @@ pub const TAP_WIDTH: i32 = 800;
 pub const CELL_Y: i32 = 300;
 
 /// The bitcell's VDD rail is half a rail (0.15 um), so the row widens it
-/// upwards by 10 nm to the Metal1 minimum width.
-pub const ROW_HEIGHT: i32 = CELL_Y + CELL_HEIGHT + 10;
+/// upwards to the Metal1 minimum width.
+pub const ROW_HEIGHT: i32 = CELL_Y + VDD_BOTTOM + M1_WIDTH;
 
 /// LU.a and LU.b (SG13G2 Layout Rules, section 7.2): every P+ Activ in the
 /// n-well and every N+ Activ in the substrate lies within 20 um of a tie.
@@ -78,13 +77,15 @@ pub fn load_layout() -> Cell {
     rails(&mut load, CELL_WIDTH);
 
     // BL and Q to VSS, QB and BLB to VDD
-    let bar = |x0: i32, x1: i32| Rect::new(x0, up(N_METAL_BOTTOM), x1, up(N_METAL_BOTTOM + 160));
+    let half = M1_WIDTH / 2;
+    let bar = |x0: i32, x1: i32| Rect::new(x0, up(N_METAL_BOTTOM), x1, up(N_METAL_BOTTOM + M1_WIDTH));
     load.rect(Layer::Metal1, bar(C[0] - 105, C[2] + 160));
-    load.rect(Layer::Metal1, bar(C[3] - 80, C[4] + 105));
-    load.rect(Layer::Metal1, Rect::new(C[3] - 80, up(STORAGE_TOP), C[3] + 80, up(VDD_BOTTOM)));
+    load.rect(Layer::Metal1, bar(C[3] - half, C[4] + 105));
+    load.rect(Layer::Metal1, Rect::new(C[3] - half, up(STORAGE_TOP), C[3] + half, up(VDD_BOTTOM)));
 
     // VSS line down to the rail
-    load.rect(Layer::Metal2, Rect::new(C[2] - 145, RAIL_VIA_Y - VIA / 2 - 5, C[2] + 145, CELL_Y));
+    let end = VIA / 2 + VIA_END;
+    load.rect(Layer::Metal2, Rect::new(C[2] - end, RAIL_VIA_Y - VIA / 2 - 5, C[2] + end, CELL_Y));
     load.rect(Layer::Via1, Rect::centered(C[2], RAIL_VIA_Y, VIA, VIA));
     load
 }
@@ -109,7 +110,7 @@ pub fn tap_layout() -> Cell {
     tap.rect(Layer::Activ, N_TIE);
     let (x, y) = N_TIE.center();
     tap.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
-    tap.rect(Layer::Metal1, Rect::new(x - 80, y - 130, x + 80, ROW_HEIGHT));
+    tap.rect(Layer::Metal1, Rect::new(x - M1_WIDTH / 2, y - CONT / 2 - M1_END, x + M1_WIDTH / 2, ROW_HEIGHT));
     tap
 }
 
