@@ -113,9 +113,9 @@ Tracking block
 Each instance has its own tracking block, ``sram16x4_tracking`` and
 ``sram16x16_tracking``, which turns the rising CLK edge into node X. Its
 circuit, layout and figures at the three corners are in our note Tracking
-block. The blocks measure 29.08 um by 25.92 um and 58.08 um by 25.92 um. The
+block. The blocks measure 29.08 um by 24.96 um and 58.08 um by 24.96 um. The
 simulated figures below come from ``signoff sim signoff/NAME.toml tracking
---corner CORNER`` on the extracted blocks at commit ``d11b518``, and the drawn
+--corner CORNER`` on the extracted blocks at commit ``7cb294d``, and the drawn
 resistance from the unit tests of the RC line.
 
 .. list-table::
@@ -125,7 +125,7 @@ resistance from the unit tests of the RC line.
      - sram16x4
      - sram16x16
    * - CLK to TWL_RC at tt, simulated
-     - 619 ps
+     - 618 ps
      - 701 ps
    * - CLK to TWL_RC at tt, hand calculation
      - 604 ps
@@ -134,14 +134,14 @@ resistance from the unit tests of the RC line.
      - 16.44 kohm
      - 16.44 kohm
    * - CLK to X at ff_hot (GD tap)
-     - 216.7 ps
+     - 216.6 ps
      - 216.5 ps
    * - CLK to X at ss_cold (RC tap)
-     - 1000.7 ps
-     - 1124.5 ps
+     - 999.0 ps
+     - 1123.6 ps
    * - CLK fall to X rise, worst corner (ss_cold)
-     - 976.9 ps
-     - 1097.9 ps
+     - 975.1 ps
+     - 1097.1 ps
 
 The hand calculation takes the line's Elmore delay from the kit's ``rppd``
 sheet and head resistance and the line's capacitance, plus four FO4 delays

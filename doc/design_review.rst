@@ -42,7 +42,7 @@ a schematic prototype of the fixed plan.
        ``review:R1``.
      - partly built. The tracking block's GD chain has one threshold-drop
        stage. On the extracted block it takes X down 216.5 ps after CLK at
-       ff_hot and 474.1 ps at tt, and at ss_cold TWL_GD stays below 20 mV for
+       ff_hot and 474.0 ps at tt, and at ss_cold TWL_GD stays below 20 mV for
        3 ns, while our FO4 inverter is 2.2 times slower at ss_cold than at
        ff_hot (note Tracking block, section Gate delay against the GD chain).
        The table, the sizing test and the compare runs do not exist yet.

@@ -102,10 +102,10 @@ most 14 loads, which keeps every device within the 20 um of LU.a and LU.b
      - Metal2
      - ground
 
-``sram16x4_tracking`` measures 29.08 um by 25.92 um and ``sram16x16_tracking``
-58.08 um by 25.92 um (lef check of ``signoff run``). Both are signed off with
-``parasitics = "rc"``. Magic's resistance extraction gave 601 and 984 wiring
-resistors, together with 50.5 fF and 83.2 fF of wiring capacitance.
+``sram16x4_tracking`` measures 29.08 um by 24.96 um and ``sram16x16_tracking``
+58.08 um by 24.96 um (lef check of ``signoff run``). Both are signed off with
+``parasitics = "rc"``. Magic's resistance extraction gave 591 and 983 wiring
+resistors, together with 50.1 fF and 82.8 fF of wiring capacitance.
 
 Bench
 =====
@@ -144,7 +144,7 @@ Figures
 
 The figures below are on the extracted blocks with RC parasitics. They come
 from ``signoff sim signoff/NAME.toml tracking --corner CORNER`` on commit
-``d11b518``, one run for each instance and corner. The stretch rows were met
+``7cb294d``, one run for each instance and corner. The stretch rows were met
 in ``signoff run`` on both configurations at the same commit.
 
 .. list-table::
@@ -159,46 +159,46 @@ in ``signoff run`` on both configurations at the same commit.
      - ``x_recover_ps``
    * - sram16x4
      - tt
-     - 619.2
+     - 618.1
      - 472.8
      - 1227.6
      - 1229.3
-     - 706.3
+     - 705.1
    * - sram16x4
      - ff_hot
-     - 509.5
-     - 216.7
-     - 1348.2
+     - 508.5
+     - 216.6
+     - 1348.3
      - 1350.7
-     - 564.8
+     - 563.8
    * - sram16x4
      - ss_cold
-     - 899.9
-     - 1000.7
+     - 898.2
+     - 999.0
      - 16.2
      - 19.8
-     - 976.9
+     - 975.1
    * - sram16x16
      - tt
-     - 701.2
-     - 474.1
-     - 1225.8
+     - 700.6
+     - 474.0
+     - 1225.9
      - 1227.9
-     - 786.2
+     - 785.7
    * - sram16x16
      - ff_hot
-     - 574.4
+     - 573.9
      - 216.5
      - 1347.5
-     - 1349.9
-     - 631.1
+     - 1350.0
+     - 630.7
    * - sram16x16
      - ss_cold
-     - 1022.8
-     - 1124.5
+     - 1022.0
+     - 1123.6
      - 17.0
      - 18.3
-     - 1097.9
+     - 1097.1
 
 At ff_hot and tt the GD tap takes X down, at ss_cold the RC tap does. The wider
 instance has a slower RC tap, because its TWL carries 16 loads and 42.7 fF of
@@ -213,7 +213,7 @@ R1 asks for a gate-delay tap that moves far more between the corners than an
 ordinary gate does. ``benches/fo4.sp`` drives one ``inv_n500_p1000`` with four
 of its kind on its output and prints the mean of its rise and fall delay. The
 runs were ``signoff sim signoff/sram16x4.toml fo4 --corner CORNER`` on commit
-``d11b518``, on the extracted gate.
+``7cb294d``, on the extracted gate.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ runs were ``signoff sim signoff/sram16x4.toml fo4 --corner CORNER`` on commit
    * - ff_hot
      - 50.0
      - 216.5
-     - 1349.9
+     - 1350.0
    * - tt
      - 68.5
      - 474.1
@@ -239,7 +239,7 @@ The inverter is 2.2 times slower at ss_cold than at ff_hot. The GD chain is
 2.2 times slower at tt than at ff_hot already, and at ss_cold its output rises
 by less than 20 mV in 3 ns of CLK high time, so there the chain is more than 13
 times slower. The chain columns are from ``sram16x16``, and ``sram16x4`` gives
-216.7 ps, 472.8 ps and 19.8 mV. The plan quotes the cell read current as 2.1
+216.6 ps, 472.8 ps and 19.8 mV. The plan quotes the cell read current as 2.1
 times weaker at ss_cold, so a chain of ordinary gates would track the replica
 bitline, and the threshold-drop stage does not.
 
@@ -258,7 +258,7 @@ the Elmore constant of six segments is 2740 ohm x 8.3 fF x 21 = 478 ps, and the
 50% delay is 0.69 times that, 330 ps. The two inverters of the TWL driver and
 the two of the far-end buffer add about four FO4 delays at tt, 274 ps, so the
 hand figure for CLK to TWL_RC at tt is 604 ps. The simulated ``rc_ps`` at tt is
-619 ps for ``sram16x4`` and 701 ps for ``sram16x16``, whose row carries more
+618 ps for ``sram16x4`` and 701 ps for ``sram16x16``, whose row carries more
 load. A line of half the resistance would put the hand figure at 439 ps and one
 of twice the resistance at 934 ps, so either would stand out against the
 simulation.
@@ -269,3 +269,6 @@ Budget
 On two cores (``taskset -c 0,1``) one ``signoff sim signoff/sram16x16.toml
 tracking --corner ss_cold -j 2`` took 28 s, with its extraction, and the whole
 ``signoff run signoff/sram16x16.toml -j 2`` took 82 s on commit ``e38408b``.
+A whole ``.ci/run`` on a clean clone of commit ``ccb31f8``, under the same
+``taskset``, took 204 s: 39 s of ``cargo test``, 52 s of ``make``, and 45 s and
+66 s for the two sign-off runs.
