@@ -130,7 +130,7 @@ resistance from the unit tests of the RC line.
    * - CLK to TWL_RC at tt, hand calculation
      - 604 ps
      - 604 ps
-   * - RC line resistance, drawn and by hand
+   * - RC line resistance, drawn and from the hand calculation
      - 16.44 kohm
      - 16.44 kohm
    * - CLK to X at ff_hot (GD tap)

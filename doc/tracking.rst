@@ -246,8 +246,8 @@ bitline, and the threshold-drop stage does not.
 RC line against a hand calculation
 ==================================
 
-LVS does not compare resistor bodies, so the RC line is checked by hand. Each
-segment has 10 squares of ``rppd`` at 260 ohm per square and two heads of
+LVS does not compare resistor bodies, so the RC line is compared with a hand
+calculation. Each segment has 10 squares of ``rppd`` at 260 ohm per square and two heads of
 35 ohm um over 0.5 um (SG13G2 Process Specification, section 2.8), or
 2740 ohm. The unit test ``rc_line`` reads the drawn bodies from the layout and
 gets the same 16.44 kohm for the line. Each node carries one load gate of
