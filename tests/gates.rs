@@ -3,6 +3,7 @@ use std::collections::BTreeSet;
 use abbtrack::blocks::tracking;
 use abbtrack::cells::gate_layout::{PIN_HEIGHT, PIN_WIDTH, RAIL_WIDTH, ROW_HEIGHT, WIDTH_GRID};
 use abbtrack::cells::gates::Gate;
+use abbtrack::layers::Layer;
 
 fn block_gates() -> Vec<Gate> {
     let g = tracking::GATES;
@@ -17,6 +18,13 @@ fn block_gates() -> Vec<Gate> {
         g.buffer_out,
         g.nor,
         Gate::nand2(500, 1000),
+        Gate::pswitch(1000),
+        Gate::pswitch(2000),
+        Gate::nswitch(500),
+        Gate::nswitch(1000),
+        Gate::nswitch(4000),
+        Gate::nswitch(16000),
+        Gate::nswitch(20000),
     ]
 }
 
@@ -27,6 +35,8 @@ fn netlists_match_expected_subcircuits() {
         Gate::nand2(500, 1000),
         Gate::nor2(1000, 2000),
         Gate::threshold_drop(1000, 500, 500),
+        Gate::pswitch(1000),
+        Gate::nswitch(4000),
     ];
     for gate in gates {
         let name = gate.name();
@@ -93,10 +103,33 @@ fn widths_at_the_limits() {
 }
 
 #[test]
+fn footer_folds_and_switch_widths_are_checked() {
+    let footer = Gate::nswitch(16_000);
+    let library = footer.layout().unwrap();
+    let cell = library.get(&footer.name()).unwrap();
+    let fingers = cell.shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.height() > s.rect.width()).count();
+    assert!(fingers > 1, "{fingers} fingers");
+
+    assert!(Gate::nswitch(150).layout().is_ok());
+    assert!(Gate::pswitch(20_000).layout().is_ok());
+    for gate in [Gate { p_nm: 1000, ..Gate::nswitch(4000) }, Gate { n_nm: 500, ..Gate::pswitch(1000) }] {
+        let error = gate.layout().unwrap_err();
+        assert!(error.contains("must be 0"), "{error}");
+    }
+    assert!(Gate::nswitch(140).layout().is_err());
+    assert!(Gate::nswitch(20_005).layout().is_err());
+}
+
+#[test]
 fn garbled_widths_fail() {
-    for gate in
-        [Gate::inverter(-500, 1000), Gate::nand2(0, 0), Gate::nor2(502, 1000), Gate::threshold_drop(1000, 500, 0)]
-    {
+    for gate in [
+        Gate::inverter(-500, 1000),
+        Gate::nand2(0, 0),
+        Gate::nor2(502, 1000),
+        Gate::threshold_drop(1000, 500, 0),
+        Gate::pswitch(0),
+        Gate::nswitch(-4000),
+    ] {
         assert!(gate.layout().is_err(), "{}", gate.name());
     }
 }

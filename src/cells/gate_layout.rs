@@ -1,12 +1,14 @@
 //! Gate layouts. NMOS fingers sit above the VSS rail and PMOS fingers below
 //! the VDD rail, both facing a channel in the middle of the row that holds
-//! the gate contacts, the pins and the output wiring, all on Metal1.
+//! the gate contacts, the pins and the output wiring, all on Metal1. A
+//! switch draws one side only and keeps the rails, ties and wells.
 
 use crate::cells::gates::{Gate, GateKind};
 use crate::layers::Layer;
 use crate::layout::{Cell, Rect};
 use crate::rules::{
-    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV,
+    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA,
+    VIA_END,
 };
 
 pub const ROW_HEIGHT: i32 = 5280;
@@ -17,6 +19,8 @@ pub const WELL_EDGE: i32 = 2070;
 pub const PIN_WIDTH: i32 = 290;
 pub const PIN_HEIGHT: i32 = 330;
 pub const MAX_FINGERS: usize = 32;
+/// The NMOS switch's Y pad, wide enough for two Via1 side by side.
+pub const WIDE_PIN_WIDTH: i32 = 2 * VIA + VIA_SPACE + 2 * VIA_END;
 
 // pads, strips and the narrowest finger (Act.a)
 const CONT_PAD: i32 = CONT / 2 + ACTIV_OVER_CONT;
@@ -39,6 +43,15 @@ const HALF_PITCH_PADDED: i32 = 285;
 // bar. That leaves room for contacts only on fingers this wide or wider.
 const BAND_FINGER: i32 = 690;
 const BAND_CLEAR: i32 = 460;
+
+// The NMOS switch is a footer whose drain carries up to 0.6 mA, so its
+// drain strap is 0.6 um of Metal1 at 1 mA/um (SG13G2 Process Specification,
+// section 2.15). Being wide, it keeps 0.22 um from other Metal1 (SG13G2
+// Layout Rules, section 5.16, M1.e).
+const DRAIN_STRAP: i32 = 600;
+const WIDE_SPACE: i32 = 220;
+/// Via1 space (SG13G2 Layout Rules, section 5.19, V1.b)
+const VIA_SPACE: i32 = 220;
 
 // Vertical plan. The pSD strips keep 0.30 um from NFET gates and cover
 // PFET gates by 0.30 um, which sets the lowest NMOS and highest PMOS edge.
@@ -152,7 +165,7 @@ fn split(total: i64, count: usize) -> Option<Vec<i32>> {
 
 fn channel(kind: GateKind, fingers: usize) -> i32 {
     let rows = match kind {
-        GateKind::Inverter => vec![PIN_ROW],
+        GateKind::Inverter | GateKind::PSwitch | GateKind::NSwitch => vec![PIN_ROW],
         GateKind::ThresholdDrop => vec![PIN_ROW, PIN_ROW],
         GateKind::Nand2 | GateKind::Nor2 if fingers == 1 => vec![BAR_ROW, PIN_ROW, BAR_ROW],
         GateKind::Nand2 | GateKind::Nor2 => vec![BAR_ROW, PIN_ROW, PIN_ROW, BAR_ROW],
@@ -161,8 +174,11 @@ fn channel(kind: GateKind, fingers: usize) -> i32 {
 }
 
 fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Option<Plan> {
-    let n = split(gate.n_nm, fingers)?;
-    let p = split(gate.p_nm, fingers)?;
+    let (n, p) = match gate.kind {
+        GateKind::PSwitch => (Vec::new(), split(gate.p_nm, fingers)?),
+        GateKind::NSwitch => (split(gate.n_nm, fingers)?, Vec::new()),
+        _ => (split(gate.n_nm, fingers)?, split(gate.p_nm, fingers)?),
+    };
     let pass = if pass_fingers > 0 { split(gate.pass_nm, pass_fingers)? } else { Vec::new() };
     let series: &[i32] = match gate.kind {
         GateKind::Nand2 => &n,
@@ -176,8 +192,8 @@ fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Option<Plan> {
         return None;
     }
 
-    let n_widest = n.iter().chain(&pass).copied().max()?;
-    let p_widest = p.iter().copied().max()?;
+    let n_widest = n.iter().chain(&pass).copied().max().unwrap_or(0);
+    let p_widest = p.iter().copied().max().unwrap_or(0);
     let gap = channel(gate.kind, fingers);
     let low = (N_LOWEST + n_widest).max(WELL_EDGE + WELL_CLEARANCE - gap);
     let high = (WELL_EDGE - WELL_CLEARANCE).min(P_HIGHEST - p_widest - gap);
@@ -209,7 +225,9 @@ fn plan(gate: &Gate) -> Result<Plan, String> {
         GateKind::Nand2 | GateKind::Nor2 => {
             format!("{} um, or {} um once the series stack is folded", together(1), together(2))
         }
-        GateKind::Inverter | GateKind::ThresholdDrop => format!("{} um", together(1)),
+        GateKind::Inverter | GateKind::ThresholdDrop | GateKind::PSwitch | GateKind::NSwitch => {
+            format!("{} um", together(1))
+        }
     };
     Err(format!(
         "{}: no folding fits the {} um row. A finger can be up to {} um in NMOS and {} um in PMOS, \
@@ -415,7 +433,7 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
     let plan = plan(gate)?;
     let n = Region { side: Side::N, front: plan.n_top };
     let p = Region { side: Side::P, front: ROW_HEIGHT - plan.p_bottom };
-    let fingers = plan.n.len() as i32;
+    let fingers = plan.n.len().max(plan.p.len()) as i32;
     let pitch = 2 * plan.half;
 
     let (left, right) = match gate.kind {
@@ -425,6 +443,11 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
             (P_MARGIN.max((pass + 1) * pitch + N_MARGIN), fingers * pitch + P_MARGIN)
         }
         GateKind::Nand2 | GateKind::Nor2 => (P_MARGIN, (2 * fingers + 1) * pitch + PIN_MARGIN),
+        GateKind::PSwitch => (P_MARGIN, fingers * pitch + P_MARGIN),
+        GateKind::NSwitch => {
+            let pad = drain_pad(fingers) * pitch + WIDE_PIN_WIDTH / 2 + WIDE_SPACE / 2;
+            (N_MARGIN, (fingers * pitch + N_MARGIN).max(pad))
+        }
     };
     let (width, x0) = outline(left, right);
     let frame = Frame { x0, half: plan.half };
@@ -436,6 +459,8 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
         GateKind::ThresholdDrop => threshold_drop(&mut cell, &frame, &plan, &n, &p),
         GateKind::Nand2 => two_input(&mut cell, &frame, &plan, &n, &p, Side::N, ["B", "A"]),
         GateKind::Nor2 => two_input(&mut cell, &frame, &plan, &n, &p, Side::P, ["A", "B"]),
+        GateKind::PSwitch => p_switch(&mut cell, &frame, &plan, &p),
+        GateKind::NSwitch => n_switch(&mut cell, &frame, &plan, &n),
     };
     drawn.map_err(|e| format!("{}: {e}", gate.name()))?;
     Ok(cell)
@@ -606,5 +631,65 @@ fn two_input(
     metal(cell, frame.col(p_outputs[0]) - STRIP / 2, p_bar, strap + STRIP / 2, p_bar + BAR_ROW);
     metal(cell, strap - STRIP / 2, n_bar, strap + STRIP / 2, p_bar + BAR_ROW);
     pin(cell, "Y", strap, first_row);
+    Ok(())
+}
+
+/// The column under the middle of the drain columns 1, 3, 5 and so on.
+fn drain_pad(fingers: i32) -> i32 {
+    let last = if fingers % 2 == 1 { fingers } else { fingers - 1 };
+    (1 + last) / 2
+}
+
+fn p_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, p: &Region) -> Result<(), String> {
+    let fingers = plan.p.len() as i32;
+    island(cell, frame, p, &Island { first: 0, widths: &plan.p, roles: alternating(plan.p.len()), links: Vec::new() })?;
+
+    // input bar below the fingers
+    let row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
+    for j in 0..fingers {
+        poly_line(cell, frame.poly(j), row - POLY_PAD / 2, plan.p_bottom + plan.p[j as usize] + ENDCAP);
+    }
+    gate_bar(cell, frame, fingers, row);
+    pin(cell, "A", frame.col(0), row);
+
+    // drains down to the pin row
+    let drains: Vec<i32> = (1..=fingers).step_by(2).map(|i| frame.col(i)).collect();
+    for x in &drains {
+        metal(cell, x - STRIP / 2, row - STRIP / 2, x + STRIP / 2, plan.p_bottom + M1_END);
+    }
+    if let (Some(first), Some(last)) = (drains.first(), drains.last()) {
+        metal(cell, first - STRIP / 2, row - STRIP / 2, last + STRIP / 2, row + STRIP / 2);
+    }
+    pin(cell, "Y", frame.col(1), row);
+    Ok(())
+}
+
+fn n_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region) -> Result<(), String> {
+    let fingers = plan.n.len() as i32;
+    island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: alternating(plan.n.len()), links: Vec::new() })?;
+
+    // input bar above the fingers
+    let row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
+    for j in 0..fingers {
+        poly_line(cell, frame.poly(j), plan.n_top - plan.n[j as usize] - ENDCAP, row + POLY_PAD / 2);
+    }
+    gate_bar(cell, frame, fingers, row);
+    pin(cell, "A", frame.col(0), row);
+
+    // drains up past the input pin into one wide strap
+    let bottom = row + PIN_ROW / 2 + WIDE_SPACE;
+    let top = bottom + DRAIN_STRAP;
+    let drains: Vec<i32> = (1..=fingers).step_by(2).map(|i| frame.col(i)).collect();
+    for x in &drains {
+        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, top);
+    }
+    let pad = frame.col(drain_pad(fingers));
+    let first = drains.first().copied().unwrap_or(pad);
+    let last = drains.last().copied().unwrap_or(pad);
+    let left = (first - STRIP / 2).min(pad - WIDE_PIN_WIDTH / 2);
+    let right = (last + STRIP / 2).max(pad + WIDE_PIN_WIDTH / 2);
+    metal(cell, left, bottom, right, top);
+    let rect = Rect::centered(pad, (bottom + top) / 2, WIDE_PIN_WIDTH, PIN_HEIGHT);
+    cell.label(Layer::Metal1, "Y", rect);
     Ok(())
 }

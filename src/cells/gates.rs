@@ -18,11 +18,18 @@ pub enum GateKind {
     /// device with its gate at VDD, so a rising input turns the pull-down
     /// on only to VDD minus a threshold.
     ThresholdDrop,
+    /// One PMOS from VDD to Y, on while A is low (the replica bitline
+    /// precharge). Its NMOS width is 0.
+    PSwitch,
+    /// One NMOS from VSS to Y, on while A is high (the footer of the
+    /// variable replica group). Its PMOS width is 0.
+    NSwitch,
 }
 
 /// Widths in nanometres. `n` and `p` are each device's width (in a NAND2
 /// the series NMOS, in a NOR2 the series PMOS); `pass` is used by the
-/// threshold-drop stage only.
+/// threshold-drop stage only. A switch has one device, and its other
+/// widths are 0.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Gate {
     pub kind: GateKind,
@@ -48,18 +55,28 @@ impl Gate {
         Gate { kind: GateKind::ThresholdDrop, n_nm, p_nm, pass_nm }
     }
 
+    pub const fn pswitch(p_nm: i64) -> Gate {
+        Gate { kind: GateKind::PSwitch, n_nm: 0, p_nm, pass_nm: 0 }
+    }
+
+    pub const fn nswitch(n_nm: i64) -> Gate {
+        Gate { kind: GateKind::NSwitch, n_nm, p_nm: 0, pass_nm: 0 }
+    }
+
     pub fn name(&self) -> String {
         match self.kind {
             GateKind::Inverter => format!("inv_n{}_p{}", self.n_nm, self.p_nm),
             GateKind::Nand2 => format!("nand2_n{}_p{}", self.n_nm, self.p_nm),
             GateKind::Nor2 => format!("nor2_n{}_p{}", self.n_nm, self.p_nm),
             GateKind::ThresholdDrop => format!("tdinv_n{}_p{}_s{}", self.n_nm, self.p_nm, self.pass_nm),
+            GateKind::PSwitch => format!("pswitch_p{}", self.p_nm),
+            GateKind::NSwitch => format!("nswitch_n{}", self.n_nm),
         }
     }
 
     pub fn inputs(&self) -> &'static [&'static str] {
         match self.kind {
-            GateKind::Inverter | GateKind::ThresholdDrop => &["A"],
+            GateKind::Inverter | GateKind::ThresholdDrop | GateKind::PSwitch | GateKind::NSwitch => &["A"],
             GateKind::Nand2 | GateKind::Nor2 => &["A", "B"],
         }
     }
@@ -97,15 +114,32 @@ impl Gate {
                 cell.mos("N", MosKind::Nmos, "Y", "NG", "VSS", "VSS", n, l);
                 cell.mos("P", MosKind::Pmos, "Y", "A", "VDD", "VDD", p, l);
             }
+            GateKind::PSwitch => {
+                cell.mos("P", MosKind::Pmos, "Y", "A", "VDD", "VDD", p, l);
+            }
+            GateKind::NSwitch => {
+                cell.mos("N", MosKind::Nmos, "Y", "A", "VSS", "VSS", n, l);
+            }
         }
         cell
     }
 
     pub fn check(&self) -> Result<(), String> {
-        let widths: &[i64] = match self.kind {
-            GateKind::ThresholdDrop => &[self.n_nm, self.p_nm, self.pass_nm],
-            _ => &[self.n_nm, self.p_nm],
+        let (widths, unused): (&[i64], &[i64]) = match self.kind {
+            GateKind::ThresholdDrop => (&[self.n_nm, self.p_nm, self.pass_nm], &[]),
+            GateKind::PSwitch => (&[self.p_nm], &[self.n_nm, self.pass_nm]),
+            GateKind::NSwitch => (&[self.n_nm], &[self.p_nm, self.pass_nm]),
+            _ => (&[self.n_nm, self.p_nm], &[]),
         };
+        if unused.iter().any(|w| *w != 0) {
+            return Err(format!(
+                "{}: a switch has one device, so its other widths must be 0 (n {} nm, p {} nm, pass {} nm given)",
+                self.name(),
+                self.n_nm,
+                self.p_nm,
+                self.pass_nm
+            ));
+        }
         if widths.iter().any(|w| *w < 150 || *w > 20_000 || w % 5 != 0) {
             return Err(format!("{}: widths must lie on the 5 nm grid between 0.15 and 20 um", self.name()));
         }
