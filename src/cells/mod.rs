@@ -1,4 +1,5 @@
 pub mod gate_layout;
 pub mod gates;
 pub mod rc_line;
+pub mod replica;
 pub mod tracking_row;
