@@ -10,8 +10,6 @@ fn block_gates() -> Vec<Gate> {
     vec![
         g.driver_in,
         g.driver_out,
-        g.clock,
-        g.and,
         g.threshold_drop,
         g.inverter,
         g.buffer_in,

@@ -1,9 +1,8 @@
 //! The tracking block turns the rising CLK edge into node X. A two-inverter
 //! driver fires the TWL along the tracking row, whose far end feeds the RC
-//! line and a two-inverter buffer (TWL_RC). The GD chain starts from the
-//! clock: a NOR2 of the inverted clock and the driver's inner node is the
-//! AND of CLK and the TWL near end, and threshold-drop stages follow.
-//! X is the NOR of TWL_GD and TWL_RC.
+//! line and a two-inverter buffer (TWL_RC). The GD chain starts at CLK
+//! itself with a threshold-drop stage, so X can fall before the replica
+//! wordline rises at ff_hot. X is the NOR of TWL_GD and TWL_RC.
 
 use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
@@ -33,8 +32,6 @@ pub const PINS: [(&str, PinKind); 6] = [
 pub struct Gates {
     pub driver_in: Gate,
     pub driver_out: Gate,
-    pub clock: Gate,
-    pub and: Gate,
     pub threshold_drop: Gate,
     pub inverter: Gate,
     pub buffer_in: Gate,
@@ -45,8 +42,6 @@ pub struct Gates {
 pub const GATES: Gates = Gates {
     driver_in: Gate::inverter(1000, 2000),
     driver_out: Gate::inverter(1000, 2000),
-    clock: Gate::inverter(300, 600),
-    and: Gate::nor2(500, 2000),
     threshold_drop: Gate::threshold_drop(1500, 500, 500),
     inverter: Gate::inverter(500, 1000),
     buffer_in: Gate::inverter(500, 1000),
@@ -96,12 +91,10 @@ pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
         nets: nets.iter().map(|n| n.to_string()).collect(),
     };
     let mut order = vec![
-        stage(gates.clock, "ck", &["CLK", "CLKB"]),
         stage(gates.driver_in, "drv0", &["CLK", "TWLB"]),
         stage(gates.driver_out, "drv1", &["TWLB", "TWL"]),
-        stage(gates.and, "and", &["CLKB", "TWLB", "GD0"]),
     ];
-    let mut input = "GD0".to_string();
+    let mut input = "CLK".to_string();
     for (index, (gate, output)) in chain(sizes, gates).into_iter().enumerate() {
         order.push(stage(gate, &format!("gd{index}"), &[&input, &output]));
         input = output;
