@@ -3,7 +3,7 @@
 CARGO ?= cargo
 SIGNOFF ?= signoff
 
-SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs') benches/tracking.sp
+SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs') $(wildcard benches/*.sp)
 TOOL := build/bin/abbtrack
 CELLS := build/cells
 INSTANCES := sram16x4 sram16x16

@@ -59,6 +59,7 @@ fn cells(args: &[String]) -> Result<(), String> {
     let mut built = views::cell_views()?;
     for instance in &instances {
         views::merge(&mut built, views::tracking_views(instance, &sizes)?)?;
+        views::merge(&mut built, views::timing_views(instance, &sizes)?)?;
     }
     views::write_views(&out, &built)?;
     for (path, _) in &built {

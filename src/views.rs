@@ -6,8 +6,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::bitcell;
-use crate::blocks::tracking;
-use crate::cells::{rc_line, tracking_row};
+use crate::blocks::{timing, tracking};
+use crate::cells::{rc_line, replica, tracking_row};
 use crate::instance::Instance;
 use crate::layout::Library;
 use crate::lef::{self, PinKind};
@@ -70,6 +70,54 @@ pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, Strin
         PathBuf::from("benches").join(instance.name()).join("tracking.sp"),
         tracking_bench(instance).into_bytes(),
     ));
+    Ok(views)
+}
+
+/// The timing benches, filled with an instance's name and rows.
+pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
+    let loads = |suffix: &str| {
+        let mut lines = Vec::new();
+        for row in 0..instance.rows {
+            lines.push(format!("Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}", timing::GATES.row_nand.name()));
+        }
+        for column in 0..instance.columns {
+            lines.push(format!("Xsa{column}{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"));
+        }
+        lines.join("\n")
+    };
+    let fill = |text: &str| {
+        text.replace("%instance%", &instance.name())
+            .replace("%plain_loads%", &loads("p"))
+            .replace("%loads%", &loads(""))
+    };
+    let folder = PathBuf::from("benches").join(instance.name());
+    vec![
+        (folder.join("timing.sp"), fill(include_str!("../benches/timing.sp")).into_bytes()),
+        (folder.join("timing_lag.sp"), fill(include_str!("../benches/timing_lag.sp")).into_bytes()),
+        (folder.join("timing_compare.sp"), fill(include_str!("../benches/timing_compare.sp")).into_bytes()),
+    ]
+}
+
+/// Every view of an instance's two timing blocks: netlists, the layout and
+/// abstract of each block, of the replica column and of each control gate,
+/// and the filled benches.
+pub fn timing_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String> {
+    let gates = &timing::GATES;
+    let mut views: Views = Vec::new();
+    for variant in [timing::Variant::Adaptive, timing::Variant::Plain] {
+        for cell in timing::netlists(variant, instance, sizes, gates)? {
+            merge(&mut views, vec![spice_view(&cell)])?;
+        }
+        for stage in timing::stages(variant, sizes, gates) {
+            merge(&mut views, layout_views(&stage.gate.layout()?, &stage.gate.name(), &stage.gate.pins())?)?;
+        }
+        let block = timing::layout(variant, instance, sizes, gates)?;
+        views.extend(layout_views(&block, &variant.name(instance), &variant.pins())?);
+    }
+    let (rows, fixed, variable) = (instance.rows, sizes.fixed_cells, sizes.variable_cells);
+    let column = replica::column_layout(rows, fixed, variable)?;
+    views.extend(layout_views(&column, &replica::column_name(rows, fixed, variable), &replica::PINS)?);
+    views.extend(timing_benches(instance));
     Ok(views)
 }
 

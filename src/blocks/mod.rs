@@ -1,2 +1,3 @@
 pub mod tracking;
 pub mod route;
+pub mod timing;

@@ -65,6 +65,17 @@ pub fn too_close(a: &Pin, b: &Pin) -> bool {
 /// track a net in the order of first appearance. Returns each net's track
 /// height. Pins of different nets must be a pitch apart in x.
 pub fn channel(cell: &mut Cell, pins: &[Pin], y0: i32) -> Result<Vec<(String, i32)>, String> {
+    channel_with(cell, pins, y0, &[])
+}
+
+/// As `channel`, with some nets on given tracks. Every other net takes the
+/// lowest track of the grid from `y0` that no given track comes near.
+pub fn channel_with(
+    cell: &mut Cell,
+    pins: &[Pin],
+    y0: i32,
+    given: &[(&str, i32)],
+) -> Result<Vec<(String, i32)>, String> {
     for (index, a) in pins.iter().enumerate() {
         if !matches!(a.layer, Layer::Metal1 | Layer::Metal2) {
             return Err(format!("pin of {} lies on {}, not Metal1 or Metal2", a.net, a.layer.name()));
@@ -73,11 +84,18 @@ pub fn channel(cell: &mut Cell, pins: &[Pin], y0: i32) -> Result<Vec<(String, i3
             return Err(format!("pins of {} and {} are closer than {} nm in x", a.net, b.net, PITCH));
         }
     }
-    let mut tracks: Vec<(String, i32)> = Vec::new();
+    let mut tracks: Vec<(String, i32)> = given.iter().map(|(net, y)| (net.to_string(), *y)).collect();
+    let mut next = y0;
     for pin in pins {
         if !tracks.iter().any(|(net, _)| *net == pin.net) {
-            tracks.push((pin.net.clone(), y0 + PITCH * tracks.len() as i32));
+            while tracks.iter().any(|(_, y)| (y - next).abs() < PITCH) {
+                next += PITCH;
+            }
+            tracks.push((pin.net.clone(), next));
         }
+    }
+    if let Some((net, _)) = tracks.iter().find(|(net, _)| !pins.iter().any(|p| p.net == *net)) {
+        return Err(format!("net {net} has a given track but no pin"));
     }
     for (net, y) in &tracks {
         let on_net: Vec<&Pin> = pins.iter().filter(|p| p.net == *net).collect();
@@ -115,6 +133,15 @@ mod tests {
         assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via1).count(), 2);
         assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via2).count(), 3);
         assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
+    }
+
+    #[test]
+    fn given_tracks_are_kept_and_skipped() {
+        let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
+        let tracks = channel_with(&mut cell, &pins(), 1000, &[("B", 1300)]).unwrap();
+        assert_eq!(tracks, vec![("B".to_string(), 1300), ("A".to_string(), 1960)]);
+        let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
+        assert!(channel_with(&mut cell, &pins(), 1000, &[("C", 1300)]).is_err());
     }
 
     #[test]

@@ -1,0 +1,21 @@
+* timing lag bench: X fall against the RBL at 10% of VDD, of %instance%_timing in a read
+Vdd vdd 0 {vdd}
+Vclk clk 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
+Vwe we 0 0
+Xdut clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
+
+* the loads of the timing bench
+%loads%
+
+* CLK stays high for 3 ns, well past the fall of X at ss_cold, and a run in
+* which X has not fallen or the RBL has not reached 10% fails its measure.
+.control
+tran 1p 4n
+let half = @vdd[dc] / 2
+let tenth = @vdd[dc] / 10
+meas tran rbl_low when v(rbl)=$&tenth fall=1
+meas tran x_fall when v(x)=$&half fall=1
+let x_lag_ps = (x_fall - rbl_low) * 1e12
+print x_lag_ps
+.endc
+.end
