@@ -17,5 +17,7 @@ meas tran done_plain when v(donep)=$&half rise=1
 let pushout_ps = (done_adaptive - done_plain) * 1e12
 let penalty_ps = pushout_ps
 print pushout_ps penalty_ps
+* waveforms for the plots of our note Timing block
+wrdata timing_waves.txt v(clk) v(rbl) v(x) v(done) v(rblp) v(donep)
 .endc
 .end

@@ -6,7 +6,8 @@ use abbtrack::sizes::{self, Sizes};
 use abbtrack::views;
 
 const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2] [--instance sramRxC ...] \
-[--threshold-drop N] [--gd-inverters N] [--rc-segments N] [--rc-length-um L] | abbtrack snm FORCED_Q FORCED_QB";
+[--threshold-drop N] [--gd-inverters N] [--rc-segments N] [--rc-length-um L] [--fixed-cells N] \
+[--variable-cells N] [--footer-um W] | abbtrack snm FORCED_Q FORCED_QB";
 
 fn count(option: &str, value: Option<&String>) -> Result<u32, String> {
     let value = value.ok_or_else(|| format!("{option} needs a whole number"))?;
@@ -31,7 +32,7 @@ fn cells(args: &[String]) -> Result<(), String> {
     let mut out: Option<PathBuf> = None;
     let mut kit = views::KIT.to_string();
     let mut instances: Vec<Instance> = Vec::new();
-    let mut sizes: Sizes = sizes::PROTOTYPE;
+    let mut sizes: Sizes = sizes::CHOICE;
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
         match arg.as_str() {
@@ -47,6 +48,9 @@ fn cells(args: &[String]) -> Result<(), String> {
             "--gd-inverters" => sizes.gd.inverters = count(arg, rest.next())?,
             "--rc-segments" => sizes.rc.segments = count(arg, rest.next())?,
             "--rc-length-um" => sizes.rc.length_nm = microns(arg, rest.next())?,
+            "--fixed-cells" => sizes.fixed_cells = count(arg, rest.next())?,
+            "--variable-cells" => sizes.variable_cells = count(arg, rest.next())?,
+            "--footer-um" => sizes.footer_nm = microns(arg, rest.next())?,
             other => return Err(format!("unknown option '{other}' for cells ({USAGE})")),
         }
     }

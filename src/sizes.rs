@@ -1,5 +1,7 @@
-//! The sizes of the self-timing path. The sizing step will fill this set;
-//! until it exists, the prototype's values are the choice.
+//! The sizes of the self-timing path. The sizing step will fill this set.
+//! Until it exists, `CHOICE` holds the prototype's values of the plan,
+//! except where extracted runs moved them: the RC line's loads and the
+//! footer, which is 14 um wide rather than 4 um (our note Timing block).
 
 /// The RC line of the TWL_RC tap: unbent `rppd` segments, each loaded by
 /// an NMOS gate capacitor to VSS.
@@ -30,10 +32,10 @@ pub struct Sizes {
     pub rc: RcLine,
 }
 
-pub const PROTOTYPE: Sizes = Sizes {
+pub const CHOICE: Sizes = Sizes {
     fixed_cells: 1,
     variable_cells: 5,
-    footer_nm: 4000,
+    footer_nm: 14000,
     gd: GdChain { threshold_drop: 1, inverters: 1 },
     rc: RcLine { segments: 6, width_nm: 500, length_nm: 5000, load_width_nm: 2000, load_length_nm: 200 },
 };
@@ -95,8 +97,20 @@ impl RcLine {
     }
 }
 
+pub const MIN_FOOTER_NM: i64 = 500;
+pub const MAX_FOOTER_NM: i64 = 20_000;
+
 impl Sizes {
     pub fn check(&self) -> Result<(), String> {
+        if self.fixed_cells == 0 || self.variable_cells == 0 {
+            return Err(format!(
+                "both replica groups need at least one cell, not {} fixed and {} variable",
+                self.fixed_cells, self.variable_cells
+            ));
+        }
+        if !(MIN_FOOTER_NM..=MAX_FOOTER_NM).contains(&self.footer_nm) || self.footer_nm % 5 != 0 {
+            return Err(format!("the footer must be 0.5 to 20 um wide on the 5 nm grid, not {} nm", self.footer_nm));
+        }
         self.gd.check()?;
         self.rc.check()
     }
@@ -108,7 +122,7 @@ mod tests {
 
     #[test]
     fn prototype_is_valid() {
-        assert!(PROTOTYPE.check().is_ok());
+        assert!(CHOICE.check().is_ok());
     }
 
     #[test]
@@ -123,8 +137,19 @@ mod tests {
     }
 
     #[test]
+    fn group_and_footer_bounds_are_checked() {
+        assert!(Sizes { footer_nm: 500, ..CHOICE }.check().is_ok());
+        assert!(Sizes { footer_nm: 20_000, ..CHOICE }.check().is_ok());
+        assert!(Sizes { footer_nm: 495, ..CHOICE }.check().is_err());
+        assert!(Sizes { footer_nm: 20_005, ..CHOICE }.check().is_err());
+        assert!(Sizes { footer_nm: 4002, ..CHOICE }.check().is_err());
+        assert!(Sizes { fixed_cells: 0, ..CHOICE }.check().is_err());
+        assert!(Sizes { variable_cells: 0, ..CHOICE }.check().is_err());
+    }
+
+    #[test]
     fn line_bounds_are_checked() {
-        let good = PROTOTYPE.rc;
+        let good = CHOICE.rc;
         assert!(RcLine { segments: 32, ..good }.check().is_ok());
         assert!(RcLine { segments: 33, ..good }.check().is_err());
         assert!(RcLine { segments: 0, ..good }.check().is_err());

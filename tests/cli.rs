@@ -168,3 +168,26 @@ fn cells_with_an_instance_writes_its_tracking_block() {
     assert_eq!(files_under(&out).len(), stdout.lines().count(), "a file was written twice or left over");
     std::fs::remove_dir_all(&out).unwrap();
 }
+
+#[test]
+fn bad_group_and_footer_options_fail_and_write_nothing() {
+    let out = scratch("groups");
+    let folder = out.to_str().unwrap();
+    for extra in [
+        vec!["--fixed-cells", "0"],
+        vec!["--variable-cells", "0"],
+        vec!["--variable-cells", "many"],
+        vec!["--fixed-cells", "8", "--variable-cells", "9"],
+        vec!["--footer-um", "0.495"],
+        vec!["--footer-um", "20.005"],
+        vec!["--footer-um", "-4"],
+        vec!["--footer-um"],
+    ] {
+        let mut args = vec!["cells", "--out", folder, "--instance", "sram16x4"];
+        args.extend(extra.iter().copied());
+        let (code, stdout, stderr) = run(&args);
+        one_line_error(code, &stdout, &stderr);
+        assert!(files_under(&out).is_empty(), "{extra:?} left files");
+    }
+    std::fs::remove_dir_all(&out).unwrap();
+}

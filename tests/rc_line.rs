@@ -3,10 +3,10 @@ use std::collections::BTreeSet;
 use abbtrack::cells::rc_line;
 use abbtrack::layers::Layer;
 use abbtrack::layout::{Library, Rect};
-use abbtrack::sizes::{RcLine, PROTOTYPE};
+use abbtrack::sizes::{RcLine, CHOICE};
 
 fn line(segments: u32) -> RcLine {
-    RcLine { segments, ..PROTOTYPE.rc }
+    RcLine { segments, ..CHOICE.rc }
 }
 
 fn drawn(line: &RcLine) -> (Library, String) {
@@ -32,17 +32,17 @@ fn gates(library: &Library, top: &str) -> usize {
 
 #[test]
 fn prototype_resistance_matches_hand_figure() {
-    let hand = rc_line::hand_resistance_ohm(&PROTOTYPE.rc);
+    let hand = rc_line::hand_resistance_ohm(&CHOICE.rc);
     assert!((hand - 16_440.0).abs() < 1.0, "6 x (10 squares x 260 + 2 x 70) ohm, got {hand}");
-    let (library, top) = drawn(&PROTOTYPE.rc);
+    let (library, top) = drawn(&CHOICE.rc);
     let drawn = rc_line::drawn_resistance_ohm(&library, &top).unwrap();
     assert!((drawn / hand - 1.0).abs() < 0.05, "drawn {drawn} ohm against {hand} ohm");
 }
 
 #[test]
 fn shorter_or_missing_body_changes_the_figure() {
-    let hand = rc_line::hand_resistance_ohm(&PROTOTYPE.rc);
-    let (library, top) = drawn(&PROTOTYPE.rc);
+    let hand = rc_line::hand_resistance_ohm(&CHOICE.rc);
+    let (library, top) = drawn(&CHOICE.rc);
 
     // one body 2.5 um shorter, its upper head moved down with it
     let mut shorter = library.clone();
@@ -70,7 +70,7 @@ fn shorter_or_missing_body_changes_the_figure() {
 
 #[test]
 fn library_without_bodies_or_heads_fails() {
-    let (library, top) = drawn(&PROTOTYPE.rc);
+    let (library, top) = drawn(&CHOICE.rc);
 
     let mut bare = library.clone();
     bare.cells.get_mut(&top).unwrap().shapes.retain(|s| s.layer != Layer::PolyRes);
@@ -130,6 +130,6 @@ fn extreme_sizes_draw() {
 fn sizes_past_the_limits_give_an_error() {
     assert!(rc_line::layout(&line(0)).unwrap_err().contains("segments"));
     assert!(rc_line::layout(&line(33)).unwrap_err().contains("segments"));
-    assert!(rc_line::layout(&RcLine { width_nm: 495, ..PROTOTYPE.rc }).is_err());
-    assert!(rc_line::layout(&RcLine { load_length_nm: 125, ..PROTOTYPE.rc }).is_err());
+    assert!(rc_line::layout(&RcLine { width_nm: 495, ..CHOICE.rc }).is_err());
+    assert!(rc_line::layout(&RcLine { load_length_nm: 125, ..CHOICE.rc }).is_err());
 }

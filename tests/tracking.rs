@@ -3,7 +3,7 @@ use std::collections::BTreeSet;
 use abbtrack::blocks::tracking;
 use abbtrack::instance::Instance;
 use abbtrack::layers::{Layer, Purpose};
-use abbtrack::sizes::{GdChain, Sizes, PROTOTYPE};
+use abbtrack::sizes::{GdChain, Sizes, CHOICE};
 use abbtrack::views;
 use gds21::{GdsElement, GdsLibrary};
 
@@ -24,14 +24,14 @@ fn view(instance: &Instance, sizes: &Sizes, name: &str) -> Vec<u8> {
 fn block_netlist_matches_expected_subcircuit() {
     let expected = std::fs::read_to_string("tests/cases/sram16x4_tracking.spice").unwrap();
     let expected = expected.replace("0.1.0", env!("CARGO_PKG_VERSION"));
-    let written = String::from_utf8(view(&sram16x4(), &PROTOTYPE, "sram16x4_tracking.spice")).unwrap();
+    let written = String::from_utf8(view(&sram16x4(), &CHOICE, "sram16x4_tracking.spice")).unwrap();
     assert_eq!(written, expected);
 }
 
 #[test]
 fn chain_follows_the_stage_counts() {
     let gates = tracking::GATES;
-    let two = Sizes { gd: GdChain { threshold_drop: 2, inverters: 4 }, ..PROTOTYPE };
+    let two = Sizes { gd: GdChain { threshold_drop: 2, inverters: 4 }, ..CHOICE };
     let stages = tracking::chain(&two, &gates);
     let kinds: Vec<bool> = stages.iter().map(|(gate, _)| *gate == gates.threshold_drop).collect();
     assert_eq!(kinds, vec![true, false, true, false, false, false]);
@@ -43,7 +43,7 @@ fn chain_follows_the_stage_counts() {
     assert_eq!(text.matches(&gates.threshold_drop.name()).count(), 3, "{text}");
     assert!(text.contains("Xgd5 GD5 TWL_GD VDD VSS"));
 
-    let odd = Sizes { gd: GdChain { threshold_drop: 2, inverters: 3 }, ..PROTOTYPE };
+    let odd = Sizes { gd: GdChain { threshold_drop: 2, inverters: 3 }, ..CHOICE };
     assert!(tracking::netlists(&sram16x4(), &odd, &gates).is_err());
     assert!(tracking::layout(&sram16x4(), &odd, &gates).is_err());
 }
@@ -57,10 +57,10 @@ struct Label {
 #[test]
 fn block_gds_reads_back_with_cells_layers_and_port_labels() {
     let instance = sram16x4();
-    let library = GdsLibrary::from_bytes(&view(&instance, &PROTOTYPE, "gds/sram16x4_tracking.gds")).unwrap();
+    let library = GdsLibrary::from_bytes(&view(&instance, &CHOICE, "gds/sram16x4_tracking.gds")).unwrap();
     let names: BTreeSet<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(library.structs[0].name, "sram16x4_tracking");
-    let mut expected: BTreeSet<String> = tracking::used_gates(&PROTOTYPE, &tracking::GATES).iter().map(|g| g.name()).collect();
+    let mut expected: BTreeSet<String> = tracking::used_gates(&CHOICE, &tracking::GATES).iter().map(|g| g.name()).collect();
     for cell in ["sram16x4_tracking", "tracking_row_c4", "twl_load", "tracking_row_tap", "bitcell", "rc_line_6x5000_w500_c2000x200"] {
         expected.insert(cell.to_string());
     }
@@ -100,8 +100,8 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
 
 #[test]
 fn block_outline_holds_every_shape_and_grows_with_columns() {
-    let narrow = tracking::layout(&sram16x4(), &PROTOTYPE, &tracking::GATES).unwrap();
-    let wide = tracking::layout(&Instance::parse("sram16x16").unwrap(), &PROTOTYPE, &tracking::GATES).unwrap();
+    let narrow = tracking::layout(&sram16x4(), &CHOICE, &tracking::GATES).unwrap();
+    let wide = tracking::layout(&Instance::parse("sram16x16").unwrap(), &CHOICE, &tracking::GATES).unwrap();
     for (library, top) in [(&narrow, "sram16x4_tracking"), (&wide, "sram16x16_tracking")] {
         let outline = library.get(top).unwrap().boundary;
         assert!(library.flatten(top).unwrap().iter().all(|s| outline.contains(&s.rect)), "{top}");

@@ -69,7 +69,9 @@ pub fn channel(cell: &mut Cell, pins: &[Pin], y0: i32) -> Result<Vec<(String, i3
 }
 
 /// As `channel`, with some nets on given tracks. Every other net takes the
-/// lowest track of the grid from `y0` that no given track comes near.
+/// lowest track of the grid from `y0` that no given track comes near. A
+/// given track whose net has no pin stays empty, which keeps the tracks of
+/// two variants of a block alike.
 pub fn channel_with(
     cell: &mut Cell,
     pins: &[Pin],
@@ -94,9 +96,7 @@ pub fn channel_with(
             tracks.push((pin.net.clone(), next));
         }
     }
-    if let Some((net, _)) = tracks.iter().find(|(net, _)| !pins.iter().any(|p| p.net == *net)) {
-        return Err(format!("net {net} has a given track but no pin"));
-    }
+    tracks.retain(|(net, _)| pins.iter().any(|p| p.net == *net));
     for (net, y) in &tracks {
         let on_net: Vec<&Pin> = pins.iter().filter(|p| p.net == *net).collect();
         let low = on_net.iter().map(|p| p.x).min().unwrap_or(0);
@@ -141,7 +141,8 @@ mod tests {
         let tracks = channel_with(&mut cell, &pins(), 1000, &[("B", 1300)]).unwrap();
         assert_eq!(tracks, vec![("B".to_string(), 1300), ("A".to_string(), 1960)]);
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
-        assert!(channel_with(&mut cell, &pins(), 1000, &[("C", 1300)]).is_err());
+        let tracks = channel_with(&mut cell, &pins(), 1000, &[("C", 1000)]).unwrap();
+        assert_eq!(tracks, vec![("A".to_string(), 1480), ("B".to_string(), 1960)]);
     }
 
     #[test]

@@ -231,18 +231,19 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
     let mut tracking_width = 0;
     let mut tracking_height = 0;
     let tracking_x = row_end + BLOCK_GAP;
-    if variant == Variant::Adaptive {
-        let inner = tracking::layout(instance, sizes, &tracking::GATES)?;
-        let name = tracking::name(instance);
-        let cell = inner.get(&name)?.clone();
-        for net in ["CLK", "X"] {
-            let (lx, ly, layer) = label_centre(&inner, &name, net)?;
-            if layer != Layer::Metal3 {
-                return Err(format!("{name}: port {net} is not on Metal3"));
-            }
-            given.push((net, ly));
-            joins.push((net, ly, tracking_x + lx));
+    let inner = tracking::layout(instance, sizes, &tracking::GATES)?;
+    let name = tracking::name(instance);
+    for net in ["CLK", "X"] {
+        let (lx, ly, layer) = label_centre(&inner, &name, net)?;
+        if layer != Layer::Metal3 {
+            return Err(format!("{name}: port {net} is not on Metal3"));
         }
+        // the plain block keeps the same tracks, so the two route alike
+        given.push((net, ly));
+        joins.push((net, ly, tracking_x + lx));
+    }
+    if variant == Variant::Adaptive {
+        let cell = inner.get(&name)?.clone();
         tracking_width = cell.boundary.width();
         tracking_height = cell.boundary.height();
         for inner_cell in inner.cells.values() {
@@ -257,6 +258,7 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
     let column_cell = column.get(&column_name)?.clone();
     let mut nets: Vec<&str> = pins.iter().map(|p| p.net.as_str()).collect();
     nets.extend(["RWL", "RBL", variant.variable_source()]);
+    nets.extend(given.iter().map(|(net, _)| *net));
     nets.sort();
     nets.dedup();
     let highest_given = given.iter().map(|(_, y)| *y).max().unwrap_or(y0);
@@ -288,7 +290,7 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
 
     // signal routing, with the tracking block's tracks joined
     let tracks = route::channel_with(&mut block, &pins, y0, &given)?;
-    for (net, y, to_x) in &joins {
+    for (net, y, to_x) in joins.iter().filter(|_| variant == Variant::Adaptive) {
         let from = pins.iter().filter(|p| p.net == *net).map(|p| p.x).max().unwrap_or(*to_x);
         route::metal3_horizontal(&mut block, *y, from, *to_x);
     }

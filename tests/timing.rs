@@ -1,0 +1,116 @@
+use std::collections::BTreeSet;
+
+use abbtrack::blocks::timing::{self, Variant};
+use abbtrack::instance::Instance;
+use abbtrack::layers::{Layer, Purpose};
+use abbtrack::netlist::{Element, Subckt};
+use abbtrack::sizes::{Sizes, CHOICE};
+use gds21::{GdsElement, GdsLibrary};
+
+fn sram16x4() -> Instance {
+    Instance::parse("sram16x4").unwrap()
+}
+
+fn netlists(variant: Variant, sizes: &Sizes) -> Vec<Subckt> {
+    timing::netlists(variant, &sram16x4(), sizes, &timing::GATES).unwrap()
+}
+
+fn instance_of<'a>(cell: &'a Subckt, name: &str) -> &'a [String] {
+    cell.elements
+        .iter()
+        .find_map(|e| match e {
+            Element::Instance(i) if i.name == name => Some(i.connections.as_slice()),
+            _ => None,
+        })
+        .unwrap_or_else(|| panic!("no instance {name} in {}", cell.name))
+}
+
+#[test]
+fn groups_and_footer_follow_the_sizes() {
+    let other = Sizes { fixed_cells: 2, variable_cells: 8, footer_nm: 4000, ..CHOICE };
+    for (sizes, column, footer) in [
+        (CHOICE, "replica_column_r16_f1_v5", "nswitch_n14000"),
+        (other, "replica_column_r16_f2_v8", "nswitch_n4000"),
+    ] {
+        let cells = netlists(Variant::Adaptive, &sizes);
+        let block = cells[0].to_spice();
+        assert!(block.contains(&format!("Xcolumn RWL RBL VSS_VAR VDD VSS {column}\n")), "{block}");
+        assert!(block.contains(&format!("Xfooter X VSS_VAR VDD VSS {footer}\n")), "{block}");
+
+        let column_cell = cells.iter().find(|c| c.name == column).unwrap();
+        let mut fixed = 0;
+        let mut variable = 0;
+        let mut dummies = 0;
+        for element in &column_cell.elements {
+            if let Element::Instance(i) = element {
+                match (i.subckt.as_str(), i.connections[0].as_str(), i.connections[2].as_str()) {
+                    ("replica_cell", "RWL", "VSS_VAR") => variable += 1,
+                    ("replica_cell", "RWL", "VSS") => fixed += 1,
+                    ("dummy_cell", _, _) => dummies += 1,
+                    other => panic!("unexpected row {other:?}"),
+                }
+            }
+        }
+        assert_eq!((fixed, variable, dummies), (sizes.fixed_cells, sizes.variable_cells, 16 - fixed - variable));
+    }
+}
+
+#[test]
+fn plain_block_has_no_footer_nor_or_taps() {
+    let cells = netlists(Variant::Plain, &CHOICE);
+    let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
+    for part in ["tracking", "tdinv", "rc_line", "nswitch", "twl_load", "nor2_n1000_p2000"] {
+        assert!(!names.iter().any(|n| n.contains(part)), "{part} in {names:?}");
+    }
+    let block = &cells[0];
+    assert_eq!(block.name, "sram16x4_timing_plain");
+    assert!(!block.ports.iter().any(|p| p == "X"));
+    assert_eq!(instance_of(block, "column")[2], "VSS");
+    let text = block.to_spice();
+    for net in [" X ", "VSS_VAR", "TWL"] {
+        assert!(!text.contains(net), "{net} in {text}");
+    }
+
+    // the RWL of both blocks comes from the same row NAND2 and inverter
+    let adaptive = netlists(Variant::Adaptive, &CHOICE);
+    for label in ["rwl0", "rwl1", "wlen0", "wlen1"] {
+        assert_eq!(instance_of(block, label), instance_of(&adaptive[0], label), "{label}");
+    }
+    assert_eq!(instance_of(block, "rwl0"), ["WLEN", "VDD", "RWLB", "VDD", "VSS"]);
+}
+
+#[test]
+fn timing_gds_reads_back_with_port_labels() {
+    for variant in [Variant::Adaptive, Variant::Plain] {
+        let library = timing::layout(variant, &sram16x4(), &CHOICE, &timing::GATES).unwrap();
+        let top = variant.name(&sram16x4());
+        let mut bytes = Vec::new();
+        library.to_gds(&top).unwrap().write(&mut bytes).unwrap();
+        let gds = GdsLibrary::from_bytes(&bytes).unwrap();
+        assert_eq!(gds.structs[0].name, top);
+        let mut labels = BTreeSet::new();
+        for elem in &gds.structs[0].elems {
+            if let GdsElement::GdsTextElem(t) = elem {
+                let metal = if matches!(t.string.as_str(), "VDD" | "VSS") { Layer::Metal2 } else { Layer::Metal3 };
+                assert_eq!(Some((t.layer, t.texttype)), metal.gds(Purpose::Text), "{}", t.string);
+                labels.insert(t.string.clone());
+            }
+        }
+        let ports: BTreeSet<String> = variant.pins().iter().map(|(name, _)| name.to_string()).collect();
+        assert_eq!(labels, ports);
+        let outline = library.get(&top).unwrap().boundary;
+        assert!(library.flatten(&top).unwrap().iter().all(|s| outline.contains(&s.rect)));
+    }
+}
+
+#[test]
+fn bad_sizes_fail() {
+    for sizes in [
+        Sizes { fixed_cells: 0, ..CHOICE },
+        Sizes { variable_cells: 16, ..CHOICE },
+        Sizes { footer_nm: 400, ..CHOICE },
+    ] {
+        assert!(timing::netlists(Variant::Adaptive, &sram16x4(), &sizes, &timing::GATES).is_err(), "{sizes:?}");
+        assert!(timing::layout(Variant::Plain, &sram16x4(), &sizes, &timing::GATES).is_err(), "{sizes:?}");
+    }
+}
