@@ -113,9 +113,9 @@ Tracking block
 Each instance has its own tracking block, ``sram16x4_tracking`` and
 ``sram16x16_tracking``, which turns the rising CLK edge into node X. Its
 circuit, layout and figures at the three corners are in our note Tracking
-block. The blocks measure 29.08 um by 24.96 um and 58.08 um by 24.96 um. The
+block. The blocks measure 23.8 um by 24.0 um and 56.64 um by 24.0 um. The
 simulated figures below come from ``signoff sim signoff/NAME.toml tracking
---corner CORNER`` on the extracted blocks at commit ``7cb294d``, and the drawn
+--corner CORNER`` on the extracted blocks at commit ``c308157``, and the drawn
 resistance from the unit tests of the RC line.
 
 .. list-table::
@@ -125,8 +125,8 @@ resistance from the unit tests of the RC line.
      - sram16x4
      - sram16x16
    * - CLK to TWL_RC at tt, simulated
-     - 618 ps
-     - 701 ps
+     - 590 ps
+     - 684 ps
    * - CLK to TWL_RC at tt, hand calculation
      - 604 ps
      - 604 ps
@@ -134,19 +134,47 @@ resistance from the unit tests of the RC line.
      - 16.44 kohm
      - 16.44 kohm
    * - CLK to X at ff_hot (GD tap)
-     - 216.6 ps
-     - 216.5 ps
+     - 130.3 ps
+     - 130.4 ps
    * - CLK to X at ss_cold (RC tap)
-     - 999.0 ps
-     - 1123.6 ps
+     - 951.7 ps
+     - 1083.0 ps
    * - CLK fall to X rise, worst corner (ss_cold)
-     - 975.1 ps
-     - 1097.1 ps
+     - 925.3 ps
+     - 1054.6 ps
 
 The hand calculation takes the line's Elmore delay from the kit's ``rppd``
 sheet and head resistance and the line's capacitance, plus four FO4 delays
 for the TWL driver and the far-end buffer. It does not count the load of the
 tracking row, which is why ``sram16x16`` lies further from it.
+
+Timing block
+============
+
+Each instance has an adaptive timing block (``sram16x4_timing``,
+``sram16x16_timing``) and a plain one for comparison. Their circuit, layout,
+figures and the runs that chose the 14 um footer are in our note Timing block.
+The figures below are on the extracted blocks, from ``signoff sim
+signoff/NAME.toml BENCH --corner CORNER`` at commit ``c308157``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sram16x4
+     - sram16x16
+   * - CLK to DONE, tt / ff_hot / ss_cold
+     - 438 / 363 / 705 ps
+     - 438 / 363 / 705 ps
+   * - CLK to SAE, tt / ff_hot / ss_cold
+     - 551 / 454 / 891 ps
+     - 583 / 481 / 934 ps
+   * - DONE push-out against the plain block at ff_hot
+     - 51.8 ps
+     - 52.2 ps
+   * - DONE penalty against the plain block at ss_cold
+     - 8.5 ps
+     - 9.0 ps
 
 Clock
 =====

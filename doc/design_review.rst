@@ -41,11 +41,14 @@ a schematic prototype of the fixed plan.
        push-out at ff_hot and a penalty within 10 ps at ss_cold. Pending row
        ``review:R1``.
      - partly built. The tracking block's GD chain has one threshold-drop
-       stage. On the extracted block it takes X down 216.5 ps after CLK at
-       ff_hot and 474.0 ps at tt, and at ss_cold TWL_GD stays below 20 mV for
-       3 ns, while our FO4 inverter is 2.2 times slower at ss_cold than at
-       ff_hot (note Tracking block, section Gate delay against the GD chain).
-       The table, the sizing test and the compare runs do not exist yet.
+       stage, driven from CLK. On the extracted block it takes X down 130.4 ps
+       after CLK at ff_hot and 349.4 ps at tt, and at ss_cold TWL_GD stays
+       near 120 mV for 3 ns, while our FO4 inverter is 2.2 times slower at
+       ss_cold than at ff_hot (note Tracking block, section Gate delay against
+       the GD chain). On the extracted timing blocks the compare bench gives
+       52 ps of push-out at ff_hot and 8.5 ps to 9.0 ps of penalty at ss_cold
+       (note Timing block). The table, the sizing test and the compare runs on
+       the instances do not exist yet.
    * - R2: X is slower than a light RBL at FF
      - high
      - Before any GD stage, the AND, one inverter and the NOR take about 95 ps
@@ -61,7 +64,9 @@ a schematic prototype of the fixed plan.
      - ``abbtrack --check`` prints X fall against DONE at ff_hot, ss_cold and
        the crossed corners for both instances, and compare gives a push-out
        above zero at ff_hot. Pending row ``review:R2``.
-     - not built yet
+     - partly built. On the extracted timing blocks X falls 159 ps after CLK
+       at ff_hot, before the RWL at 203 ps, and the push-out is 52 ps (note
+       Timing block). ``abbtrack --check`` does not exist yet.
    * - R3: a footer patch cannot fail bl_diff at 100 mV
      - high
      - At ff_hot a 3 sigma weak cell (about 84 uA) discharges a 13 to 22 fF
@@ -109,7 +114,9 @@ a schematic prototype of the fixed plan.
        time. The read bench prints the margin from SAE to precharge. The
        early-precharge fault must fail the pattern row. Pending row
        ``review:R5``.
-     - not built yet
+     - partly built. The timing blocks hold the one-shot with its lockout
+       latch and the RBL precharge that is on only while CLK is low. The
+       pattern bench and the fault do not exist yet.
    * - R6: no CI time budget
      - medium
      - Each instance needs about 33 reads, 4 compares, 3 pattern runs and 30
@@ -133,7 +140,9 @@ a schematic prototype of the fixed plan.
        high until X has fallen (see R16).
      - The read bench prints ``x_lag_ps`` for every sample at ss_cold. Pending
        row ``review:R7``.
-     - not built yet
+     - partly built. The timing lag bench prints ``x_lag_ps`` at every one of
+       10 samples at ss_cold on the timing blocks (303 ps and 410 ps at mean
+       minus 3 sigma). The read bench on the instances does not exist yet.
    * - R8: X never falls at SS when the TWL follows WLEN
      - high
      - With the TWL driven from WLEN, DONE resets it after about 60 ps of RBL
@@ -148,9 +157,11 @@ a schematic prototype of the fixed plan.
      - The read bench prints ``x_lag_ps`` at every ss_cold sample, and compare
        prints the push-out at ff_hot. Pending row ``review:R8``.
      - partly built. The tracking block drives the TWL from CLK and starts the
-       GD chain from the clock with the AND folded into a NOR2, and its bench
-       shows X falling at every corner with CLK held high. The read and compare
-       benches do not exist yet.
+       GD chain at CLK. The AND stage of the plan was first drawn and then
+       dropped, because waiting for the TWL driver cost the push-out (note
+       Tracking block, section Circuit). On the timing blocks X falls at every
+       corner with CLK held high, and the push-out at ff_hot is 52 ps. The read
+       and compare benches on the instances do not exist yet.
 
 Findings R9 to R12
 ==================
@@ -183,7 +194,10 @@ its ``_plain`` variant comes from the WLEN-gated driver.
      - The compare bench on both instances, and the netlist of the plain
        block, which has no path from the RC line to the RWL. Pending row
        ``review:R9``.
-     - not built yet
+     - partly built. The plain timing blocks take their RWL from the same row
+       NAND2 and inverter as the adaptive ones, and a unit test checks that
+       their netlist has no tracking block, footer, NOR or TWL. The compare
+       bench runs on the timing blocks, not yet on the instances.
    * - R10: an RWL tapped from the RC line followed CLK, not WLEN
      - high
      - The RC line is driven from the CLK edge, so an RWL tapped from it
@@ -194,8 +208,9 @@ its ``_plain`` variant comes from the WLEN-gated driver.
      - As for R9. The RC line serves TWL_RC alone, and the RWL rises with WLEN
        and falls at DONE.
      - The timing block bench prints the RWL fall against DONE at each corner.
-       Pending row ``review:R10``.
-     - not built yet
+     - built. ``signoff run`` on both configurations runs the timing bench at
+       the three corners, and the RWL falls 309 ps to 659 ps after DONE (stretch
+       row ``timing_rwl_after_done``).
    * - R11: no setup or hold times
      - high
      - At ss_cold ADDR moves from row 5 to row 6 only 20 ps before CLK rises.
@@ -300,7 +315,10 @@ faults were found.
        not fallen fails.
      - The timing and read benches at ss_cold with mismatch. Pending row
        ``review:R16``.
-     - not built yet
+     - partly built. The timing benches hold CLK high for 3 ns, and the timing
+       lag bench fails a run in which X has not fallen. It runs at ss_cold with
+       10 mismatch samples. The read bench on the instances does not exist
+       yet.
    * - R17: the CI budget no longer closed
      - medium
      - At 25 s per extracted ``sram16x16`` read on two cores, a pattern of up
@@ -314,13 +332,13 @@ faults were found.
        and CI runs the pattern once per corner at the limits that they found.
      - The budget table and the stage times that ``.ci/run`` prints. Pending
        row ``review:R17``.
-     - partly built. The tracking bench was timed on two cores (note Tracking
-       block, section Budget). The budget table and the pattern runs do not
-       exist yet.
+     - partly built. The tracking and timing benches were timed on two cores
+       (notes Tracking block and Timing block, sections Budget). The budget
+       table and the pattern runs do not exist yet.
 
 One more point of this review was taken. Every block that holds
 bitcell-outline cells (the tracking row, the replica column and the column)
 needs tap cells, for the reason given in R4. The drc and lvs checks of
-``signoff run`` cover it on each of these blocks. The tracking row is a cell of
-both sign-off configurations, on its own and inside the tracking block, and
-passes both. The replica column and the column are not built yet.
+``signoff run`` cover it on each of these blocks. The tracking row and the
+replica column are cells of both sign-off configurations, on their own and
+inside their blocks, and pass both. The column is not built yet.

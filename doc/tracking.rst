@@ -18,13 +18,21 @@ end of the row feeds the RC line, six unbent ``rppd`` segments of 0.5 um by
 5 um, each followed by an NMOS gate capacitor of 2 um by 0.2 um to VSS. A
 two-inverter buffer at the far end gives TWL_RC.
 
-The GD chain starts from the clock. Its first stage is a NOR2 of the inverted
-clock and the TWL driver's inner node, which is the AND of CLK and the TWL near
-end folded into one gate. A threshold-drop stage and an inverter follow and
-give TWL_GD. In the threshold-drop stage the input drives the PMOS pull-up
+The GD chain starts at CLK itself. Its first stage is the threshold-drop
+stage, and an inverter follows and gives TWL_GD. In the threshold-drop stage the input drives the PMOS pull-up
 directly and reaches the pull-down gate through an NMOS pass device whose gate
 is at VDD, so a rising input lifts the pull-down gate only to VDD minus a
 threshold. X is the NOR2 of TWL_GD and TWL_RC.
+
+The plan folds the AND of the clock and the TWL near end into the first GD
+stage. The first version of this block did that with a NOR2 of the inverted
+clock and the TWL driver's inner node, which waits for the TWL driver's first
+inverter and adds a clock inverter and the NOR2 to the path. In schematic runs
+of the whole timing loop it left 14 ps of push-out at ff_hot, against 50 ps
+with the threshold-drop stage driven from CLK (our note Timing block, section
+Attempts). Because the TWL is itself driven from CLK and held until CLK falls,
+the AND only repeated the clock, and CLK falling also resets TWL_GD at once, so
+the stage was dropped.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +43,6 @@ threshold. X is the NOR2 of TWL_GD and TWL_RC.
    * - TWL driver, both inverters
      - ``inv_n1000_p2000``
      - 1.0 / 2.0
-   * - clock inverter
-     - ``inv_n300_p600``
-     - 0.3 / 0.6
-   * - AND stage (NOR2)
-     - ``nor2_n500_p2000``
-     - 0.5 / 2.0
    * - threshold-drop stage
      - ``tdinv_n1500_p500_s500``
      - 1.5 / 0.5 / 0.5
@@ -102,10 +104,10 @@ most 14 loads, which keeps every device within the 20 um of LU.a and LU.b
      - Metal2
      - ground
 
-``sram16x4_tracking`` measures 29.08 um by 24.96 um and ``sram16x16_tracking``
-58.08 um by 24.96 um (lef check of ``signoff run``). Both are signed off with
-``parasitics = "rc"``. Magic's resistance extraction gave 591 and 983 wiring
-resistors, together with 50.1 fF and 82.8 fF of wiring capacitance.
+``sram16x4_tracking`` measures 23.8 um by 24.0 um and ``sram16x16_tracking``
+56.64 um by 24.0 um (lef check of ``signoff run``). Both are signed off with
+``parasitics = "rc"``. Magic's resistance extraction gave 489 and 899 wiring
+resistors, together with 41.2 fF and 75.1 fF of wiring capacitance.
 
 Bench
 =====
@@ -144,8 +146,9 @@ Figures
 
 The figures below are on the extracted blocks with RC parasitics. They come
 from ``signoff sim signoff/NAME.toml tracking --corner CORNER`` on commit
-``7cb294d``, one run for each instance and corner. The stretch rows were met
-in ``signoff run`` on both configurations at the same commit.
+``c308157``, one run for each instance and corner. The stretch rows were met
+in ``signoff run`` on both configurations at commit ``1d3efd2``, whose tracking
+block is the same.
 
 .. list-table::
    :header-rows: 1
@@ -159,52 +162,53 @@ in ``signoff run`` on both configurations at the same commit.
      - ``x_recover_ps``
    * - sram16x4
      - tt
-     - 618.1
-     - 472.8
-     - 1227.6
-     - 1229.3
-     - 705.1
+     - 589.9
+     - 348.3
+     - 1225.3
+     - 1227.3
+     - 673.1
    * - sram16x4
      - ff_hot
-     - 508.5
-     - 216.6
-     - 1348.3
-     - 1350.7
-     - 563.8
+     - 487.5
+     - 130.3
+     - 1346.8
+     - 1349.0
+     - 541.0
    * - sram16x4
      - ss_cold
-     - 898.2
-     - 999.0
-     - 16.2
-     - 19.8
-     - 975.1
+     - 853.7
+     - 951.7
+     - 16.9
+     - 123.5
+     - 925.3
    * - sram16x16
      - tt
-     - 700.6
-     - 474.0
-     - 1225.9
-     - 1227.9
-     - 785.7
+     - 683.5
+     - 349.4
+     - 1224.9
+     - 1226.8
+     - 758.4
    * - sram16x16
      - ff_hot
-     - 573.9
-     - 216.5
-     - 1347.5
-     - 1350.0
-     - 630.7
+     - 556.4
+     - 130.4
+     - 1346.0
+     - 1348.3
+     - 611.6
    * - sram16x16
      - ss_cold
-     - 1022.0
-     - 1123.6
-     - 17.0
-     - 18.3
-     - 1097.1
+     - 984.0
+     - 1083.0
+     - 18.0
+     - 122.2
+     - 1054.6
 
 At ff_hot and tt the GD tap takes X down, at ss_cold the RC tap does. The wider
 instance has a slower RC tap, because its TWL carries 16 loads and 42.7 fF of
-row wiring against 4 loads and 10.9 fF. X falls later at ss_cold than in the
-prototype (about 0.92 ns), by 80 ps in ``sram16x4`` and 200 ps in
-``sram16x16``.
+row wiring against 4 loads and 10.9 fF. X falls about when the prototype's did
+at ss_cold (0.92 ns) in ``sram16x4`` and 160 ps later in ``sram16x16``. At
+ss_cold TWL_GD creeps up to about 120 mV in 3 ns of CLK high time, far below
+VDD/2.
 
 Gate delay against the GD chain
 ===============================
@@ -213,7 +217,7 @@ R1 asks for a gate-delay tap that moves far more between the corners than an
 ordinary gate does. ``benches/fo4.sp`` drives one ``inv_n500_p1000`` with four
 of its kind on its output and prints the mean of its rise and fall delay. The
 runs were ``signoff sim signoff/sram16x4.toml fo4 --corner CORNER`` on commit
-``7cb294d``, on the extracted gate.
+``c308157``, on the extracted gate.
 
 .. list-table::
    :header-rows: 1
@@ -224,22 +228,22 @@ runs were ``signoff sim signoff/sram16x4.toml fo4 --corner CORNER`` on commit
      - TWL_GD peak while CLK is high (mV)
    * - ff_hot
      - 50.0
-     - 216.5
-     - 1350.0
+     - 130.4
+     - 1348.3
    * - tt
      - 68.5
-     - 474.1
-     - 1227.9
+     - 349.4
+     - 1226.8
    * - ss_cold
      - 110.2
      - no transition within 3 ns
-     - 18.3
+     - 122.2
 
 The inverter is 2.2 times slower at ss_cold than at ff_hot. The GD chain is
-2.2 times slower at tt than at ff_hot already, and at ss_cold its output rises
-by less than 20 mV in 3 ns of CLK high time, so there the chain is more than 13
+2.7 times slower at tt than at ff_hot already, and at ss_cold its output rises
+by about 120 mV in 3 ns of CLK high time, so there the chain is more than 20
 times slower. The chain columns are from ``sram16x16``, and ``sram16x4`` gives
-216.6 ps, 472.8 ps and 19.8 mV. The plan quotes the cell read current as 2.1
+130.3 ps, 348.3 ps and 123.5 mV. The plan quotes the cell read current as 2.1
 times weaker at ss_cold, so a chain of ordinary gates would track the replica
 bitline, and the threshold-drop stage does not.
 
@@ -258,7 +262,7 @@ the Elmore constant of six segments is 2740 ohm x 8.3 fF x 21 = 478 ps, and the
 50% delay is 0.69 times that, 330 ps. The two inverters of the TWL driver and
 the two of the far-end buffer add about four FO4 delays at tt, 274 ps, so the
 hand figure for CLK to TWL_RC at tt is 604 ps. The simulated ``rc_ps`` at tt is
-618 ps for ``sram16x4`` and 701 ps for ``sram16x16``, whose row carries more
+590 ps for ``sram16x4`` and 684 ps for ``sram16x16``, whose row carries more
 load. A line of half the resistance would put the hand figure at 439 ps and one
 of twice the resistance at 934 ps, so either would stand out against the
 simulation.

@@ -2,7 +2,7 @@
 
 abbtrack generates small single-port SRAM instances on IHP SG13G2 whose sense and wordline timing comes from an adaptive replica bitline. At the fast corner a tracking wordline cuts part of the replica load early, so the sense enable moves out and the bitline differential grows, while at the slow corner the replica path behaves like a plain one and adds no delay. The first instances are `sram16x4` and `sram16x16`.
 
-This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X, with its gates, tracking row and RC line. Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
+This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X (with its gates, tracking row and RC line) and the timing blocks that close the self-timing loop around it, adaptive and plain (with the replica column, the footer and the control gates). Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
 
 ## Building and testing
 
@@ -25,7 +25,9 @@ The views are written as follows:
 | `build/cells/lef/bitcell_tile.lef` | abstract of the tile |
 | `build/cells/spice/NAME_tracking.spice` | the tracking block of instance NAME, which includes the netlists of its gates (`inv_*`, `nor2_*`, `tdinv_*`), its tracking row (`tracking_row_cC`, `twl_load`) and its RC line (`rc_line_*`), one subcircuit to a file |
 | `build/cells/gds/CELL.gds`, `build/cells/lef/CELL.lef` | layout and abstract of the tracking block and of each gate, tracking row and RC line it places |
+| `build/cells/spice/NAME_timing.spice`, `build/cells/spice/NAME_timing_plain.spice` | the adaptive and the plain timing block of instance NAME, which include the replica column (`replica_column_r*`, `replica_cell`, `dummy_cell`) and their control gates, and in the adaptive block the tracking block and the footer (`nswitch_*`) |
 | `build/cells/benches/NAME/tracking.sp` | the tracking bench filled for instance NAME |
+| `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME |
 
 Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
 
@@ -38,9 +40,10 @@ CI runs `.ci/run`, which installs the Debian packages it needs, checks that the 
 | `abbtrack cells --out DIR [--kit ihp-sg13g2] [--instance sramRxC ...]` | writes the bitcell and tile views into `DIR`, and for each instance its tracking block's views and filled bench |
 | `... [--threshold-drop N] [--gd-inverters N]` | sets the GD chain (default one threshold-drop stage and one inverter; each threshold-drop stage takes an inverter, further inverters come in pairs) |
 | `... [--rc-segments N] [--rc-length-um L]` | sets the RC line (default six segments of 5 um) |
+| `... [--fixed-cells N] [--variable-cells N] [--footer-um W]` | sets the replica groups and the footer (default one fixed and five variable cells, a 14 um footer) |
 | `abbtrack snm FORCED_Q FORCED_QB` | reads the two butterfly sweeps of the cell bench and prints `read_snm_mv` |
 
-Until the sizing step exists, the sizes are the prototype's of the plan, and the options above override them for a trial. Bad input (an unknown kit or option, an instance name that is not `sramRxC` with R a power of two from 16 to 256 and C from 1 to 64, a size out of range, a folder that can't be written, a garbled sweep) gives a one-line error and a non-zero exit, and leaves no half-written file.
+Until the sizing step exists, the sizes are the prototype's of the plan except for the RC line's loads and the footer (see `doc/timing.rst`), and the options above override them for a trial. Bad input (an unknown kit or option, an instance name that is not `sramRxC` with R a power of two from 16 to 256 and C from 1 to 64, a size out of range, a folder that can't be written, a garbled sweep) gives a one-line error and a non-zero exit, and leaves no half-written file.
 
 ## Required tools
 
@@ -70,9 +73,9 @@ Both are the newest versions that the registry serves. The lef21 writer ends eac
 | path | contents |
 |---|---|
 | `src/` | the `abbtrack` crate (command line, sizes, netlist model, layout, GDS and LEF writers) |
-| `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line |
+| `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line, replica and dummy cells with the replica column |
 | `src/blocks/` | one file for each block, and the channel router |
-| `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`) |
+| `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`, `timing.sp`, `timing_lag.sp`, `timing_compare.sp`) |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `tests/cases/` | inputs that we write ourselves |
-| `doc/` | the datasheet, the design review table and the note on the tracking block |
+| `doc/` | the datasheet, the design review table, the notes on the tracking and timing blocks, and `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib (run by hand, not in CI) |
