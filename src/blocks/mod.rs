@@ -1,3 +1,93 @@
-pub mod tracking;
+//! Blocks built from our cells: a row of gates along the bottom, a channel
+//! of Metal3 tracks above it and larger cells on top, with the supplies on
+//! two Metal2 straps at the left edge.
+
 pub mod route;
 pub mod timing;
+pub mod tracking;
+
+use crate::cells::gates::Gate;
+use crate::layers::Layer;
+use crate::layout::{Cell, Library};
+use route::Pin;
+
+// supply straps on Metal2, left of the cells
+pub const STRAP_VSS: i32 = 350;
+pub const STRAP_VDD: i32 = 950;
+pub const STRAP_WIDTH: i32 = 300;
+/// Left edge of the cells.
+pub const FIRST_X: i32 = 1440;
+/// Space between the gate row's top and the lowest track, and between the
+/// highest track and the cells above.
+pub const CHANNEL_MARGIN: i32 = 720;
+
+/// One gate of a block with its instance name and the nets on its pins,
+/// inputs first and the output last.
+pub struct Stage {
+    pub gate: Gate,
+    pub label: String,
+    pub nets: Vec<String>,
+}
+
+impl Stage {
+    pub fn new(gate: Gate, label: &str, nets: &[&str]) -> Stage {
+        Stage { gate, label: label.to_string(), nets: nets.iter().map(|n| n.to_string()).collect() }
+    }
+}
+
+/// The distinct gates of some stages, in the order of first use.
+pub fn distinct_gates(stages: &[Stage]) -> Vec<Gate> {
+    let mut used: Vec<Gate> = Vec::new();
+    for stage in stages {
+        if !used.contains(&stage.gate) {
+            used.push(stage.gate);
+        }
+    }
+    used
+}
+
+/// A row of abutted gates placed from `x0`, with the pins of their nets.
+pub struct GateRow {
+    pub placements: Vec<(Cell, i32)>,
+    pub pins: Vec<Pin>,
+    pub end: i32,
+    pub height: i32,
+}
+
+/// Places the stages' gates side by side from `x0` and adds their cells to
+/// `library`.
+pub fn gate_row(library: &mut Library, stages: &[Stage], x0: i32) -> Result<GateRow, String> {
+    let mut row = GateRow { placements: Vec::new(), pins: Vec::new(), end: x0, height: 0 };
+    for stage in stages {
+        let drawn = stage.gate.layout()?;
+        let cell = drawn.get(&stage.gate.name())?.clone();
+        row.height = cell.boundary.height();
+        for ((_, rect), net) in stage.gate.pin_rects()?.into_iter().zip(&stage.nets) {
+            let (px, py) = rect.center();
+            row.pins.push(Pin::new(net, row.end + px, py, Layer::Metal1));
+        }
+        row.placements.push((cell.clone(), row.end));
+        row.end += cell.boundary.width();
+        library.add(cell);
+    }
+    Ok(row)
+}
+
+/// The centres and metals of a cell's labels of one text, left first.
+pub fn label_centres(library: &Library, cell: &str, text: &str) -> Result<Vec<(i32, i32, Layer)>, String> {
+    let mut found: Vec<(i32, i32, Layer)> = library
+        .get(cell)?
+        .labels
+        .iter()
+        .filter(|l| l.text == text)
+        .map(|l| {
+            let (x, y) = l.rect.center();
+            (x, y, l.layer)
+        })
+        .collect();
+    found.sort_by_key(|(x, _, _)| *x);
+    if found.is_empty() {
+        return Err(format!("{cell} has no label {text}"));
+    }
+    Ok(found)
+}

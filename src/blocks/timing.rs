@@ -7,7 +7,10 @@
 //! group; the plain block ties the variable group to VSS.
 
 use crate::blocks::route::{self, Pin};
-use crate::blocks::tracking::{self, Stage};
+use crate::blocks::tracking;
+use crate::blocks::{
+    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD, STRAP_VSS, STRAP_WIDTH,
+};
 use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
 use crate::cells::replica;
@@ -90,11 +93,7 @@ impl Variant {
 
 /// The control gates in the order they are placed, with their nets.
 pub fn stages(variant: Variant, sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
-    let stage = |gate: Gate, label: &str, nets: &[&str]| Stage {
-        gate,
-        label: label.to_string(),
-        nets: nets.iter().map(|n| n.to_string()).collect(),
-    };
+    let stage = Stage::new;
     let mut order = vec![
         stage(gates.clock, "ck", &["CLK", "CKB"]),
         stage(gates.latch, "lock0", &["CKB", "LOCKB", "LOCK"]),
@@ -113,16 +112,6 @@ pub fn stages(variant: Variant, sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
         order.push(stage(Gate::nswitch(sizes.footer_nm), "footer", &["X", "VSS_VAR"]));
     }
     order
-}
-
-fn used_gates(stages: &[Stage]) -> Vec<Gate> {
-    let mut used: Vec<Gate> = Vec::new();
-    for stage in stages {
-        if !used.contains(&stage.gate) {
-            used.push(stage.gate);
-        }
-    }
-    used
 }
 
 /// Every subcircuit of the block, the block first, each once. The adaptive
@@ -150,7 +139,7 @@ pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Ga
             }
         }
     }
-    for gate in used_gates(&order) {
+    for gate in distinct_gates(&order) {
         gate.check()?;
         if !all.iter().any(|cell| cell.name == gate.name()) {
             all.push(gate.netlist());
@@ -163,12 +152,6 @@ pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Ga
     Ok(all)
 }
 
-// supply straps on Metal2, left of the cells, as in the tracking block
-const STRAP_VSS: i32 = 350;
-const STRAP_VDD: i32 = 950;
-const STRAP_WIDTH: i32 = 300;
-const FIRST_X: i32 = 1440;
-const CHANNEL_MARGIN: i32 = 720;
 /// Space between the control row and the tracking block.
 const BLOCK_GAP: i32 = 1440;
 /// Metal2 stubs that carry a supply down from the column end this far
@@ -176,15 +159,7 @@ const BLOCK_GAP: i32 = 1440;
 const SUPPLY_DROP: i32 = 2 * route::PITCH;
 
 fn label_centre(library: &Library, cell: &str, text: &str) -> Result<(i32, i32, Layer), String> {
-    let label = library
-        .get(cell)?
-        .labels
-        .iter()
-        .filter(|l| l.text == text)
-        .min_by_key(|l| l.rect.x0)
-        .ok_or_else(|| format!("{cell} has no label {text}"))?;
-    let (x, y) = label.rect.center();
-    Ok((x, y, label.layer))
+    Ok(label_centres(library, cell, text)?[0])
 }
 
 /// The block's layout, top first: the control gates in one row at the
@@ -201,22 +176,9 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
     // control row, right of the replica column's place
     let order = stages(variant, sizes, gates);
     let column_x = FIRST_X;
-    let mut x = column_x + replica::COLUMN_WIDTH + route::PITCH;
-    let mut placements = Vec::new();
-    let mut row_height = gate_layout::ROW_HEIGHT;
-    for stage in &order {
-        let drawn = stage.gate.layout()?;
-        let cell = drawn.get(&stage.gate.name())?.clone();
-        row_height = cell.boundary.height();
-        for ((_, rect), net) in stage.gate.pin_rects()?.into_iter().zip(&stage.nets) {
-            let (px, py) = rect.center();
-            pins.push(Pin::new(net, x + px, py, Layer::Metal1));
-        }
-        placements.push((cell.clone(), x));
-        x += cell.boundary.width();
-        library.add(cell);
-    }
-    let row_end = x;
+    let GateRow { mut placements, pins: row_pins, end: row_end, height: row_height } =
+        gate_row(&mut library, &order, column_x + replica::COLUMN_WIDTH + route::PITCH)?;
+    pins.extend(row_pins);
     let y0 = row_height + CHANNEL_MARGIN;
 
     // the NAND2 of the replica wordline takes VDD from the strap

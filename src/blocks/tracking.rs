@@ -8,6 +8,9 @@ use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
 use crate::cells::{rc_line, tracking_row};
 use crate::blocks::route::{self, Pin};
+use crate::blocks::{
+    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD, STRAP_VSS, STRAP_WIDTH,
+};
 use crate::instance::Instance;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -74,22 +77,10 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
         .collect()
 }
 
-/// One gate of the block with its instance name and the nets on its pins,
-/// inputs first and the output last.
-pub struct Stage {
-    pub gate: Gate,
-    pub label: String,
-    pub nets: Vec<String>,
-}
-
 /// Every gate of the block in the order it is placed along the gate row.
 /// The netlist and the layout both come from this list.
 pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
-    let stage = |gate: Gate, label: &str, nets: &[&str]| Stage {
-        gate,
-        label: label.to_string(),
-        nets: nets.iter().map(|n| n.to_string()).collect(),
-    };
+    let stage = Stage::new;
     let mut order = vec![
         stage(gates.driver_in, "drv0", &["CLK", "TWLB"]),
         stage(gates.driver_out, "drv1", &["TWLB", "TWL"]),
@@ -107,43 +98,11 @@ pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
 
 /// The distinct gates of the block, in the order of first use.
 pub fn used_gates(sizes: &Sizes, gates: &Gates) -> Vec<Gate> {
-    let mut used: Vec<Gate> = Vec::new();
-    for stage in stages(sizes, gates) {
-        if !used.contains(&stage.gate) {
-            used.push(stage.gate);
-        }
-    }
-    used
+    distinct_gates(&stages(sizes, gates))
 }
 
-// supply straps on Metal2, left of the cells
-const STRAP_VSS: i32 = 350;
-const STRAP_VDD: i32 = 950;
-const STRAP_WIDTH: i32 = 300;
-/// Left edge of the gate row and of the tracking row.
-const FIRST_X: i32 = 1440;
-/// Space between the gate row's top and the lowest track, and between the
-/// highest track and the upper cells.
-const CHANNEL_MARGIN: i32 = 720;
 /// Space between the tracking row and the RC line.
 const LINE_GAP: i32 = 1440;
-
-fn label_centres(library: &Library, cell: &str, text: &str) -> Result<Vec<(i32, i32, Layer)>, String> {
-    let found: Vec<(i32, i32, Layer)> = library
-        .get(cell)?
-        .labels
-        .iter()
-        .filter(|l| l.text == text)
-        .map(|l| {
-            let (x, y) = l.rect.center();
-            (x, y, l.layer)
-        })
-        .collect();
-    if found.is_empty() {
-        return Err(format!("{cell} has no label {text}"));
-    }
-    Ok(found)
-}
 
 /// The block's layout, top first: the gates in one row at the bottom, a
 /// routing channel of Metal3 tracks above it, and the tracking row and the
@@ -156,22 +115,9 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
 
     // gate row
     let order = stages(sizes, gates);
-    let mut x = FIRST_X;
-    let mut placements = Vec::new();
-    let mut gate_height = 0;
-    for stage in &order {
-        let drawn = stage.gate.layout()?;
-        let cell = drawn.get(&stage.gate.name())?.clone();
-        gate_height = cell.boundary.height();
-        for ((_, rect), net) in stage.gate.pin_rects()?.into_iter().zip(&stage.nets) {
-            let (px, py) = rect.center();
-            pins.push(Pin::new(net, x + px, py, Layer::Metal1));
-        }
-        placements.push((cell.clone(), x));
-        x += cell.boundary.width();
-        library.add(cell);
-    }
-    let row_end = x;
+    let GateRow { placements, pins: row_pins, end: row_end, height: gate_height } =
+        gate_row(&mut library, &order, FIRST_X)?;
+    pins.extend(row_pins);
 
     // upper cells, moved right until no pin comes too close to another net's
     let row = tracking_row::row_layout(instance.columns)?;
@@ -181,8 +127,8 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let row_cell = row.get(&row_name)?.clone();
     let line_cell = line.get(&line_name)?.clone();
     let twl = label_centres(&row, &row_name, "TWL")?;
-    let near = *twl.iter().min_by_key(|p| p.0).unwrap();
-    let far = *twl.iter().max_by_key(|p| p.0).unwrap();
+    let near = twl[0];
+    let far = twl[twl.len() - 1];
     let line_in = label_centres(&line, &line_name, "IN")?[0];
     let line_out = label_centres(&line, &line_name, "OUT")?[0];
     let mut nets: Vec<&str> = order.iter().flat_map(|stage| stage.nets.iter().map(String::as_str)).collect();

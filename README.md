@@ -78,4 +78,4 @@ Both are the newest versions that the registry serves. The lef21 writer ends eac
 | `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`, `timing.sp`, `timing_lag.sp`, `timing_compare.sp`) |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `tests/cases/` | inputs that we write ourselves |
-| `doc/` | the datasheet, the design review table, the notes on the tracking and timing blocks, and `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib (run by hand, not in CI) |
+| `doc/` | the datasheet, the design review table, the notes on the tracking and timing blocks, and `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib (run outside CI) |
