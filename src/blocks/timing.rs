@@ -4,7 +4,7 @@
 //! the RBL down, and the sense inverter gives DONE, which resets WLEN and,
 //! in a read, fires SAE. The latch holds WLEN off until CLK falls. In the
 //! adaptive block the tracking block's X gates the footer of the variable
-//! group; the plain block ties the variable group to VSS.
+//! group, and the plain block ties the variable group to VSS.
 
 use crate::blocks::route::{self, Pin};
 use crate::blocks::tracking;
