@@ -57,15 +57,35 @@ pub const WELL_BOTTOM: i32 = 1400;
 
 pub const PORTS: [&str; 7] = ["WL", "BL", "BLB", "VDD", "VSS", "Q", "QB"];
 
+/// The nets on the six devices of a bitcell. `source` is the pull-downs'
+/// shared source and `bulk` the substrate; in an array cell both are VSS.
+pub struct Nets<'a> {
+    pub wl: &'a str,
+    pub bl: &'a str,
+    pub blb: &'a str,
+    pub q: &'a str,
+    pub qb: &'a str,
+    pub vdd: &'a str,
+    pub source: &'a str,
+    pub bulk: &'a str,
+}
+
+/// Adds the bitcell's six devices to `cell` on the given nets.
+pub fn add_devices(cell: &mut Subckt, nets: &Nets) {
+    let (pd, pg, pu) = (SIZES.pull_down, SIZES.pass_gate, SIZES.pull_up);
+    let Nets { wl, bl, blb, q, qb, vdd, source, bulk } = *nets;
+    cell.mos("PGL", MosKind::Nmos, bl, wl, q, bulk, pg.0, pg.1);
+    cell.mos("PDL", MosKind::Nmos, q, qb, source, bulk, pd.0, pd.1);
+    cell.mos("PUL", MosKind::Pmos, q, qb, vdd, vdd, pu.0, pu.1);
+    cell.mos("PDR", MosKind::Nmos, qb, q, source, bulk, pd.0, pd.1);
+    cell.mos("PUR", MosKind::Pmos, qb, q, vdd, vdd, pu.0, pu.1);
+    cell.mos("PGR", MosKind::Nmos, blb, wl, qb, bulk, pg.0, pg.1);
+}
+
 pub fn bitcell_netlist() -> Subckt {
     let mut cell = Subckt::new(BITCELL, &["WL", "BL", "BLB", "Q", "QB", "VDD", "VSS"]);
-    let (pd, pg, pu) = (SIZES.pull_down, SIZES.pass_gate, SIZES.pull_up);
-    cell.mos("PGL", MosKind::Nmos, "BL", "WL", "Q", "VSS", pg.0, pg.1);
-    cell.mos("PDL", MosKind::Nmos, "Q", "QB", "VSS", "VSS", pd.0, pd.1);
-    cell.mos("PUL", MosKind::Pmos, "Q", "QB", "VDD", "VDD", pu.0, pu.1);
-    cell.mos("PDR", MosKind::Nmos, "QB", "Q", "VSS", "VSS", pd.0, pd.1);
-    cell.mos("PUR", MosKind::Pmos, "QB", "Q", "VDD", "VDD", pu.0, pu.1);
-    cell.mos("PGR", MosKind::Nmos, "BLB", "WL", "QB", "VSS", pg.0, pg.1);
+    let nets = Nets { wl: "WL", bl: "BL", blb: "BLB", q: "Q", qb: "QB", vdd: "VDD", source: "VSS", bulk: "VSS" };
+    add_devices(&mut cell, &nets);
     cell
 }
 

@@ -7,7 +7,7 @@ use crate::instance::{MAX_ROWS, MIN_ROWS};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
-use crate::netlist::{MosKind, Subckt};
+use crate::netlist::Subckt;
 use crate::rules::{CONT, M1_WIDTH, MN_WIDTH, VIA, VIA_END};
 
 pub const REPLICA: &str = "replica_cell";
@@ -82,14 +82,8 @@ pub fn row_kinds(rows: u32, fixed: u32, variable: u32) -> Result<Vec<Row>, Strin
 /// shared pull-down source on its own port.
 pub fn replica_netlist() -> Subckt {
     let mut cell = Subckt::new(REPLICA, &["WL", "BL", "SRC", "VDD", "VSS"]);
-    let sizes = bitcell::SIZES;
-    let (pd, pg, pu) = (sizes.pull_down, sizes.pass_gate, sizes.pull_up);
-    cell.mos("PGL", MosKind::Nmos, "BL", "WL", "Q", "VSS", pg.0, pg.1);
-    cell.mos("PDL", MosKind::Nmos, "Q", "VDD", "SRC", "VSS", pd.0, pd.1);
-    cell.mos("PUL", MosKind::Pmos, "Q", "VDD", "VDD", "VDD", pu.0, pu.1);
-    cell.mos("PDR", MosKind::Nmos, "VDD", "Q", "SRC", "VSS", pd.0, pd.1);
-    cell.mos("PUR", MosKind::Pmos, "VDD", "Q", "VDD", "VDD", pu.0, pu.1);
-    cell.mos("PGR", MosKind::Nmos, "VDD", "WL", "VDD", "VSS", pg.0, pg.1);
+    let nets = bitcell::Nets { wl: "WL", bl: "BL", blb: "VDD", q: "Q", qb: "VDD", vdd: "VDD", source: "SRC", bulk: "VSS" };
+    bitcell::add_devices(&mut cell, &nets);
     cell
 }
 
