@@ -64,6 +64,7 @@ fn cells(args: &[String]) -> Result<(), String> {
     for instance in &instances {
         views::merge(&mut built, views::tracking_views(instance, &sizes)?)?;
         views::merge(&mut built, views::timing_views(instance, &sizes)?)?;
+        views::merge(&mut built, views::column_views(instance)?)?;
     }
     views::write_views(&out, &built)?;
     for (path, _) in &built {

@@ -6,7 +6,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use crate::bitcell;
-use crate::blocks::{timing, tracking};
+use crate::blocks::{column, timing, tracking};
+use crate::cells::periphery;
 use crate::cells::{rc_line, replica, tracking_row};
 use crate::instance::Instance;
 use crate::layout::Library;
@@ -118,6 +119,33 @@ pub fn timing_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String>
     let column = replica::column_layout(rows, fixed, variable)?;
     views.extend(layout_views(&column, &replica::column_name(rows, fixed, variable), &replica::PINS)?);
     views.extend(timing_benches(instance));
+    Ok(views)
+}
+
+/// The column bench templates, filled with an instance's name and rows.
+pub fn column_benches(instance: &Instance) -> Views {
+    let wordlines: Vec<String> = (0..instance.rows - 1).map(|row| column::wordline(row).to_lowercase()).collect();
+    let idle: Vec<String> = (0..instance.rows - 1).map(|row| format!("Vwl{row} wl{row} 0 0")).collect();
+    let others: Vec<String> = (0..instance.rows - 1)
+        .map(|row| {
+            let (q, qb) = column::storage(instance, row);
+            format!(".ic v(xdut.{}) = 0 v(xdut.{}) = {{vdd}}", q.to_lowercase(), qb.to_lowercase())
+        })
+        .collect();
+    let fill = |text: &str| {
+        text.replace("%instance%", &instance.name())
+            .replace("%wordlines_but_top%", &wordlines.join(" "))
+            .replace("%idle%", &idle.join("\n"))
+            .replace("%others%", &others.join("\n"))
+    };
+    let folder = PathBuf::from("benches").join(instance.name());
+    vec![(folder.join("column.sp"), fill(include_str!("../benches/column.sp")).into_bytes())]
+}
+
+/// Every view of an instance's column block: netlists and the filled bench.
+pub fn column_views(instance: &Instance) -> Result<Views, String> {
+    let mut views: Views = column::netlists(instance, &periphery::SIZES).iter().map(spice_view).collect();
+    views.extend(column_benches(instance));
     Ok(views)
 }
 

@@ -2,6 +2,7 @@
 //! of Metal3 tracks above it and larger cells on top, with the supplies on
 //! two Metal2 straps at the left edge.
 
+pub mod column;
 pub mod route;
 pub mod timing;
 pub mod tracking;

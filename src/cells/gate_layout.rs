@@ -23,138 +23,138 @@ pub const MAX_FINGERS: usize = 32;
 pub const WIDE_PIN_WIDTH: i32 = 2 * VIA + VIA_SPACE + 2 * VIA_END;
 
 // pads, strips and the narrowest finger (Act.a)
-const CONT_PAD: i32 = CONT / 2 + ACTIV_OVER_CONT;
-const STRIP: i32 = M1_WIDTH;
-const NARROW: i32 = 300;
-const SMALLEST: i32 = 150;
+pub(crate) const CONT_PAD: i32 = CONT / 2 + ACTIV_OVER_CONT;
+pub(crate) const STRIP: i32 = M1_WIDTH;
+pub(crate) const NARROW: i32 = 300;
+pub(crate) const SMALLEST: i32 = 150;
 
 // Each finger's Activ reaches this far past its own poly, so that where two
 // fingers differ by a grid step, the step keeps the drain/source extension
 // of the wider one and the poly space of the narrower one.
-const SOURCE_DRAIN: i32 = 240;
+pub(crate) const SOURCE_DRAIN: i32 = 240;
 
 // Fingers narrower than NARROW get contact pads as tall as NARROW, which
 // needs the wider half pitch to keep the pads 0.07 um from the gates.
-const HALF_PITCH: i32 = 255;
-const HALF_PITCH_PADDED: i32 = 285;
+pub(crate) const HALF_PITCH: i32 = 255;
+pub(crate) const HALF_PITCH_PADDED: i32 = 285;
 
 // A folded series stack joins its inner nodes with Metal1 bars laid over
 // the fingers, so the columns they cross keep their contacts clear of the
 // bar. That leaves room for contacts only on fingers this wide or wider.
-const BAND_FINGER: i32 = 690;
-const BAND_CLEAR: i32 = 460;
+pub(crate) const BAND_FINGER: i32 = 690;
+pub(crate) const BAND_CLEAR: i32 = 460;
 
 // The NMOS switch is a footer whose drain carries up to 0.6 mA, so its
 // drain strap is 0.6 um of Metal1 at 1 mA/um (SG13G2 Process Specification,
 // section 2.15). Being wide, it keeps 0.22 um from other Metal1 (SG13G2
 // Layout Rules, section 5.16, M1.e).
-const DRAIN_STRAP: i32 = 600;
-const WIDE_SPACE: i32 = 220;
+pub(crate) const DRAIN_STRAP: i32 = 600;
+pub(crate) const WIDE_SPACE: i32 = 220;
 /// Via1 space (SG13G2 Layout Rules, section 5.19, V1.b)
-const VIA_SPACE: i32 = 220;
+pub(crate) const VIA_SPACE: i32 = 220;
 
 // Vertical plan. The pSD strips keep 0.30 um from NFET gates and cover
 // PFET gates by 0.30 um, which sets the lowest NMOS and highest PMOS edge.
-const N_LOWEST: i32 = 750;
-const P_HIGHEST: i32 = ROW_HEIGHT - 870;
-const WELL_CLEARANCE: i32 = 310;
-const SUBSTRATE_TIE: (i32, i32) = (115, 415);
-const SUBSTRATE_PSD_TOP: i32 = 445;
-const WELL_TIE: (i32, i32) = (ROW_HEIGHT - 540, ROW_HEIGHT - 240);
-const PMOS_PSD_TOP: i32 = ROW_HEIGHT - 570;
-const SUBSTRATE_TIE_INSET: i32 = 120;
-const WELL_TIE_INSET: i32 = 240;
+pub(crate) const N_LOWEST: i32 = 750;
+pub(crate) const P_HIGHEST: i32 = ROW_HEIGHT - 870;
+pub(crate) const WELL_CLEARANCE: i32 = 310;
+pub(crate) const SUBSTRATE_TIE: (i32, i32) = (115, 415);
+pub(crate) const SUBSTRATE_PSD_TOP: i32 = 445;
+pub(crate) const WELL_TIE: (i32, i32) = (ROW_HEIGHT - 540, ROW_HEIGHT - 240);
+pub(crate) const PMOS_PSD_TOP: i32 = ROW_HEIGHT - 570;
+pub(crate) const SUBSTRATE_TIE_INSET: i32 = 120;
+pub(crate) const WELL_TIE_INSET: i32 = 240;
 
 // channel: distance from an Activ edge to the first Metal1 in it, and the
 // heights of a bar row and a pin row with the space between rows
-const CHANNEL_EDGE: i32 = 160;
-const BAR_ROW: i32 = 160;
-const PIN_ROW: i32 = PIN_HEIGHT;
-const ROW_SPACE: i32 = 180;
+pub(crate) const CHANNEL_EDGE: i32 = 160;
+pub(crate) const BAR_ROW: i32 = 160;
+pub(crate) const PIN_ROW: i32 = PIN_HEIGHT;
+pub(crate) const ROW_SPACE: i32 = 180;
 
 // margins from the outline: PMOS Activ keeps the NWell enclosure, NMOS
 // Activ half the Activ space, a pin centre half the pin pitch
-const P_MARGIN: i32 = CONT_PAD + 310;
-const N_MARGIN: i32 = CONT_PAD + ACTIV_SPACE / 2;
-const PIN_MARGIN: i32 = 240;
+pub(crate) const P_MARGIN: i32 = CONT_PAD + 310;
+pub(crate) const N_MARGIN: i32 = CONT_PAD + ACTIV_SPACE / 2;
+pub(crate) const PIN_MARGIN: i32 = 240;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Side {
+pub(crate) enum Side {
     N,
     P,
 }
 
 /// Finger widths and the placement of both rows of fingers.
 #[derive(Clone, Debug)]
-struct Plan {
-    n: Vec<i32>,
-    p: Vec<i32>,
-    pass: Vec<i32>,
-    n_top: i32,
-    p_bottom: i32,
-    half: i32,
+pub(crate) struct Plan {
+    pub(crate) n: Vec<i32>,
+    pub(crate) p: Vec<i32>,
+    pub(crate) pass: Vec<i32>,
+    pub(crate) n_top: i32,
+    pub(crate) p_bottom: i32,
+    pub(crate) half: i32,
 }
 
 /// One side's fingers. Distances `d` run from the side's own rail edge, so
 /// the same code draws both sides.
 #[derive(Clone, Copy, Debug)]
-struct Region {
-    side: Side,
-    front: i32,
+pub(crate) struct Region {
+    pub(crate) side: Side,
+    pub(crate) front: i32,
 }
 
 impl Region {
-    fn y(&self, d: i32) -> i32 {
+    pub(crate) fn y(&self, d: i32) -> i32 {
         match self.side {
             Side::N => d,
             Side::P => ROW_HEIGHT - d,
         }
     }
 
-    fn rect(&self, x0: i32, d0: i32, x1: i32, d1: i32) -> Rect {
+    pub(crate) fn rect(&self, x0: i32, d0: i32, x1: i32, d1: i32) -> Rect {
         Rect::new(x0, self.y(d0), x1, self.y(d1))
     }
 }
 
 #[derive(Clone, Copy, Debug)]
-struct Frame {
-    x0: i32,
-    half: i32,
+pub(crate) struct Frame {
+    pub(crate) x0: i32,
+    pub(crate) half: i32,
 }
 
 impl Frame {
-    fn col(&self, index: i32) -> i32 {
+    pub(crate) fn col(&self, index: i32) -> i32 {
         self.x0 + 2 * self.half * index
     }
 
-    fn poly(&self, index: i32) -> i32 {
+    pub(crate) fn poly(&self, index: i32) -> i32 {
         self.col(index) + self.half
     }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Role {
+pub(crate) enum Role {
     Rail,
     Net,
     Bare,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Band {
+pub(crate) enum Band {
     Back,
     Front,
 }
 
 /// A strip of Activ with fingers between contact columns `first` to
 /// `first + widths.len()`, and Metal1 bars joining pairs of columns.
-struct Island<'a> {
-    first: i32,
-    widths: &'a [i32],
-    roles: Vec<Role>,
-    links: Vec<(i32, i32, Band)>,
+pub(crate) struct Island<'a> {
+    pub(crate) first: i32,
+    pub(crate) widths: &'a [i32],
+    pub(crate) roles: Vec<Role>,
+    pub(crate) links: Vec<(i32, i32, Band)>,
 }
 
-fn split(total: i64, count: usize) -> Option<Vec<i32>> {
+pub(crate) fn split(total: i64, count: usize) -> Option<Vec<i32>> {
     let steps = usize::try_from(total / 5).ok()?;
     let (base, extra) = (steps / count, steps % count);
     if (base * 5) < SMALLEST as usize {
@@ -163,7 +163,7 @@ fn split(total: i64, count: usize) -> Option<Vec<i32>> {
     Some((0..count).map(|i| ((base + usize::from(i < extra)) * 5) as i32).collect())
 }
 
-fn channel(kind: GateKind, fingers: usize) -> i32 {
+pub(crate) fn channel(kind: GateKind, fingers: usize) -> i32 {
     let rows = match kind {
         GateKind::Inverter | GateKind::PSwitch | GateKind::NSwitch => vec![PIN_ROW],
         GateKind::ThresholdDrop => vec![PIN_ROW, PIN_ROW],
@@ -173,7 +173,7 @@ fn channel(kind: GateKind, fingers: usize) -> i32 {
     2 * CHANNEL_EDGE + rows.iter().sum::<i32>() + ROW_SPACE * (rows.len() as i32 - 1)
 }
 
-fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Option<Plan> {
+pub(crate) fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Option<Plan> {
     let (n, p) = match gate.kind {
         GateKind::PSwitch => (Vec::new(), split(gate.p_nm, fingers)?),
         GateKind::NSwitch => (split(gate.n_nm, fingers)?, Vec::new()),
@@ -206,7 +206,7 @@ fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Option<Plan> {
     Some(Plan { n, p, pass, n_top, p_bottom: n_top + gap, half })
 }
 
-fn plan(gate: &Gate) -> Result<Plan, String> {
+pub(crate) fn plan(gate: &Gate) -> Result<Plan, String> {
     let counts: Vec<(usize, usize)> = if gate.kind == GateKind::ThresholdDrop {
         (2..=2 * MAX_FINGERS)
             .flat_map(|total| (1..total).map(move |fingers| (fingers, total - fingers)))
@@ -243,27 +243,27 @@ fn plan(gate: &Gate) -> Result<Plan, String> {
     ))
 }
 
-fn um(nm: i32) -> String {
+pub(crate) fn um(nm: i32) -> String {
     let text = format!("{:.3}", nm as f64 / 1000.0);
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
-fn contact(cell: &mut Cell, x: i32, y: i32) {
+pub(crate) fn contact(cell: &mut Cell, x: i32, y: i32) {
     cell.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
 }
 
-fn poly_line(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
+pub(crate) fn poly_line(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
     cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, y0, x + POLY / 2, y1));
 }
 
-fn poly_contact(cell: &mut Cell, x: i32, y: i32) {
+pub(crate) fn poly_contact(cell: &mut Cell, x: i32, y: i32) {
     cell.rect(Layer::GatPoly, Rect::centered(x, y, POLY_PAD, POLY_PAD));
     contact(cell, x, y);
 }
 
 /// A poly bar along `row` over the gates of fingers 0 to `fingers - 1`,
 /// contacted on column 0.
-fn gate_bar(cell: &mut Cell, frame: &Frame, fingers: i32, row: i32) {
+pub(crate) fn gate_bar(cell: &mut Cell, frame: &Frame, fingers: i32, row: i32) {
     let half_pad = POLY_PAD / 2;
     cell.rect(
         Layer::GatPoly,
@@ -273,7 +273,7 @@ fn gate_bar(cell: &mut Cell, frame: &Frame, fingers: i32, row: i32) {
 }
 
 /// Straps from the NMOS to the PMOS drains, joined along `row`.
-fn output_straps(cell: &mut Cell, frame: &Frame, plan: &Plan, row: i32) {
+pub(crate) fn output_straps(cell: &mut Cell, frame: &Frame, plan: &Plan, row: i32) {
     let fingers = plan.n.len() as i32;
     let outputs: Vec<i32> = (1..=fingers).step_by(2).collect();
     for i in &outputs {
@@ -287,18 +287,18 @@ fn output_straps(cell: &mut Cell, frame: &Frame, plan: &Plan, row: i32) {
     }
 }
 
-fn pin(cell: &mut Cell, name: &str, x: i32, y: i32) {
+pub(crate) fn pin(cell: &mut Cell, name: &str, x: i32, y: i32) {
     let rect = Rect::centered(x, y, PIN_WIDTH, PIN_HEIGHT);
     cell.rect(Layer::Metal1, rect);
     cell.label(Layer::Metal1, name, rect);
 }
 
-fn metal(cell: &mut Cell, x0: i32, y0: i32, x1: i32, y1: i32) {
+pub(crate) fn metal(cell: &mut Cell, x0: i32, y0: i32, x1: i32, y1: i32) {
     cell.rect(Layer::Metal1, Rect::new(x0, y0, x1, y1));
 }
 
 /// Contact bottoms packed from `high` down to `low`, as distances.
-fn pack(low: i32, high: i32) -> Vec<i32> {
+pub(crate) fn pack(low: i32, high: i32) -> Vec<i32> {
     let mut out = Vec::new();
     let mut top = high;
     while top - CONT >= low {
@@ -308,7 +308,7 @@ fn pack(low: i32, high: i32) -> Vec<i32> {
     out
 }
 
-fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> Result<(), String> {
+pub(crate) fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> Result<(), String> {
     let front = region.front;
     let count = island.widths.len() as i32;
     let narrowest = island.widths.iter().copied().min().unwrap_or(NARROW);
@@ -378,7 +378,7 @@ fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> R
 }
 
 /// Contact centres from `low` to `high` at no less than the contact pitch.
-fn spread(low: i32, high: i32) -> Vec<i32> {
+pub(crate) fn spread(low: i32, high: i32) -> Vec<i32> {
     let count = (high - low) / CONT_PITCH + 1;
     if count < 2 {
         return vec![(low + high) / 2 / 5 * 5];
@@ -389,7 +389,7 @@ fn spread(low: i32, high: i32) -> Vec<i32> {
 }
 
 /// Rails, ties, NWell and the pSD strips, all as wide as the cell.
-fn rails_and_wells(cell: &mut Cell, width: i32) {
+pub(crate) fn rails_and_wells(cell: &mut Cell, width: i32) {
     let (bottom, top) = SUBSTRATE_TIE;
     cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
     cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
@@ -417,13 +417,13 @@ fn rails_and_wells(cell: &mut Cell, width: i32) {
 
 /// The outline width for content that needs `left` nm left of column 0 and
 /// `right` nm right of it, and column 0's x with the slack split evenly.
-fn outline(left: i32, right: i32) -> (i32, i32) {
+pub(crate) fn outline(left: i32, right: i32) -> (i32, i32) {
     let needed = left + right;
     let width = (needed + WIDTH_GRID - 1) / WIDTH_GRID * WIDTH_GRID;
     (width, left + (width - needed) / 2 / 5 * 5)
 }
 
-fn alternating(count: usize) -> Vec<Role> {
+pub(crate) fn alternating(count: usize) -> Vec<Role> {
     (0..=count).map(|i| if i % 2 == 0 { Role::Rail } else { Role::Net }).collect()
 }
 
@@ -466,7 +466,7 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
     Ok(cell)
 }
 
-fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
+pub(crate) fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
     let roles = alternating(plan.n.len());
     island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: roles.clone(), links: Vec::new() })?;
@@ -487,7 +487,7 @@ fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region)
     Ok(())
 }
 
-fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
+pub(crate) fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
     let pass = plan.pass.len() as i32;
     let roles = alternating(plan.n.len());
@@ -553,7 +553,7 @@ fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &R
 /// `inputs[1]` next to the output. Folded, the polys of the two inputs
 /// alternate in pairs (0 1 1 0 0 1 1 0), so that every diffusion column is
 /// shared by two fingers of one stack.
-fn two_input(
+pub(crate) fn two_input(
     cell: &mut Cell,
     frame: &Frame,
     plan: &Plan,
@@ -635,12 +635,12 @@ fn two_input(
 }
 
 /// The column under the middle of the drain columns 1, 3, 5 and so on.
-fn drain_pad(fingers: i32) -> i32 {
+pub(crate) fn drain_pad(fingers: i32) -> i32 {
     let last = if fingers % 2 == 1 { fingers } else { fingers - 1 };
     (1 + last) / 2
 }
 
-fn p_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, p: &Region) -> Result<(), String> {
+pub(crate) fn p_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, p: &Region) -> Result<(), String> {
     let fingers = plan.p.len() as i32;
     island(cell, frame, p, &Island { first: 0, widths: &plan.p, roles: alternating(plan.p.len()), links: Vec::new() })?;
 
@@ -664,7 +664,7 @@ fn p_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, p: &Region) -> Result<(
     Ok(())
 }
 
-fn n_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region) -> Result<(), String> {
+pub(crate) fn n_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
     island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: alternating(plan.n.len()), links: Vec::new() })?;
 

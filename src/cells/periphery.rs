@@ -1,0 +1,92 @@
+//! The column periphery: bitline precharge and equalizer, write driver,
+//! latch-type sense amplifier and DOUT latch. Each cell is one bitcell
+//! column wide.
+
+use crate::cells::gates::{Gate, LENGTH_NM};
+use crate::netlist::{MosKind, Subckt};
+
+pub const PRECHARGE: &str = "column_precharge";
+pub const WRITE: &str = "column_write";
+pub const SENSE: &str = "column_sense";
+pub const DOUT: &str = "column_dout";
+
+/// Device widths in nanometres. Every device has the kit's shortest
+/// length.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sizes {
+    pub precharge: i64,
+    pub equalizer: i64,
+    pub write_stack: i64,
+    pub sense_tail: i64,
+    pub sense_input: i64,
+    pub sense_cross_n: i64,
+    pub sense_cross_p: i64,
+    pub sense_reset: i64,
+}
+
+pub const SIZES: Sizes = Sizes {
+    precharge: 1000,
+    equalizer: 500,
+    write_stack: 1000,
+    sense_tail: 2000,
+    sense_input: 1000,
+    sense_cross_n: 1000,
+    sense_cross_p: 500,
+    sense_reset: 500,
+};
+
+/// DIN inverter of the write driver
+pub const DIN_INVERTER: Gate = Gate::inverter(500, 1000);
+
+/// The two NAND2 of the DOUT latch
+pub const LATCH_NAND: Gate = Gate::nand2(1000, 1000);
+
+/// PMOS on BL, on BLB and between them, all on while PRE is low.
+pub fn precharge_netlist(sizes: &Sizes) -> Subckt {
+    let mut cell = Subckt::new(PRECHARGE, &["PRE", "BL", "BLB", "VDD", "VSS"]);
+    cell.mos("PL", MosKind::Pmos, "BL", "PRE", "VDD", "VDD", sizes.precharge, LENGTH_NM);
+    cell.mos("PE", MosKind::Pmos, "BL", "PRE", "BLB", "VDD", sizes.equalizer, LENGTH_NM);
+    cell.mos("PR", MosKind::Pmos, "BLB", "PRE", "VDD", "VDD", sizes.precharge, LENGTH_NM);
+    cell
+}
+
+/// While WE is high, BLB is pulled low for DIN high (the cell stores 1 on
+/// Q) and BL for DIN low. Each side is a series pair with WE next to VSS.
+pub fn write_netlist(sizes: &Sizes) -> Subckt {
+    let mut cell = Subckt::new(WRITE, &["WE", "DIN", "BL", "BLB", "VDD", "VSS"]);
+    cell.instance("inv", &DIN_INVERTER.netlist(), &["DIN", "DINB", "VDD", "VSS"]);
+    let width = sizes.write_stack;
+    cell.mos("NL", MosKind::Nmos, "BL", "DINB", "WL_N", "VSS", width, LENGTH_NM);
+    cell.mos("EL", MosKind::Nmos, "WL_N", "WE", "VSS", "VSS", width, LENGTH_NM);
+    cell.mos("NR", MosKind::Nmos, "BLB", "DIN", "WR_N", "VSS", width, LENGTH_NM);
+    cell.mos("ER", MosKind::Nmos, "WR_N", "WE", "VSS", "VSS", width, LENGTH_NM);
+    cell
+}
+
+/// StrongARM latch. While SAE is low both outputs are held at VDD; when
+/// SAE rises, the output on the side of the higher bitline falls, so SB
+/// falls when BL is above BLB (Q holds 1).
+pub fn sense_netlist(sizes: &Sizes) -> Subckt {
+    let mut cell = Subckt::new(SENSE, &["SAE", "BL", "BLB", "S", "SB", "VDD", "VSS"]);
+    let l = LENGTH_NM;
+    cell.mos("NT", MosKind::Nmos, "TAIL", "SAE", "VSS", "VSS", sizes.sense_tail, l);
+    cell.mos("NIL", MosKind::Nmos, "XL", "BL", "TAIL", "VSS", sizes.sense_input, l);
+    cell.mos("NIR", MosKind::Nmos, "XR", "BLB", "TAIL", "VSS", sizes.sense_input, l);
+    cell.mos("NXL", MosKind::Nmos, "SB", "S", "XL", "VSS", sizes.sense_cross_n, l);
+    cell.mos("NXR", MosKind::Nmos, "S", "SB", "XR", "VSS", sizes.sense_cross_n, l);
+    cell.mos("PXL", MosKind::Pmos, "SB", "S", "VDD", "VDD", sizes.sense_cross_p, l);
+    cell.mos("PXR", MosKind::Pmos, "S", "SB", "VDD", "VDD", sizes.sense_cross_p, l);
+    cell.mos("PRL", MosKind::Pmos, "SB", "SAE", "VDD", "VDD", sizes.sense_reset, l);
+    cell.mos("PRR", MosKind::Pmos, "S", "SAE", "VDD", "VDD", sizes.sense_reset, l);
+    cell
+}
+
+/// NAND2 set-reset latch on the sense amplifier's outputs. Both outputs
+/// sit high between reads, so DOUT holds; SB low sets DOUT high.
+pub fn dout_netlist() -> Subckt {
+    let nand = LATCH_NAND.netlist();
+    let mut cell = Subckt::new(DOUT, &["S", "SB", "DOUT", "VDD", "VSS"]);
+    cell.instance("set", &nand, &["SB", "DOUTB", "DOUT", "VDD", "VSS"]);
+    cell.instance("reset", &nand, &["S", "DOUT", "DOUTB", "VDD", "VSS"]);
+    cell
+}
