@@ -1,3 +1,4 @@
+pub mod column_tap;
 pub mod gate_layout;
 pub mod gates;
 pub mod periphery;
