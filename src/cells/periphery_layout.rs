@@ -1,0 +1,185 @@
+//! Layouts of the column periphery, each one bitcell column wide. The cells
+//! keep the gate rows' rails, ties and well edge at the top, so they stack
+//! with each other and with gate rows, but they are only as tall as their
+//! devices need. BL and BLB pass through on the bitcell's Metal2 lines.
+
+use crate::bitcell::{C, CELL_WIDTH};
+use crate::cells::gate_layout::{
+    contact, island, metal, pin, poly_line, spread, Frame, Island, Region, Role, Side, HALF_PITCH_PADDED, NARROW,
+    PIN_HEIGHT, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET,
+    WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET, WIDE_SPACE,
+};
+use crate::cells::periphery::{Sizes, PRECHARGE};
+use crate::layers::Layer;
+use crate::layout::{Cell, Library, Rect};
+use crate::lef::PinKind;
+use crate::rules::{
+    ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END,
+};
+
+/// Centres of the Metal1 pads of the signal pins.
+pub const PIN_TRACKS: [i32; 3] = [735, 1335, 1935];
+
+pub const PRECHARGE_PINS: [(&str, PinKind); 5] = [
+    ("PRE", PinKind::Input),
+    ("BL", PinKind::Inout),
+    ("BLB", PinKind::Inout),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
+/// Widest device the cells take, in nm.
+pub const MAX_WIDTH: i64 = 5000;
+
+/// Metal1 space (SG13G2 Layout Rules, section 5.16, M1.b)
+const M1_SPACE: i32 = 180;
+/// Cont on GatPoly space to Activ (SG13G2 Layout Rules, section 5.14, Cnt.e)
+const POLY_CONT_TO_ACTIV: i32 = 140;
+/// NWell space to a substrate tie (SG13G2 Layout Rules, section 5.2, NW.f)
+const WELL_TO_TIE: i32 = 240;
+
+// distances from the top edge, as in a gate row
+const TOP_PSD: i32 = ROW_HEIGHT - PMOS_PSD_TOP;
+const TOP_ACTIV: i32 = ROW_HEIGHT - P_HIGHEST;
+const TOP_TIE: i32 = ROW_HEIGHT - WELL_TIE.0;
+
+// Via1 landing on a bitline: end caps left and right
+const LANDING_WIDTH: i32 = VIA + 2 * VIA_END;
+const LANDING_HEIGHT: i32 = VIA + 20;
+
+fn width_nm(cell: &str, what: &str, width: i64) -> Result<i32, String> {
+    if !(NARROW as i64..=MAX_WIDTH).contains(&width) || width % 5 != 0 {
+        return Err(format!(
+            "{cell}: the {what} width must lie on the 5 nm grid between {} and {} um ({width} nm given)",
+            NARROW as f64 / 1000.0,
+            MAX_WIDTH as f64 / 1000.0
+        ));
+    }
+    Ok(width as i32)
+}
+
+/// Rails with their ties, NWell from `well_edge` to the top and pSD over
+/// the PMOS part from `psd_bottom`, all as wide as the column.
+fn frame(cell: &mut Cell, height: i32, well_edge: i32, psd_bottom: i32) {
+    let width = CELL_WIDTH;
+    let (bottom, top) = SUBSTRATE_TIE;
+    cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
+    cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
+    let inner = SUBSTRATE_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
+    for x in spread(inner, width - inner) {
+        contact(cell, x, (bottom + top) / 2);
+    }
+
+    let (bottom, top) = (height - TOP_TIE, height - TOP_TIE + (WELL_TIE.1 - WELL_TIE.0));
+    cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top));
+    let inner = WELL_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
+    for x in spread(inner, width - inner) {
+        contact(cell, x, (bottom + top) / 2);
+    }
+    cell.rect(Layer::NWell, Rect::new(0, well_edge, width, height));
+    cell.rect(Layer::PSd, Rect::new(0, psd_bottom, width, height - TOP_PSD));
+
+    let vss = Rect::new(0, 0, width, RAIL_WIDTH);
+    let vdd = Rect::new(0, height - RAIL_WIDTH, width, height);
+    cell.rect(Layer::Metal1, vss);
+    cell.rect(Layer::Metal1, vdd);
+    cell.label(Layer::Metal1, "VSS", vss);
+    cell.label(Layer::Metal1, "VDD", vdd);
+}
+
+/// Shapes drawn in a gate row's coordinates, moved up by `dy`. The gate
+/// generator's PMOS fingers hang from the top of a 5.28 um row.
+fn lifted(cell: &mut Cell, dy: i32, draw: impl FnOnce(&mut Cell) -> Result<(), String>) -> Result<(), String> {
+    let mut scratch = Cell::new(&cell.name, cell.boundary);
+    draw(&mut scratch)?;
+    for shape in scratch.shapes {
+        let r = shape.rect;
+        cell.rect(shape.layer, Rect::new(r.x0, r.y0 + dy, r.x1, r.y1 + dy));
+    }
+    Ok(())
+}
+
+/// BL and BLB on the bitcell's Metal2 lines, over the full height.
+fn bitlines(cell: &mut Cell, height: i32) {
+    for (name, x) in [("BL", C[0]), ("BLB", C[4])] {
+        let line = Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, height);
+        cell.rect(Layer::Metal2, line);
+        cell.label(Layer::Metal2, name, line);
+    }
+}
+
+/// A Via1 from Metal1 up to a bitline.
+fn landing(cell: &mut Cell, x: i32, y: i32) {
+    cell.rect(Layer::Via1, Rect::centered(x, y, VIA, VIA));
+    cell.rect(Layer::Metal1, Rect::centered(x, y, LANDING_WIDTH, LANDING_HEIGHT));
+}
+
+/// PL, PE and PR in one PMOS strip (VDD, BL, BLB, VDD) with one PRE gate
+/// bar above it. The bitline columns drop to Via1 landings below the strip,
+/// and PRE is contacted on the equalizer's gate, which is the shorter one.
+pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
+    let wide = width_nm(PRECHARGE, "precharge", sizes.precharge)?;
+    let equalizer = width_nm(PRECHARGE, "equalizer", sizes.equalizer)?;
+    let tallest = wide.max(equalizer);
+    let frame_x = Frame { x0: (CELL_WIDTH - 6 * HALF_PITCH_PADDED) / 2, half: HALF_PITCH_PADDED };
+    let pre_x = frame_x.poly(1);
+    if !PIN_TRACKS.contains(&pre_x) {
+        return Err(format!("{PRECHARGE}: the PRE gate at {pre_x} nm is off the pin tracks"));
+    }
+
+    // vertical plan, bottom up; the landing bars run over 1 um along the rail
+    let landing_y = RAIL_WIDTH + WIDE_SPACE + LANDING_HEIGHT / 2;
+    let p_bottom = landing_y + LANDING_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT;
+    let p_top = p_bottom + tallest;
+    let well_edge = p_bottom - WELL_CLEARANCE;
+    let bar = (p_top + POLY_TO_ACTIV, p_top + POLY_TO_ACTIV + POLY);
+    let pre_y = (bar.0 - POLY_PAD / 2).max(p_bottom + equalizer + POLY_CONT_TO_ACTIV + CONT / 2);
+    let height = [p_top + TOP_ACTIV, bar.1 + POLY_TO_ACTIV + TOP_TIE, pre_y + PIN_HEIGHT / 2 + M1_SPACE + RAIL_WIDTH]
+        .into_iter()
+        .max()
+        .unwrap_or(ROW_HEIGHT);
+    if well_edge < SUBSTRATE_TIE.1 + WELL_TO_TIE {
+        return Err(format!("{PRECHARGE}: the NWell edge at {well_edge} nm is too close to the substrate tie"));
+    }
+
+    let mut cell = Cell::new(PRECHARGE, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, 0);
+
+    // PMOS strip
+    let dy = height - ROW_HEIGHT;
+    let region = Region { side: Side::P, front: ROW_HEIGHT - (p_bottom - dy) };
+    let widths = [wide, equalizer, wide];
+    let roles = vec![Role::Rail, Role::Net, Role::Net, Role::Rail];
+    lifted(&mut cell, dy, |scratch| {
+        island(scratch, &frame_x, &region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })
+    })?;
+
+    // gates, the bar over them and the PRE contact under the bar
+    for (index, width) in widths.iter().enumerate() {
+        let x = frame_x.poly(index as i32);
+        let top = if index == 1 { pre_y } else { bar.1 };
+        poly_line(&mut cell, x, p_bottom - ENDCAP, top.max(p_bottom + width + ENDCAP));
+    }
+    cell.rect(Layer::GatPoly, Rect::new(frame_x.poly(0) - POLY / 2, bar.0, frame_x.poly(2) + POLY / 2, bar.1));
+    let half_pad = POLY_PAD / 2;
+    cell.rect(
+        Layer::GatPoly,
+        Rect::new(pre_x - half_pad, pre_y - half_pad, pre_x + half_pad, bar.0.max(pre_y + half_pad)),
+    );
+    contact(&mut cell, pre_x, pre_y);
+    pin(&mut cell, "PRE", pre_x, pre_y);
+
+    // bitline columns down to their landings
+    for (column, x) in [(1, C[0]), (2, C[4])] {
+        let drain = frame_x.col(column);
+        let low = landing_y - LANDING_HEIGHT / 2;
+        metal(&mut cell, drain - M1_WIDTH / 2, low, drain + M1_WIDTH / 2, p_bottom + ACTIV_OVER_CONT + CONT);
+        metal(&mut cell, x.min(drain), low, x.max(drain), low + LANDING_HEIGHT);
+        landing(&mut cell, x, landing_y);
+    }
+    bitlines(&mut cell, height);
+
+    let mut library = Library::default();
+    library.add(cell);
+    Ok(library)
+}
