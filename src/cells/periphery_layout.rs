@@ -5,11 +5,11 @@
 
 use crate::bitcell::{C, CELL_WIDTH};
 use crate::cells::gate_layout::{
-    contact, island, metal, pin, poly_line, spread, Frame, Island, Region, Role, Side, HALF_PITCH_PADDED, NARROW,
-    PIN_HEIGHT, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET,
-    WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET, WIDE_SPACE,
+    contact, island, metal, pin, poly_contact, poly_line, spread, Frame, Island, Region, Role, Side, HALF_PITCH_PADDED,
+    NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, SUBSTRATE_PSD_TOP,
+    SUBSTRATE_TIE, SUBSTRATE_TIE_INSET, WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET, WIDE_SPACE,
 };
-use crate::cells::periphery::{Sizes, PRECHARGE};
+use crate::cells::periphery::{Sizes, DIN_INVERTER, PRECHARGE, WRITE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
@@ -28,9 +28,20 @@ pub const PRECHARGE_PINS: [(&str, PinKind); 5] = [
     ("VSS", PinKind::Ground),
 ];
 
+pub const WRITE_PINS: [(&str, PinKind); 6] = [
+    ("WE", PinKind::Input),
+    ("DIN", PinKind::Input),
+    ("BL", PinKind::Inout),
+    ("BLB", PinKind::Inout),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
 /// Widest device the cells take, in nm.
 pub const MAX_WIDTH: i64 = 5000;
 
+/// GatPoly space (SG13G2 Layout Rules, section 5.8, Gat.b)
+const POLY_SPACE: i32 = 180;
 /// Metal1 space (SG13G2 Layout Rules, section 5.16, M1.b)
 const M1_SPACE: i32 = 180;
 /// Cont on GatPoly space to Activ (SG13G2 Layout Rules, section 5.14, Cnt.e)
@@ -179,6 +190,112 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     }
     bitlines(&mut cell, height);
 
+    let mut library = Library::default();
+    library.add(cell);
+    Ok(library)
+}
+
+/// The write stack is one NMOS strip (BL, WL_N, VSS, WR_N, BLB) whose end
+/// columns sit right under the bitlines, and the DIN inverter stands above
+/// it on the VSS column. The inverter's input reaches NR's gate on a poly
+/// bar that passes under that column, and its output drops to NL's gate on
+/// the left. WE is contacted on the bar joining EL and ER.
+pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
+    let stack = width_nm(WRITE, "write stack", sizes.write_stack)?;
+    let inverter_n = width_nm(WRITE, "DIN inverter NMOS", DIN_INVERTER.n_nm)?;
+    let inverter_p = width_nm(WRITE, "DIN inverter PMOS", DIN_INVERTER.p_nm)?;
+    let columns = Frame { x0: C[0], half: (C[4] - C[0]) / 8 };
+    let inverter = Frame { x0: columns.col(1), half: columns.half };
+    let (we_x, din_x) = (PIN_TRACKS[0], PIN_TRACKS[2]);
+
+    // vertical plan, bottom up
+    let n_top = N_LOWEST + stack;
+    let we_y = n_top + POLY_CONT_TO_ACTIV + CONT / 2;
+    let we_contact = columns.poly(0) + POLY / 2 + POLY_SPACE + POLY_PAD / 2;
+    let row_y = [
+        we_y + POLY_PAD / 2 + POLY_SPACE + POLY / 2,
+        we_y + PIN_HEIGHT / 2 + M1_SPACE + M1_WIDTH / 2,
+        we_y + POLY_PAD + POLY_SPACE,
+    ]
+    .into_iter()
+    .max()
+    .unwrap_or(we_y);
+    let inverter_bottom = row_y + POLY_PAD / 2 + POLY_TO_ACTIV;
+    let inverter_top = inverter_bottom + inverter_n;
+    let well_edge = inverter_top + WELL_CLEARANCE;
+    let p_bottom = well_edge + WELL_CLEARANCE;
+    let p_top = p_bottom + inverter_p;
+    let height = (p_top + TOP_ACTIV).max(p_top + ENDCAP + POLY_TO_ACTIV + TOP_TIE);
+
+    let mut cell = Cell::new(WRITE, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, well_edge);
+
+    // write stack, bitline columns landed on Metal2
+    let stack_region = Region { side: Side::N, front: n_top };
+    let widths = [stack; 4];
+    let roles = vec![Role::Net, Role::Bare, Role::Rail, Role::Bare, Role::Net];
+    island(&mut cell, &columns, &stack_region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })?;
+    for x in [C[0], C[4]] {
+        landing(&mut cell, x, n_top - stack / 2);
+    }
+
+    // inverter, its source on the stack's VSS column
+    let n_region = Region { side: Side::N, front: inverter_top };
+    let roles = vec![Role::Net, Role::Rail];
+    island(
+        &mut cell,
+        &inverter,
+        &n_region,
+        &Island { first: 0, widths: &[inverter_n], roles: roles.clone(), links: Vec::new() },
+    )?;
+    let dy = height - ROW_HEIGHT;
+    let p_region = Region { side: Side::P, front: ROW_HEIGHT - (p_bottom - dy) };
+    lifted(&mut cell, dy, |scratch| {
+        island(scratch, &inverter, &p_region, &Island { first: 0, widths: &[inverter_p], roles, links: Vec::new() })
+    })?;
+
+    // stack gates
+    for index in 0..4 {
+        let top = match index {
+            0 | 3 => row_y,
+            _ => we_y,
+        };
+        poly_line(&mut cell, columns.poly(index), N_LOWEST - ENDCAP, top);
+    }
+
+    // WE: bar over EL and ER, contacted left of them
+    let half_pad = POLY_PAD / 2;
+    cell.rect(
+        Layer::GatPoly,
+        Rect::new(we_contact - half_pad, we_y - POLY / 2, columns.poly(2) + POLY / 2, we_y + POLY / 2),
+    );
+    poly_contact(&mut cell, we_contact, we_y);
+    metal(&mut cell, we_x - PIN_WIDTH / 2, we_y - PIN_HEIGHT / 2, we_contact + CONT / 2, we_y + PIN_HEIGHT / 2);
+    cell.label(Layer::Metal1, "WE", Rect::centered(we_x, we_y, PIN_WIDTH, PIN_HEIGHT));
+
+    // DIN: inverter gate, and a bar under the VSS column to NR's gate
+    let gate = inverter.poly(0);
+    poly_line(&mut cell, gate, row_y - POLY / 2, p_top + ENDCAP);
+    let nr = columns.poly(3);
+    cell.rect(Layer::GatPoly, Rect::new(gate - POLY / 2, row_y - POLY / 2, nr + POLY / 2, row_y + POLY / 2));
+    poly_contact(&mut cell, nr, row_y);
+    metal(&mut cell, din_x - PIN_WIDTH / 2, row_y - PIN_HEIGHT / 2, nr + CONT / 2, row_y + PIN_HEIGHT / 2);
+    cell.label(Layer::Metal1, "DIN", Rect::centered(din_x, row_y, PIN_WIDTH, PIN_HEIGHT));
+
+    // DINB: output strap, down and across to NL's gate
+    let drain = inverter.col(0);
+    let nl = columns.poly(0);
+    metal(
+        &mut cell,
+        drain - M1_WIDTH / 2,
+        row_y - M1_WIDTH / 2,
+        drain + M1_WIDTH / 2,
+        p_bottom + ACTIV_OVER_CONT + CONT + M1_END,
+    );
+    poly_contact(&mut cell, nl, row_y);
+    metal(&mut cell, nl - CONT / 2 - M1_END, row_y - M1_WIDTH / 2, drain + M1_WIDTH / 2, row_y + M1_WIDTH / 2);
+
+    bitlines(&mut cell, height);
     let mut library = Library::default();
     library.add(cell);
     Ok(library)
