@@ -5,11 +5,12 @@
 
 use crate::bitcell::{C, CELL_WIDTH};
 use crate::cells::gate_layout::{
-    contact, island, metal, pin, poly_contact, poly_line, spread, Frame, Island, Region, Role, Side, HALF_PITCH_PADDED,
-    NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, SUBSTRATE_PSD_TOP,
-    SUBSTRATE_TIE, SUBSTRATE_TIE_INSET, WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET, WIDE_SPACE,
+    contact, island, metal, pin, poly_contact, poly_line, spread, Frame, Island, Region, Role, Side, CONT_PAD,
+    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT,
+    SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET, WELL_CLEARANCE, WELL_EDGE, WELL_TIE, WELL_TIE_INSET,
+    WIDE_SPACE,
 };
-use crate::cells::periphery::{Sizes, DIN_INVERTER, PRECHARGE, WRITE};
+use crate::cells::periphery::{Sizes, DIN_INVERTER, DOUT, LATCH_NAND, PRECHARGE, WRITE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
@@ -33,6 +34,14 @@ pub const WRITE_PINS: [(&str, PinKind); 6] = [
     ("DIN", PinKind::Input),
     ("BL", PinKind::Inout),
     ("BLB", PinKind::Inout),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
+pub const DOUT_PINS: [(&str, PinKind); 5] = [
+    ("S", PinKind::Input),
+    ("SB", PinKind::Input),
+    ("DOUT", PinKind::Output),
     ("VDD", PinKind::Power),
     ("VSS", PinKind::Ground),
 ];
@@ -296,6 +305,117 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     metal(&mut cell, nl - CONT / 2 - M1_END, row_y - M1_WIDTH / 2, drain + M1_WIDTH / 2, row_y + M1_WIDTH / 2);
 
     bitlines(&mut cell, height);
+    let mut library = Library::default();
+    library.add(cell);
+    Ok(library)
+}
+
+/// The latch's four NMOS share one strip (DOUT, SB, NS1, DOUTB, VSS, DOUT,
+/// NS2, S, DOUTB), which is as wide as the column. Four PMOS fingers do not
+/// fit in one strip inside the NWell enclosure, so the PMOS are two strips
+/// of two on the same columns (DOUT, VDD, DOUTB): the cross-coupled gates
+/// in the lower strip, straight above the NMOS gates, and SB and S in the
+/// upper strip, reached by poly that passes beside the lower strip. In the
+/// channel DOUTB takes its gate on a bar below the DOUT bar.
+pub fn dout_layout() -> Result<Library, String> {
+    let n = width_nm(DOUT, "latch NMOS", LATCH_NAND.n_nm)?;
+    let p = width_nm(DOUT, "latch PMOS", LATCH_NAND.p_nm)?;
+    let columns = Frame { x0: C[0], half: (C[4] - C[0]) / 8 };
+    let pmos = Frame { x0: columns.col(1), half: columns.half };
+    let [sb_x, dout_x, s_x] = PIN_TRACKS;
+
+    // contacts in the channel: SB and S beside their gates, DOUTB and DOUT
+    // off their gates towards the middle, clear of the SB and S pads
+    let sb_contact = columns.poly(1) - POLY / 2 - POLY_SPACE - POLY_PAD / 2;
+    let s_contact = columns.poly(2) + POLY / 2 + POLY_SPACE + POLY_PAD / 2;
+    let doutb_contact = sb_x + PIN_WIDTH / 2 + M1_SPACE + M1_END + CONT / 2;
+    let dout_contact = s_x - PIN_WIDTH / 2 - M1_SPACE - M1_END - CONT / 2;
+
+    // vertical plan, bottom up
+    let n_top = N_LOWEST + n;
+    let strip_top = n_top - ACTIV_OVER_CONT + M1_END;
+    let low = (n_top + POLY_CONT_TO_ACTIV + CONT / 2).max(strip_top + M1_SPACE + M1_WIDTH / 2);
+    let high = (low + POLY_PAD + POLY_SPACE).max(low + M1_WIDTH / 2 + M1_SPACE + PIN_HEIGHT / 2);
+    let jog_y = high + PIN_HEIGHT / 2 + M1_SPACE + M1_WIDTH / 2;
+    let lower_bottom = (high + PIN_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT)
+        .max(high + CONT / 2 + POLY_CONT_TO_ACTIV)
+        .max(n_top + 2 * WELL_CLEARANCE);
+    let lower_top = lower_bottom + p;
+    let bar_y = lower_top + ENDCAP + POLY_SPACE + POLY / 2;
+    let upper_bottom = bar_y + POLY / 2 + POLY_TO_ACTIV;
+    let upper_top = upper_bottom + p;
+    let height = (upper_top + TOP_ACTIV).max(upper_top + ENDCAP + POLY_TO_ACTIV + TOP_TIE);
+    let well_edge = WELL_EDGE.max(n_top + WELL_CLEARANCE).min(lower_bottom - WELL_CLEARANCE);
+
+    let mut cell = Cell::new(DOUT, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, well_edge);
+
+    // NMOS strip
+    let region = Region { side: Side::N, front: n_top };
+    let roles = vec![Role::Net, Role::Bare, Role::Rail, Role::Bare, Role::Net];
+    island(&mut cell, &columns, &region, &Island { first: 0, widths: &[n; 4], roles, links: Vec::new() })?;
+
+    // PMOS strips, VDD in the middle column up to the rail
+    let dy = height - ROW_HEIGHT;
+    for bottom in [lower_bottom, upper_bottom] {
+        let region = Region { side: Side::P, front: ROW_HEIGHT - (bottom - dy) };
+        let roles = vec![Role::Net, Role::Rail, Role::Net];
+        lifted(&mut cell, dy, |scratch| {
+            island(scratch, &pmos, &region, &Island { first: 0, widths: &[p; 2], roles, links: Vec::new() })
+        })?;
+    }
+
+    // cross-coupled gates, straight from the NMOS to the lower PMOS strip
+    let gate_bottom = N_LOWEST - ENDCAP;
+    for index in [1, 2] {
+        poly_line(&mut cell, columns.poly(index), gate_bottom, lower_top + ENDCAP);
+    }
+    poly_contact(&mut cell, doutb_contact, low);
+    poly_contact(&mut cell, dout_contact, high);
+
+    // SB and S: contacted in the channel, then beside the lower strip and
+    // over to the upper strip's gates
+    let half_pad = POLY_PAD / 2;
+    for (index, contact_x, contact_y, pin_x, name) in [(0, sb_contact, low, sb_x, "SB"), (3, s_contact, high, s_x, "S")]
+    {
+        let x = columns.poly(index);
+        let clear = POLY_TO_ACTIV + POLY / 2 + CONT_PAD;
+        let beside = if index == 0 { pmos.col(0) - clear } else { pmos.col(2) + clear };
+        let beside = if index == 0 { beside.min(x) } else { beside.max(x) };
+        poly_line(&mut cell, x, gate_bottom, contact_y + half_pad);
+        poly_line(&mut cell, beside, contact_y - half_pad, bar_y + POLY / 2);
+        let upper = pmos.poly(index / 3);
+        cell.rect(
+            Layer::GatPoly,
+            Rect::new(beside.min(upper) - POLY / 2, bar_y - POLY / 2, beside.max(upper) + POLY / 2, bar_y + POLY / 2),
+        );
+        poly_line(&mut cell, upper, bar_y - POLY / 2, upper_top + ENDCAP);
+        poly_contact(&mut cell, contact_x, contact_y);
+        let pad = Rect::centered(pin_x, contact_y, PIN_WIDTH, PIN_HEIGHT);
+        cell.rect(
+            Layer::Metal1,
+            Rect::new(pad.x0.min(contact_x - CONT / 2), pad.y0, pad.x1.max(contact_x + CONT / 2), pad.y1),
+        );
+        cell.label(Layer::Metal1, name, pad);
+    }
+
+    // DOUTB: NMOS column, bar to its gate, jog to the PMOS columns
+    let half = M1_WIDTH / 2;
+    let right = columns.col(4);
+    metal(&mut cell, right - half, strip_top - M1_END, right + half, jog_y + half);
+    metal(&mut cell, doutb_contact - CONT / 2 - M1_END, low - half, right + half, low + half);
+    let doutb = pmos.col(2);
+    metal(&mut cell, doutb - half, jog_y - half, right + half, jog_y + half);
+    metal(&mut cell, doutb - half, jog_y - half, doutb + half, upper_bottom + ACTIV_OVER_CONT + CONT);
+
+    // DOUT: NMOS column, bar to its gate with the pin on it, PMOS columns
+    let left = columns.col(0);
+    metal(&mut cell, left - half, strip_top - M1_END, left + half, high + half);
+    metal(&mut cell, left - half, high - half, dout_contact + CONT / 2 + M1_END, high + half);
+    let dout = pmos.col(0);
+    metal(&mut cell, dout - half, high - half, dout + half, upper_bottom + ACTIV_OVER_CONT + CONT);
+    pin(&mut cell, "DOUT", dout_x, high);
+
     let mut library = Library::default();
     library.add(cell);
     Ok(library)
