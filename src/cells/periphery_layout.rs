@@ -129,14 +129,15 @@ fn bitlines(cell: &mut Cell, height: i32) {
 }
 
 /// A Via1 from Metal1 up to a bitline.
-fn landing(cell: &mut Cell, x: i32, y: i32) {
+fn landing(cell: &mut Cell, x: i32, y: i32, height: i32) {
     cell.rect(Layer::Via1, Rect::centered(x, y, VIA, VIA));
-    cell.rect(Layer::Metal1, Rect::centered(x, y, LANDING_WIDTH, LANDING_HEIGHT));
+    cell.rect(Layer::Metal1, Rect::centered(x, y, LANDING_WIDTH, height));
 }
 
 /// PL, PE and PR in one PMOS strip (VDD, BL, BLB, VDD) with one PRE gate
 /// bar above it. The bitline columns drop to Via1 landings below the strip,
-/// and PRE is contacted on the equalizer's gate, which is the shorter one.
+/// and PRE is contacted on the equalizer's gate, above its finger and as
+/// close under the bar as the bitline columns beside it allow.
 pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     let wide = width_nm(PRECHARGE, "precharge", sizes.precharge)?;
     let equalizer = width_nm(PRECHARGE, "equalizer", sizes.equalizer)?;
@@ -153,11 +154,24 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     let p_top = p_bottom + tallest;
     let well_edge = p_bottom - WELL_CLEARANCE;
     let bar = (p_top + POLY_TO_ACTIV, p_top + POLY_TO_ACTIV + POLY);
-    let pre_y = (bar.0 - POLY_PAD / 2).max(p_bottom + equalizer + POLY_CONT_TO_ACTIV + CONT / 2);
-    let height = [p_top + TOP_ACTIV, bar.1 + POLY_TO_ACTIV + TOP_TIE, pre_y + PIN_HEIGHT / 2 + M1_SPACE + RAIL_WIDTH]
-        .into_iter()
-        .max()
-        .unwrap_or(ROW_HEIGHT);
+    let drain_top = p_bottom + wide.min(equalizer) - ACTIV_OVER_CONT + M1_END;
+    let pre_y = [
+        bar.0 - POLY_PAD / 2,
+        p_bottom + equalizer + POLY_CONT_TO_ACTIV + CONT / 2,
+        drain_top + M1_SPACE + PIN_HEIGHT / 2,
+    ]
+    .into_iter()
+    .max()
+    .unwrap_or(bar.0);
+    let height = [
+        p_top + TOP_ACTIV,
+        bar.1 + POLY_TO_ACTIV + TOP_TIE,
+        pre_y + POLY_PAD / 2 + POLY_TO_ACTIV + TOP_TIE,
+        pre_y + PIN_HEIGHT / 2 + M1_SPACE + RAIL_WIDTH,
+    ]
+    .into_iter()
+    .max()
+    .unwrap_or(ROW_HEIGHT);
     if well_edge < SUBSTRATE_TIE.1 + WELL_TO_TIE {
         return Err(format!("{PRECHARGE}: the NWell edge at {well_edge} nm is too close to the substrate tie"));
     }
@@ -174,7 +188,7 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
         island(scratch, &frame_x, &region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })
     })?;
 
-    // gates, the bar over them and the PRE contact under the bar
+    // gates, the bar over them and the PRE contact on the equalizer's gate
     for (index, width) in widths.iter().enumerate() {
         let x = frame_x.poly(index as i32);
         let top = if index == 1 { pre_y } else { bar.1 };
@@ -184,7 +198,7 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     let half_pad = POLY_PAD / 2;
     cell.rect(
         Layer::GatPoly,
-        Rect::new(pre_x - half_pad, pre_y - half_pad, pre_x + half_pad, bar.0.max(pre_y + half_pad)),
+        Rect::new(pre_x - half_pad, (pre_y - half_pad).min(bar.0), pre_x + half_pad, (pre_y + half_pad).max(bar.1)),
     );
     contact(&mut cell, pre_x, pre_y);
     pin(&mut cell, "PRE", pre_x, pre_y);
@@ -195,7 +209,7 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
         let low = landing_y - LANDING_HEIGHT / 2;
         metal(&mut cell, drain - M1_WIDTH / 2, low, drain + M1_WIDTH / 2, p_bottom + ACTIV_OVER_CONT + CONT);
         metal(&mut cell, x.min(drain), low, x.max(drain), low + LANDING_HEIGHT);
-        landing(&mut cell, x, landing_y);
+        landing(&mut cell, x, landing_y, LANDING_HEIGHT);
     }
     bitlines(&mut cell, height);
 
@@ -245,7 +259,7 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     let roles = vec![Role::Net, Role::Bare, Role::Rail, Role::Bare, Role::Net];
     island(&mut cell, &columns, &stack_region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })?;
     for x in [C[0], C[4]] {
-        landing(&mut cell, x, n_top - stack / 2);
+        landing(&mut cell, x, n_top - stack / 2, PIN_HEIGHT);
     }
 
     // inverter, its source on the stack's VSS column
