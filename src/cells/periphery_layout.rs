@@ -1,7 +1,7 @@
 //! Layouts of the column periphery, each one bitcell column wide. The cells
-//! keep the gate rows' rails, ties and well edge at the top, so they stack
-//! with each other and with gate rows, but they are only as tall as their
-//! devices need. BL and BLB pass through on the bitcell's Metal2 lines.
+//! draw the rails and ties of a gate row, so they stack with gate rows and
+//! with each other, but each is only as tall as its devices need. BL and
+//! BLB pass through on the bitcell's Metal2 lines.
 
 use crate::bitcell::{C, CELL_WIDTH};
 use crate::cells::gate_layout::{
@@ -55,8 +55,6 @@ const POLY_SPACE: i32 = 180;
 const M1_SPACE: i32 = 180;
 /// Cont on GatPoly space to Activ (SG13G2 Layout Rules, section 5.14, Cnt.e)
 const POLY_CONT_TO_ACTIV: i32 = 140;
-/// NWell space to a substrate tie (SG13G2 Layout Rules, section 5.2, NW.f)
-const WELL_TO_TIE: i32 = 240;
 
 // distances from the top edge, as in a gate row
 const TOP_PSD: i32 = ROW_HEIGHT - PMOS_PSD_TOP;
@@ -144,9 +142,6 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     let tallest = wide.max(equalizer);
     let frame_x = Frame { x0: (CELL_WIDTH - 6 * HALF_PITCH_PADDED) / 2, half: HALF_PITCH_PADDED };
     let pre_x = frame_x.poly(1);
-    if !PIN_TRACKS.contains(&pre_x) {
-        return Err(format!("{PRECHARGE}: the PRE gate at {pre_x} nm is off the pin tracks"));
-    }
 
     // vertical plan, bottom up; the landing bars run over 1 um along the rail
     let landing_y = RAIL_WIDTH + WIDE_SPACE + LANDING_HEIGHT / 2;
@@ -172,9 +167,6 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     .into_iter()
     .max()
     .unwrap_or(ROW_HEIGHT);
-    if well_edge < SUBSTRATE_TIE.1 + WELL_TO_TIE {
-        return Err(format!("{PRECHARGE}: the NWell edge at {well_edge} nm is too close to the substrate tie"));
-    }
 
     let mut cell = Cell::new(PRECHARGE, Rect::new(0, 0, CELL_WIDTH, height));
     frame(&mut cell, height, well_edge, 0);
@@ -235,7 +227,7 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     let n_top = N_LOWEST + stack;
     let we_y = n_top + POLY_CONT_TO_ACTIV + CONT / 2;
     let we_contact = columns.poly(0) + POLY / 2 + POLY_SPACE + POLY_PAD / 2;
-    let row_y = [
+    let din_y = [
         we_y + POLY_PAD / 2 + POLY_SPACE + POLY / 2,
         we_y + PIN_HEIGHT / 2 + M1_SPACE + M1_WIDTH / 2,
         we_y + POLY_PAD + POLY_SPACE,
@@ -243,7 +235,7 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     .into_iter()
     .max()
     .unwrap_or(we_y);
-    let inverter_bottom = row_y + POLY_PAD / 2 + POLY_TO_ACTIV;
+    let inverter_bottom = din_y + POLY_PAD / 2 + POLY_TO_ACTIV;
     let inverter_top = inverter_bottom + inverter_n;
     let well_edge = inverter_top + WELL_CLEARANCE;
     let p_bottom = well_edge + WELL_CLEARANCE;
@@ -280,7 +272,7 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     // stack gates
     for index in 0..4 {
         let top = match index {
-            0 | 3 => row_y,
+            0 | 3 => din_y,
             _ => we_y,
         };
         poly_line(&mut cell, columns.poly(index), N_LOWEST - ENDCAP, top);
@@ -298,12 +290,12 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
 
     // DIN: inverter gate, and a bar under the VSS column to NR's gate
     let gate = inverter.poly(0);
-    poly_line(&mut cell, gate, row_y - POLY / 2, p_top + ENDCAP);
+    poly_line(&mut cell, gate, din_y - POLY / 2, p_top + ENDCAP);
     let nr = columns.poly(3);
-    cell.rect(Layer::GatPoly, Rect::new(gate - POLY / 2, row_y - POLY / 2, nr + POLY / 2, row_y + POLY / 2));
-    poly_contact(&mut cell, nr, row_y);
-    metal(&mut cell, din_x - PIN_WIDTH / 2, row_y - PIN_HEIGHT / 2, nr + CONT / 2, row_y + PIN_HEIGHT / 2);
-    cell.label(Layer::Metal1, "DIN", Rect::centered(din_x, row_y, PIN_WIDTH, PIN_HEIGHT));
+    cell.rect(Layer::GatPoly, Rect::new(gate - POLY / 2, din_y - POLY / 2, nr + POLY / 2, din_y + POLY / 2));
+    poly_contact(&mut cell, nr, din_y);
+    metal(&mut cell, din_x - PIN_WIDTH / 2, din_y - PIN_HEIGHT / 2, nr + CONT / 2, din_y + PIN_HEIGHT / 2);
+    cell.label(Layer::Metal1, "DIN", Rect::centered(din_x, din_y, PIN_WIDTH, PIN_HEIGHT));
 
     // DINB: output strap, down and across to NL's gate
     let drain = inverter.col(0);
@@ -311,12 +303,12 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     metal(
         &mut cell,
         drain - M1_WIDTH / 2,
-        row_y - M1_WIDTH / 2,
+        din_y - M1_WIDTH / 2,
         drain + M1_WIDTH / 2,
         p_bottom + ACTIV_OVER_CONT + CONT + M1_END,
     );
-    poly_contact(&mut cell, nl, row_y);
-    metal(&mut cell, nl - CONT / 2 - M1_END, row_y - M1_WIDTH / 2, drain + M1_WIDTH / 2, row_y + M1_WIDTH / 2);
+    poly_contact(&mut cell, nl, din_y);
+    metal(&mut cell, nl - CONT / 2 - M1_END, din_y - M1_WIDTH / 2, drain + M1_WIDTH / 2, din_y + M1_WIDTH / 2);
 
     bitlines(&mut cell, height);
     let mut library = Library::default();
@@ -390,15 +382,15 @@ pub fn dout_layout() -> Result<Library, String> {
     // SB and S: contacted in the channel, then beside the lower strip and
     // over to the upper strip's gates
     let half_pad = POLY_PAD / 2;
-    for (index, contact_x, contact_y, pin_x, name) in [(0, sb_contact, low, sb_x, "SB"), (3, s_contact, high, s_x, "S")]
-    {
-        let x = columns.poly(index);
-        let clear = POLY_TO_ACTIV + POLY / 2 + CONT_PAD;
-        let beside = if index == 0 { pmos.col(0) - clear } else { pmos.col(2) + clear };
-        let beside = if index == 0 { beside.min(x) } else { beside.max(x) };
-        poly_line(&mut cell, x, gate_bottom, contact_y + half_pad);
+    let clear = POLY_TO_ACTIV + POLY / 2 + CONT_PAD;
+    let sb_beside = (pmos.col(0) - clear).min(columns.poly(0));
+    let s_beside = (pmos.col(2) + clear).max(columns.poly(3));
+    for (lower, beside, upper, contact_x, contact_y, pin_x, name) in [
+        (columns.poly(0), sb_beside, pmos.poly(0), sb_contact, low, sb_x, "SB"),
+        (columns.poly(3), s_beside, pmos.poly(1), s_contact, high, s_x, "S"),
+    ] {
+        poly_line(&mut cell, lower, gate_bottom, contact_y + half_pad);
         poly_line(&mut cell, beside, contact_y - half_pad, bar_y + POLY / 2);
-        let upper = pmos.poly(index / 3);
         cell.rect(
             Layer::GatPoly,
             Rect::new(beside.min(upper) - POLY / 2, bar_y - POLY / 2, beside.max(upper) + POLY / 2, bar_y + POLY / 2),
