@@ -147,8 +147,10 @@ fn widths_at_the_limits() {
     assert!(past.contains("precharge width"), "{past}");
     let narrow = layout::precharge_layout(&sizes(1000, 295, 1000)).unwrap_err();
     assert!(narrow.contains("equalizer width"), "{narrow}");
-    let stack = layout::write_layout(&sizes(1000, 500, 5005)).unwrap_err();
-    assert!(stack.contains("write stack width"), "{stack}");
+    for stack in [295, 5005] {
+        let error = layout::write_layout(&sizes(1000, 500, stack)).unwrap_err();
+        assert!(error.contains("write stack width"), "{error}");
+    }
 }
 
 #[test]
