@@ -3,4 +3,5 @@ pub mod gates;
 pub mod periphery;
 pub mod rc_line;
 pub mod replica;
+pub mod sense_layout;
 pub mod tracking_row;
