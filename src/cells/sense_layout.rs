@@ -71,6 +71,8 @@ const fn mirror(x: i32) -> i32 {
 #[derive(Clone, Copy, Debug)]
 struct Plan {
     tail: (i32, i32),
+    vss_highest: i32,
+    low_bar: (i32, i32),
     sae_bar: (i32, i32),
     tail_bar: (i32, i32),
     bitline_y: i32,
@@ -110,16 +112,22 @@ fn plan(sizes: &Sizes) -> Result<Plan, String> {
     let cross_p = finger(sizes.sense_cross_p, "cross-coupled PMOS")?;
     let reset = finger(sizes.sense_reset, "reset")?;
 
-    // tail row, its gate bar, the TAIL bar and the bitline taps
+    // Tail row. Its gates are joined below the row and, the inner ones,
+    // above it to the SAE line. The bitline taps sit a poly space above
+    // the end caps of the outer gates, and the TAIL bar just below the taps
+    // crosses the top of the row, where the VSS columns have no contacts.
     let tail_row = (N_LOWEST, N_LOWEST + tail);
+    let low_bar = (tail_row.0 - POLY_TO_ACTIV - POLY, tail_row.0 - POLY_TO_ACTIV);
     let sae_bar = (tail_row.1 + POLY_TO_ACTIV, tail_row.1 + POLY_TO_ACTIV + POLY);
-    let strip_top = tail_row.1 - ACTIV_OVER_CONT + M1_END;
-    let tail_bar = (strip_top + M1_SPACE, strip_top + M1_SPACE + STRIP);
-    let bitline_y = tail_bar.1 + M1_SPACE + VIA / 2 + VIA_SIDE;
+    let tap_to_bar = VIA / 2 + VIA_SIDE + M1_SPACE + STRIP;
+    let lowest_bar = tail_row.0 + CONT_PAD + CONT / 2 + M1_END + M1_SPACE;
+    let bitline_y = (tail_row.1 + ENDCAP + POLY_SPACE + POLY_PAD / 2).max(lowest_bar + tap_to_bar);
+    let tail_bar = (bitline_y - tap_to_bar, bitline_y - tap_to_bar + STRIP);
+    let vss_highest = tail_bar.0 - M1_SPACE - M1_END - CONT / 2;
     let sae_y = tail_bar.1 + M1_SPACE + PIN_HEIGHT / 2;
 
     // The gate of each stack's cross device ends a poly space and an end
-    // cap above the bitline tap.
+    // cap above the bitline taps.
     let stack_bottom = bitline_y + POLY_PAD / 2 + POLY_SPACE + ENDCAP;
     let stack = (stack_bottom, stack_bottom + input);
     let drain_top = stack.1 - ACTIV_OVER_CONT + M1_END;
@@ -144,6 +152,8 @@ fn plan(sizes: &Sizes) -> Result<Plan, String> {
 
     Ok(Plan {
         tail: tail_row,
+        vss_highest,
+        low_bar,
         sae_bar,
         tail_bar,
         bitline_y,
@@ -214,17 +224,22 @@ fn tail(cell: &mut Cell, plan: &Plan) {
         strip(cell, x, bottom, plan.tail_bar.1);
     }
     for x in [vss, mirror(vss)] {
-        let (_, top) = column(cell, x, low, high);
+        let (_, top) = column(cell, x, low, plan.vss_highest + CONT_PAD);
         strip(cell, x, 0, top);
     }
     metal(cell, outer - STRIP / 2, plan.tail_bar.0, mirror(outer) + STRIP / 2, plan.tail_bar.1);
 
-    // gates, joined above the row to the SAE line
-    for x in TAIL_GATES.into_iter().flat_map(|x| [x, mirror(x)]) {
-        poly_line(cell, x, low - ENDCAP, plan.sae_bar.1);
+    // gates
+    let [first, inner] = TAIL_GATES;
+    for x in [first, mirror(first)] {
+        poly_line(cell, x, plan.low_bar.0, high + ENDCAP);
     }
-    let (first, last) = (TAIL_GATES[0], mirror(TAIL_GATES[0]));
-    cell.rect(Layer::GatPoly, Rect::new(first - POLY / 2, plan.sae_bar.0, last + POLY / 2, plan.sae_bar.1));
+    for x in [inner, mirror(inner)] {
+        poly_line(cell, x, plan.low_bar.0, plan.sae_bar.1);
+    }
+    let bar = |(y0, y1): (i32, i32), x: i32| Rect::new(x - POLY / 2, y0, mirror(x) + POLY / 2, y1);
+    cell.rect(Layer::GatPoly, bar(plan.low_bar, first));
+    cell.rect(Layer::GatPoly, bar(plan.sae_bar, inner));
 
     // TAIL reaches the stacks as bare diffusion, under the bitline taps
     for (x0, x1) in [(EDGE, STRIP_EDGE), (mirror(STRIP_EDGE), mirror(EDGE))] {
