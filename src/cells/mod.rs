@@ -5,4 +5,5 @@ pub mod periphery;
 pub mod periphery_layout;
 pub mod rc_line;
 pub mod replica;
+pub mod sense_layout;
 pub mod tracking_row;
