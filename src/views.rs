@@ -36,9 +36,25 @@ fn spice_view(cell: &Subckt) -> (PathBuf, Vec<u8>) {
 
 /// The GDS and LEF of a laid-out cell.
 fn layout_views(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Result<Views, String> {
+    probed_layout_views(library, top, pins, &[])
+}
+
+/// As `layout_views`, for a cell whose top cell also labels nets that only
+/// the benches use. The abstract leaves those labels out, so their metal
+/// becomes an obstruction.
+fn probed_layout_views(
+    library: &Library,
+    top: &str,
+    pins: &[(&str, PinKind)],
+    probes: &[String],
+) -> Result<Views, String> {
     let mut gds = Vec::new();
     library.to_gds(top)?.write(&mut gds).map_err(|e| format!("GDS writer: {e:?}"))?;
-    let abstract_view = lef::to_text(&lef::abstract_of(library, top, pins)?)?;
+    let mut pins_only = library.clone();
+    if let Some(cell) = pins_only.cells.get_mut(top) {
+        cell.labels.retain(|label| !probes.contains(&label.text));
+    }
+    let abstract_view = lef::to_text(&lef::abstract_of(&pins_only, top, pins)?)?;
     Ok(vec![
         (PathBuf::from("gds").join(format!("{top}.gds")), gds),
         (PathBuf::from("lef").join(format!("{top}.lef")), abstract_view.into_bytes()),
@@ -142,9 +158,17 @@ pub fn column_benches(instance: &Instance) -> Views {
     vec![(folder.join("column.sp"), fill(include_str!("../benches/column.sp")).into_bytes())]
 }
 
-/// Every view of an instance's column block: netlists and the filled bench.
+/// Every view of an instance's column block: netlists, the layout and
+/// abstract of the block and of each periphery cell, and the filled bench.
 pub fn column_views(instance: &Instance) -> Result<Views, String> {
     let mut views: Views = column::netlists(instance, &periphery::SIZES).iter().map(spice_view).collect();
+    for (library, name, pins) in column::periphery_cells()? {
+        views.extend(layout_views(&library, name, pins)?);
+    }
+    let block = column::layout(instance)?;
+    let pins = column::pins(instance);
+    let table: Vec<(&str, PinKind)> = pins.iter().map(|(name, kind)| (name.as_str(), *kind)).collect();
+    views.extend(probed_layout_views(&block, &column::name(instance), &table, &column::probes(instance))?);
     views.extend(column_benches(instance));
     Ok(views)
 }

@@ -1,11 +1,19 @@
 //! The column block: one bitline pair with a bitcell in every row and the
 //! periphery below it.
 
-use crate::bitcell;
+use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, WL_Y};
+use crate::blocks::route;
+use crate::cells::column_tap::{self, PAIR_HEIGHT, TAP_WIDTH};
+use crate::cells::gate_layout::RAIL_WIDTH;
 use crate::cells::periphery::{self, Sizes, DIN_INVERTER, LATCH_NAND};
-use crate::instance::Instance;
+use crate::cells::periphery_layout::{self, PIN_TRACKS};
+use crate::cells::sense_layout;
+use crate::instance::{Instance, MAX_ROWS, MIN_ROWS};
+use crate::layers::Layer;
+use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
 use crate::netlist::Subckt;
+use crate::rules::{MN_WIDTH, VIA, VIA_END};
 
 pub fn name(instance: &Instance) -> String {
     format!("{}_column", instance.name())
@@ -40,6 +48,16 @@ pub fn storage(instance: &Instance, row: u32) -> (String, String) {
     }
 }
 
+/// The storage nodes below the top row, labelled for the benches only.
+pub fn probes(instance: &Instance) -> Vec<String> {
+    (0..instance.rows.saturating_sub(1))
+        .flat_map(|row| {
+            let (q, qb) = storage(instance, row);
+            [q, qb]
+        })
+        .collect()
+}
+
 pub fn pins(instance: &Instance) -> Vec<(String, PinKind)> {
     let mut pins: Vec<(String, PinKind)> = (0..instance.rows).map(|row| (wordline(row), PinKind::Input)).collect();
     pins.extend(PINS.iter().map(|(name, kind)| (name.to_string(), *kind)));
@@ -68,4 +86,537 @@ pub fn netlists(instance: &Instance, sizes: &Sizes) -> Vec<Subckt> {
     block.instance("dout", &dout, &["S", "SB", "DOUT", "VDD", "VSS"]);
 
     vec![block, bitcell, precharge, write, DIN_INVERTER.netlist(), sense, dout, LATCH_NAND.netlist()]
+}
+
+/// Space between the periphery and the bitcells. The precharge cell's
+/// rail is wider than 0.3 um, so it keeps 0.22 um from the bottom
+/// wordline, which lies 160 nm inside the bitcell (M1.e).
+pub const GAP: i32 = 60;
+pub const WIDTH: i32 = TAP_WIDTH + CELL_WIDTH;
+
+/// Metal2 and Metal3 space (SG13G2 Layout Rules, section 5.17, Mn.b)
+const METAL_SPACE: i32 = 210;
+const END: i32 = VIA / 2 + VIA_END;
+const PIN: i32 = 100;
+/// Storage node labels sit on the Metal1 of Q and QB at this height in the bitcell.
+const STORAGE_LABEL_Y: i32 = 1350;
+
+/// How a net leaves its periphery pins.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Reach {
+    /// Metal3 across the whole block, so that the columns of an array join it by abutment
+    Bus,
+    /// Metal3 from the pin to the left edge
+    Left,
+    /// along the tracks to the bottom edge
+    Bottom,
+    /// along the tracks between its two pins
+    Between,
+}
+
+/// DIN leaves to the left. The DOUT latch has a pin on every track and
+/// takes S and SB from above and DOUT out below, which leaves no track for
+/// DIN to pass it.
+const NETS: [(&str, Reach); 7] = [
+    ("PRE", Reach::Bus),
+    ("WE", Reach::Bus),
+    ("SAE", Reach::Bus),
+    ("DIN", Reach::Left),
+    ("S", Reach::Between),
+    ("SB", Reach::Between),
+    ("DOUT", Reach::Bottom),
+];
+
+/// A periphery cell as placed in the block.
+struct Row {
+    library: Library,
+    name: &'static str,
+    y: i32,
+    height: i32,
+    mirrored: bool,
+}
+
+impl Row {
+    fn y(&self, cell_y: i32) -> i32 {
+        if self.mirrored {
+            self.y + self.height - cell_y
+        } else {
+            self.y + cell_y
+        }
+    }
+}
+
+type PinTable = &'static [(&'static str, PinKind)];
+
+/// The periphery cells from the bottom up, each with its top cell's name
+/// and its pins.
+pub fn periphery_cells() -> Result<Vec<(Library, &'static str, PinTable)>, String> {
+    Ok(vec![
+        (periphery_layout::dout_layout()?, periphery::DOUT, &periphery_layout::DOUT_PINS),
+        (sense_layout::layout(&periphery::SIZES)?, periphery::SENSE, &sense_layout::PINS),
+        (periphery_layout::write_layout(&periphery::SIZES)?, periphery::WRITE, &periphery_layout::WRITE_PINS),
+        (periphery_layout::precharge_layout(&periphery::SIZES)?, periphery::PRECHARGE, &periphery_layout::PRECHARGE_PINS),
+    ])
+}
+
+/// The periphery as placed, bottom first, every other cell mirrored so
+/// that neighbours share a rail.
+fn periphery_rows() -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    let mut y = 0;
+    for (index, (library, name, _)) in periphery_cells()?.into_iter().enumerate() {
+        let boundary = library.get(name)?.boundary;
+        let height = boundary.height();
+        if boundary.x0 != 0 || boundary.y0 != 0 || boundary.width() != CELL_WIDTH || height < 2 * RAIL_WIDTH {
+            return Err(format!("{name}: the outline must run from (0, 0) to ({CELL_WIDTH}, H), not {boundary:?}"));
+        }
+        rows.push(Row { library, name, y, height, mirrored: index % 2 == 1 });
+        y += height;
+    }
+    Ok(rows)
+}
+
+/// Metal2 and Metal3 drawn so far, each piece with its net.
+#[derive(Clone, Default)]
+struct Wiring {
+    metal2: Vec<(String, Rect)>,
+    metal3: Vec<(String, Rect)>,
+}
+
+fn apart(a: &Rect, b: &Rect) -> bool {
+    a.x0 - b.x1 >= METAL_SPACE || b.x0 - a.x1 >= METAL_SPACE || a.y0 - b.y1 >= METAL_SPACE || b.y0 - a.y1 >= METAL_SPACE
+}
+
+impl Wiring {
+    fn fits(&self, net: &str, metal2: &[Rect], metal3: &[Rect]) -> bool {
+        let clear = |drawn: &[(String, Rect)], new: &[Rect]| {
+            drawn.iter().filter(|(other, _)| other != net).all(|(_, rect)| new.iter().all(|n| apart(rect, n)))
+        };
+        clear(&self.metal2, metal2) && clear(&self.metal3, metal3)
+    }
+
+    fn add(&mut self, net: &str, metal2: &[Rect], metal3: &[Rect]) {
+        self.metal2.extend(metal2.iter().map(|r| (net.to_string(), *r)));
+        self.metal3.extend(metal3.iter().map(|r| (net.to_string(), *r)));
+    }
+}
+
+/// A Metal2 vertical from a via at `y0` to one at `y1`, at least as long
+/// as the route helper makes it; `y1` of 0 runs it to the bottom edge.
+fn vertical(x: i32, y0: i32, y1: i32) -> Rect {
+    let mut cell = Cell::new("", Rect::new(0, 0, 0, 0));
+    route::metal2_vertical(&mut cell, x, y0, y1);
+    let mut rect = cell.shapes[0].rect;
+    if y1 == 0 {
+        rect.y0 = 0;
+    }
+    rect
+}
+
+fn horizontal(y: i32, x0: i32, x1: i32) -> Rect {
+    let mut cell = Cell::new("", Rect::new(0, 0, 0, 0));
+    route::metal3_horizontal(&mut cell, y, x0, x1);
+    cell.shapes[0].rect
+}
+
+/// One route: its wires, its Via2 places and, for a port, the track at
+/// the bottom edge.
+struct Route {
+    metal2: Vec<Rect>,
+    metal3: Vec<Rect>,
+    via2: Vec<(i32, i32)>,
+    exit: Option<i32>,
+}
+
+/// Every order of `count` items.
+fn orders(count: usize) -> Vec<Vec<usize>> {
+    if count == 0 {
+        return vec![Vec::new()];
+    }
+    let mut all = Vec::new();
+    for shorter in orders(count - 1) {
+        for place in (0..count).rev() {
+            let mut order = shorter.clone();
+            order.insert(place, count - 1);
+            all.push(order);
+        }
+    }
+    all
+}
+
+/// Where a route ends: another pad, or the bottom edge on any track.
+#[derive(Clone, Copy)]
+enum Target {
+    Pad(i32, i32),
+    Edge,
+}
+
+// search costs: a jog costs as much as this much Metal2
+const STEP: i32 = crate::layout::GRID_NM;
+const JOG_COST: i64 = 5000;
+
+/// Shortest route from a pad to `target` on the tracks, with Metal2 along
+/// them and Metal3 jogs between neighbouring tracks, clear of every other
+/// net's wiring. The search keeps a via's end clear of other Metal2 all
+/// along a track, which is a little more than a straight run needs.
+fn route_net(wiring: &Wiring, net: &str, start: (i32, i32), target: Target, top: i32) -> Option<Route> {
+    let xs: Vec<i32> = PIN_TRACKS.iter().map(|t| TAP_WIDTH + t).collect();
+    let levels = (top / STEP + 1) as usize;
+    let index = |track: usize, level: usize| track * levels + level;
+
+    let reach = METAL_SPACE + MN_WIDTH / 2;
+    let mut free = vec![true; xs.len() * levels];
+    for (other, rect) in &wiring.metal2 {
+        if other == net {
+            continue;
+        }
+        for (track, x) in xs.iter().enumerate() {
+            if rect.x0 < x + reach && rect.x1 > x - reach {
+                let low = ((rect.y0 - METAL_SPACE - END) / STEP + 1).max(0);
+                let high = ((rect.y1 + METAL_SPACE + END + STEP - 1) / STEP - 1).min(levels as i32 - 1);
+                for level in low..=high {
+                    free[index(track, level as usize)] = false;
+                }
+            }
+        }
+    }
+    let jog_free = |track: usize, level: usize| {
+        let rect = horizontal(level as i32 * STEP, xs[track], xs[track + 1]);
+        wiring.fits(net, &[], &[rect])
+    };
+
+    let first = xs.iter().position(|x| *x == start.0)?;
+    let source = index(first, (start.1 / STEP) as usize);
+    let goal = match target {
+        Target::Pad(x, y) => Some(index(xs.iter().position(|t| *t == x)?, (y / STEP) as usize)),
+        Target::Edge => None,
+    };
+    if !free[source] || goal.is_some_and(|g| !free[g]) {
+        return None;
+    }
+
+    let mut cost = vec![i64::MAX; free.len()];
+    let mut from = vec![usize::MAX; free.len()];
+    let mut queue = std::collections::BinaryHeap::new();
+    cost[source] = 0;
+    queue.push(std::cmp::Reverse((0i64, source)));
+    let mut reached = None;
+    while let Some(std::cmp::Reverse((here_cost, here))) = queue.pop() {
+        if here_cost > cost[here] {
+            continue;
+        }
+        let (track, level) = (here / levels, here % levels);
+        if goal == Some(here) || (goal.is_none() && level == 0) {
+            reached = Some(here);
+            break;
+        }
+        let mut next: Vec<(usize, i64)> = Vec::new();
+        if level > 0 {
+            next.push((index(track, level - 1), STEP as i64));
+        }
+        if level + 1 < levels {
+            next.push((index(track, level + 1), STEP as i64));
+        }
+        if track > 0 && jog_free(track - 1, level) {
+            next.push((index(track - 1, level), JOG_COST));
+        }
+        if track + 1 < xs.len() && jog_free(track, level) {
+            next.push((index(track + 1, level), JOG_COST));
+        }
+        for (node, step) in next {
+            if free[node] && here_cost + step < cost[node] {
+                cost[node] = here_cost + step;
+                from[node] = here;
+                queue.push(std::cmp::Reverse((cost[node], node)));
+            }
+        }
+    }
+
+    // the path, start first, as points
+    let mut path = vec![reached?];
+    while *path.last()? != source {
+        path.push(from[*path.last()?]);
+    }
+    path.reverse();
+    let points: Vec<(i32, i32)> = path.iter().map(|n| (xs[n / levels], (n % levels) as i32 * STEP)).collect();
+
+    // runs of one direction; the ends are vertical so that the pads get Metal2
+    let mut runs: Vec<((i32, i32), (i32, i32))> = Vec::new();
+    for pair in points.windows(2) {
+        let vertical = pair[0].0 == pair[1].0;
+        match runs.last_mut() {
+            Some((a, b)) if (a.0 == b.0) == vertical && *b == pair[0] && a != b => *b = pair[1],
+            _ => runs.push((pair[0], pair[1])),
+        }
+    }
+    if runs.first().is_none_or(|(a, b)| a.0 != b.0) {
+        runs.insert(0, (points[0], points[0]));
+    }
+    if matches!(target, Target::Pad(..)) && runs.last().is_some_and(|(a, b)| a.0 != b.0) {
+        let end = *points.last()?;
+        runs.push((end, end));
+    }
+
+    let mut found = Route { metal2: Vec::new(), metal3: Vec::new(), via2: Vec::new(), exit: None };
+    for (number, (a, b)) in runs.iter().enumerate() {
+        if a.0 == b.0 {
+            let to_edge = matches!(target, Target::Edge) && number == runs.len() - 1;
+            found.metal2.push(vertical(a.0, a.1, if to_edge { 0 } else { b.1 }));
+            if to_edge {
+                found.exit = Some(a.0);
+            }
+        } else {
+            found.metal3.push(horizontal(a.1, a.0, b.0));
+            found.via2.push(*a);
+            found.via2.push(*b);
+        }
+    }
+    wiring.fits(net, &found.metal2, &found.metal3).then_some(found)
+}
+
+/// The block's layout: the bitcell column with its taps on the left, and
+/// the periphery stacked below it at the bitcells' x, the precharge cell
+/// on top.
+pub fn layout(instance: &Instance) -> Result<Library, String> {
+    let top = name(instance);
+    if !(MIN_ROWS..=MAX_ROWS).contains(&instance.rows) || !instance.rows.is_multiple_of(2) {
+        return Err(format!("{top}: the bitcell column holds an even number of rows from {MIN_ROWS} to {MAX_ROWS}"));
+    }
+    let rows = periphery_rows()?;
+    let periphery_top = rows.last().map(|r| r.y + r.height).unwrap_or(0);
+    let array_y = periphery_top + GAP;
+    let height = array_y + instance.rows as i32 * CELL_HEIGHT;
+    let mut block = Cell::new(&top, Rect::new(0, 0, WIDTH, height));
+    let mut library = Library::default();
+
+    // bitcells and taps
+    let bitcell = bitcell::bitcell_layout();
+    let tap = column_tap::tap_layout();
+    for pair in 0..instance.rows as i32 / 2 {
+        let y = array_y + pair * PAIR_HEIGHT;
+        block.place(&tap, 0, y, false);
+        block.place(&bitcell, TAP_WIDTH, y, false);
+        block.place(&bitcell, TAP_WIDTH, y + PAIR_HEIGHT, true);
+
+        // the cells' VSS line joins the tap's on Metal3
+        let strap_y = y + CELL_HEIGHT;
+        let (left, right) = (column_tap::VSS_X, TAP_WIDTH + C[2]);
+        for x in [left, right] {
+            route::via(&mut block, Layer::Via2, x, strap_y);
+        }
+        block.rect(Layer::Metal3, Rect::new(left - END, strap_y - MN_WIDTH / 2, right + END, strap_y + MN_WIDTH / 2));
+    }
+    let cell_y = |row: u32, y: i32| {
+        if row.is_multiple_of(2) {
+            array_y + row as i32 * CELL_HEIGHT + y
+        } else {
+            array_y + (row as i32 + 1) * CELL_HEIGHT - y
+        }
+    };
+
+    // periphery
+    for row in &rows {
+        let cell = row.library.get(row.name)?;
+        block.place(cell, TAP_WIDTH, if row.mirrored { row.y + row.height } else { row.y }, row.mirrored);
+        for cell in row.library.cells.values() {
+            library.add(cell.clone());
+        }
+    }
+
+    // bitlines across the gap
+    for x in [C[0], C[4]] {
+        let x = TAP_WIDTH + x;
+        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, periphery_top - MN_WIDTH, x + MN_WIDTH / 2, array_y));
+    }
+
+    // supplies: the tap lines run down past the periphery, and every rail
+    // reaches them
+    for x in [column_tap::VDD_X, column_tap::VSS_X] {
+        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, array_y));
+    }
+    for row in &rows {
+        for (cell_y, x) in [(RAIL_WIDTH / 2, column_tap::VSS_X), (row.height - RAIL_WIDTH / 2, column_tap::VDD_X)] {
+            let y = row.y(cell_y);
+            block.rect(Layer::Metal1, Rect::new(0, y - RAIL_WIDTH / 2, TAP_WIDTH, y + RAIL_WIDTH / 2));
+            route::via(&mut block, Layer::Via1, x, y);
+        }
+    }
+
+    // signals: buses first, then the wires along the tracks
+    let mut pads: Vec<(String, i32, i32)> = Vec::new();
+    for row in &rows {
+        for label in &row.library.get(row.name)?.labels {
+            if label.layer == Layer::Metal1 && label.text != "VDD" && label.text != "VSS" {
+                let (x, y) = label.rect.center();
+                if !PIN_TRACKS.contains(&x) {
+                    return Err(format!("{}: pin {} is off the tracks at x = {x}", row.name, label.text));
+                }
+                pads.push((label.text.clone(), TAP_WIDTH + x, row.y(y)));
+            }
+        }
+    }
+    for (net, _, _) in &pads {
+        if !NETS.iter().any(|(name, _)| name == net) {
+            return Err(format!("{top}: no route for periphery pin {net}"));
+        }
+    }
+
+    // every pad keeps room for its via, and the cells' VSS line ends above the precharge cell
+    let mut wiring = Wiring::default();
+    let vss_end = TAP_WIDTH + C[2];
+    wiring.add("VSS", &[Rect::new(vss_end - MN_WIDTH / 2, array_y, vss_end + MN_WIDTH / 2, height)], &[]);
+    for (net, x, y) in &pads {
+        wiring.add(net, &[vertical(*x, *y, *y)], &[]);
+        route::via(&mut block, Layer::Via1, *x, *y);
+    }
+    let on_net = |net: &str| -> Vec<(i32, i32)> { pads.iter().filter(|p| p.0 == net).map(|p| (p.1, p.2)).collect() };
+
+    // Metal3 at the pins
+    for (net, reach) in NETS {
+        let right = match reach {
+            Reach::Bus => WIDTH,
+            Reach::Left => 0,
+            Reach::Bottom | Reach::Between => continue,
+        };
+        let &[(x, y)] = on_net(net).as_slice() else {
+            return Err(format!("{top}: {net} needs exactly one periphery pin"));
+        };
+        let metal3 = [Rect::new(0, y - MN_WIDTH / 2, right.max(x + END), y + MN_WIDTH / 2)];
+        if !wiring.fits(net, &[], &metal3) {
+            return Err(format!("{top}: the {net} line at y = {y} comes too close to another net"));
+        }
+        wiring.add(net, &[], &metal3);
+        route::via(&mut block, Layer::Via2, x, y);
+        block.label(Layer::Metal3, net, Rect::new(0, y - PIN / 2, PIN, y + PIN / 2));
+    }
+
+    // The rest along the tracks, one net after another. An order can shut
+    // a later net out, so every order is tried.
+    let mut routed: Vec<(&str, (i32, i32), Target)> = Vec::new();
+    for (net, reach) in NETS {
+        let pins = on_net(net);
+        match (reach, pins.as_slice()) {
+            (Reach::Bottom, &[start]) => routed.push((net, start, Target::Edge)),
+            (Reach::Between, &[start, (x, y)]) => routed.push((net, start, Target::Pad(x, y))),
+            (Reach::Bottom | Reach::Between, _) => {
+                return Err(format!("{top}: {net} has {} periphery pins", pins.len()));
+            }
+            _ => {}
+        }
+    }
+    let mut failed = String::new();
+    let mut done: Option<(Wiring, Vec<(&str, Route)>)> = None;
+    for order in orders(routed.len()) {
+        let mut trial = wiring.clone();
+        let mut found = Vec::new();
+        for &index in &order {
+            let (net, start, target) = routed[index];
+            match route_net(&trial, net, start, target, periphery_top) {
+                Some(route) => {
+                    trial.add(net, &route.metal2, &route.metal3);
+                    found.push((net, route));
+                }
+                None => {
+                    failed = net.to_string();
+                    break;
+                }
+            }
+        }
+        if found.len() == routed.len() {
+            done = Some((trial, found));
+            break;
+        }
+    }
+    let (wiring, found) = done.ok_or_else(|| format!("{top}: no route for {failed} on the tracks"))?;
+    for (net, wires) in &found {
+        for (x, y) in &wires.via2 {
+            route::via(&mut block, Layer::Via2, *x, *y);
+        }
+        if let Some(x) = wires.exit {
+            block.label(Layer::Metal2, net, Rect::new(x - PIN / 2, 0, x + PIN / 2, PIN));
+        }
+    }
+    for (net, rect) in &wiring.metal2 {
+        if net != "VSS" {
+            block.rect(Layer::Metal2, *rect);
+        }
+    }
+    for (_, rect) in &wiring.metal3 {
+        block.rect(Layer::Metal3, *rect);
+    }
+
+    // labels
+    for row in 0..instance.rows {
+        let y = cell_y(row, WL_Y);
+        block.label(Layer::Metal1, &wordline(row), Rect::new(0, y - PIN / 2, PIN, y + PIN / 2));
+        let (q, qb) = storage(instance, row);
+        let y = cell_y(row, STORAGE_LABEL_Y);
+        block.label(Layer::Metal1, &q, Rect::centered(TAP_WIDTH + C[1], y, PIN, PIN));
+        block.label(Layer::Metal1, &qb, Rect::centered(TAP_WIDTH + C[3], y, PIN, PIN));
+    }
+    let sense = rows.iter().find(|r| r.name == periphery::SENSE).ok_or("no sense amplifier row")?;
+    let sense_y = sense.y + sense.height / 2;
+    block.label(Layer::Metal2, "BL", Rect::centered(TAP_WIDTH + C[0], sense_y, PIN, PIN));
+    block.label(Layer::Metal2, "BLB", Rect::centered(TAP_WIDTH + C[4], sense_y, PIN, PIN));
+    block.label(Layer::Metal2, "VDD", Rect::new(column_tap::VDD_X - PIN / 2, 0, column_tap::VDD_X + PIN / 2, PIN));
+    block.label(Layer::Metal2, "VSS", Rect::new(column_tap::VSS_X - PIN / 2, 0, column_tap::VSS_X + PIN / 2, PIN));
+
+    library.add(block);
+    library.add(bitcell);
+    library.add(tap);
+    library.check(&top)?;
+    Ok(library)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const TOP: i32 = 20_000;
+
+    fn track(index: usize) -> i32 {
+        TAP_WIDTH + PIN_TRACKS[index]
+    }
+
+    #[test]
+    fn free_track_runs_straight_to_the_edge() {
+        let found = route_net(&Wiring::default(), "A", (track(1), 5000), Target::Edge, TOP).unwrap();
+        assert_eq!(found.metal2, vec![Rect::new(track(1) - 100, 0, track(1) + 100, 5000 + END)]);
+        assert!(found.metal3.is_empty() && found.via2.is_empty());
+        assert_eq!(found.exit, Some(track(1)));
+    }
+
+    #[test]
+    fn blocked_track_takes_a_jog() {
+        let mut wiring = Wiring::default();
+        wiring.add("B", &[vertical(track(1), 3000, 3000)], &[]);
+        let found = route_net(&wiring, "A", (track(1), 5000), Target::Edge, TOP).unwrap();
+        assert_eq!(found.metal3.len(), 1);
+        assert_eq!(found.via2.len(), 2);
+        assert_ne!(found.exit, Some(track(1)));
+        assert!(wiring.fits("A", &found.metal2, &found.metal3));
+    }
+
+    #[test]
+    fn space_to_another_net_is_kept_to_the_nanometre() {
+        let end = 8000 + END + METAL_SPACE;
+        let mut wiring = Wiring::default();
+        wiring.add("B", &[Rect::new(track(0) - 100, end, track(0) + 100, end + 1000)], &[]);
+        let found = route_net(&wiring, "A", (track(0), 5000), Target::Pad(track(0), 8000), TOP).unwrap();
+        assert!(found.metal3.is_empty());
+
+        let mut wiring = Wiring::default();
+        wiring.add("B", &[Rect::new(track(0) - 100, end - 5, track(0) + 100, end + 1000)], &[]);
+        assert!(route_net(&wiring, "A", (track(0), 5000), Target::Pad(track(0), 8000), TOP).is_none());
+    }
+
+    #[test]
+    fn no_route_when_every_track_is_blocked() {
+        let mut wiring = Wiring::default();
+        for index in 0..PIN_TRACKS.len() {
+            wiring.add("B", &[vertical(track(index), 2000, 2000)], &[]);
+        }
+        assert!(route_net(&wiring, "A", (track(0), 5000), Target::Edge, TOP).is_none());
+        assert!(route_net(&wiring, "A", (track(0) + 5, 5000), Target::Edge, TOP).is_none());
+    }
 }

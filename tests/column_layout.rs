@@ -1,0 +1,157 @@
+use std::collections::BTreeMap;
+
+use abbtrack::bitcell::{self, CELL_WIDTH};
+use abbtrack::blocks::column;
+use abbtrack::cells::column_tap::{self, TAP_WIDTH};
+use abbtrack::cells::periphery;
+use abbtrack::instance::Instance;
+use abbtrack::layers::{Layer, Purpose};
+use abbtrack::views;
+use gds21::{GdsElement, GdsLibrary};
+
+fn instance(name: &str) -> Instance {
+    Instance::parse(name).unwrap()
+}
+
+#[test]
+fn pitch_is_the_bitcell_width() {
+    for name in ["sram16x4", "sram16x16"] {
+        let instance = instance(name);
+        let top = column::name(&instance);
+        let library = column::layout(&instance).unwrap();
+        let block = library.get(&top).unwrap();
+        assert_eq!(block.boundary.width(), TAP_WIDTH + CELL_WIDTH, "{name}");
+
+        let mut counts: BTreeMap<&str, usize> = BTreeMap::new();
+        for place in &block.placements {
+            *counts.entry(place.cell.as_str()).or_default() += 1;
+            let cell = library.get(&place.cell).unwrap();
+            if place.cell == column_tap::TAP {
+                assert_eq!(place.dx, 0);
+                continue;
+            }
+            assert_eq!(cell.boundary.width(), CELL_WIDTH, "{}", place.cell);
+            assert_eq!(place.dx, TAP_WIDTH, "{}", place.cell);
+        }
+        assert_eq!(counts[bitcell::BITCELL], 16);
+        assert_eq!(counts[column_tap::TAP], 8);
+        for cell in [periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
+            assert_eq!(counts[cell], 1, "{cell}");
+        }
+    }
+}
+
+#[test]
+fn periphery_is_stacked_below_the_bitcells_in_order() {
+    let instance = instance("sram16x4");
+    let library = column::layout(&instance).unwrap();
+    let block = library.get(&column::name(&instance)).unwrap();
+    let bottom = |name: &str| {
+        let place = block.placements.iter().find(|p| p.cell == name).unwrap();
+        let height = library.get(name).unwrap().boundary.height();
+        let y = if place.mirror_y { place.dy - height } else { place.dy };
+        (y, y + height, place.mirror_y)
+    };
+    let order = [periphery::DOUT, periphery::SENSE, periphery::WRITE, periphery::PRECHARGE];
+    let mut y = 0;
+    for (index, name) in order.iter().enumerate() {
+        let (low, high, mirrored) = bottom(name);
+        assert_eq!(low, y, "{name}");
+        assert_eq!(mirrored, index % 2 == 1, "{name}");
+        y = high;
+    }
+    let lowest_bitcell = block.placements.iter().filter(|p| p.cell == bitcell::BITCELL).map(|p| p.dy).min();
+    assert_eq!(lowest_bitcell, Some(y + column::GAP));
+    assert_eq!(block.boundary.height(), y + column::GAP + 16 * bitcell::CELL_HEIGHT);
+}
+
+#[test]
+fn block_passes_the_library_check() {
+    for name in ["sram16x4", "sram16x16"] {
+        let instance = instance(name);
+        column::layout(&instance).unwrap().check(&column::name(&instance)).unwrap();
+    }
+}
+
+#[test]
+fn rows_out_of_range_fail() {
+    for rows in [14, 17, 258] {
+        let instance = Instance { rows, columns: 4 };
+        assert!(column::layout(&instance).unwrap_err().contains("even number of rows"), "{rows}");
+    }
+}
+
+/// The top cell's text elements as (text, metal).
+fn gds_labels(instance: &Instance) -> Vec<(String, Layer)> {
+    let top = column::name(instance);
+    let mut bytes = Vec::new();
+    column::layout(instance).unwrap().to_gds(&top).unwrap().write(&mut bytes).unwrap();
+    let library = GdsLibrary::from_bytes(&bytes).unwrap();
+    let cell = library.structs.iter().find(|s| s.name == top).unwrap();
+    cell.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsTextElem(t) => {
+                let (layer, purpose) = Layer::from_gds(t.layer, t.texttype).unwrap();
+                assert_eq!(purpose, Purpose::Text);
+                Some((t.string.clone(), layer))
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+#[test]
+fn gds_reads_back_with_every_port_and_storage_label() {
+    let instance = instance("sram16x4");
+    let labels = gds_labels(&instance);
+    let layer_of = |text: &str| -> Vec<Layer> { labels.iter().filter(|(t, _)| t == text).map(|(_, l)| *l).collect() };
+
+    let mut expected: Vec<(String, Layer)> = (0..16).map(|row| (column::wordline(row), Layer::Metal1)).collect();
+    for (name, layer) in [
+        ("PRE", Layer::Metal3),
+        ("SAE", Layer::Metal3),
+        ("WE", Layer::Metal3),
+        ("DIN", Layer::Metal3),
+        ("DOUT", Layer::Metal2),
+        ("BL", Layer::Metal2),
+        ("BLB", Layer::Metal2),
+        ("Q", Layer::Metal1),
+        ("QB", Layer::Metal1),
+        ("VDD", Layer::Metal2),
+        ("VSS", Layer::Metal2),
+    ] {
+        expected.push((name.to_string(), layer));
+    }
+    for probe in column::probes(&instance) {
+        expected.push((probe, Layer::Metal1));
+    }
+    assert_eq!(expected.len(), 16 + 11 + 30);
+    for (text, layer) in &expected {
+        assert_eq!(layer_of(text), vec![*layer], "{text}");
+    }
+    assert_eq!(labels.len(), expected.len());
+    for (name, _) in column::pins(&instance) {
+        assert!(expected.iter().any(|(text, _)| *text == name), "{name}");
+    }
+}
+
+#[test]
+fn views_hold_the_block_and_every_periphery_cell() {
+    let instance = instance("sram16x4");
+    let written: Vec<String> =
+        views::column_views(&instance).unwrap().iter().map(|(path, _)| path.display().to_string()).collect();
+    for cell in ["sram16x4_column", periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
+        for view in [format!("gds/{cell}.gds"), format!("lef/{cell}.lef"), format!("spice/{cell}.spice")] {
+            assert!(written.contains(&view), "{view}");
+        }
+    }
+    let lef = views::column_views(&instance)
+        .unwrap()
+        .into_iter()
+        .find(|(path, _)| path.ends_with("sram16x4_column.lef"))
+        .map(|(_, bytes)| String::from_utf8(bytes).unwrap())
+        .unwrap();
+    assert!(lef.contains("PIN WL15"), "{lef}");
+    assert!(!lef.contains("PIN Q0"), "{lef}");
+}
