@@ -251,8 +251,9 @@ enum Target {
     Edge,
 }
 
-// search costs: a jog costs as much as this much Metal2
+/// Search grid along the tracks
 const STEP: i32 = crate::layout::GRID_NM;
+/// A jog costs as much as 5 um of Metal2.
 const JOG_COST: i64 = 5000;
 
 /// Shortest route from a pad to `target` on the tracks, with Metal2 along
