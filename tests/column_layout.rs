@@ -79,6 +79,7 @@ fn rows_out_of_range_fail() {
         let instance = Instance { rows, columns: 4 };
         assert!(column::layout(&instance).unwrap_err().contains("even number of rows"), "{rows}");
     }
+    assert!(column::layout(&Instance { rows: 256, columns: 4 }).is_ok());
 }
 
 /// The top cell's text elements as (text, metal).
