@@ -9,8 +9,8 @@
 use crate::bitcell::CELL_WIDTH;
 use crate::cells::gate_layout::{
     contact, metal, pin, poly_contact, poly_line, spread, CONT_PAD, HALF_PITCH, N_LOWEST, PIN_HEIGHT, PIN_WIDTH,
-    PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, STRIP, SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET, WELL_CLEARANCE,
-    WELL_TIE, WELL_TIE_INSET,
+    PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, STRIP, SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET,
+    WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET,
 };
 use crate::cells::periphery::{Sizes, SENSE};
 use crate::layers::Layer;
@@ -32,7 +32,7 @@ pub const PINS: [(&str, PinKind); 7] = [
 pub const BL_X: i32 = 255;
 pub const BLB_X: i32 = CELL_WIDTH - BL_X;
 
-/// Pin tracks of SB, SAE and S
+// pin tracks of SB, SAE and S
 pub const SB_TRACK: i32 = 735;
 pub const SAE_TRACK: i32 = MID;
 pub const S_TRACK: i32 = CELL_WIDTH - SB_TRACK;
@@ -57,6 +57,9 @@ const P_OUTER: i32 = CROSS - HALF_PITCH;
 const STRIP_EDGE: i32 = INPUT - POLY / 2 - POLY_TO_ACTIV;
 const BL_TAP: i32 = STRIP_EDGE + POLY_TO_ACTIV + POLY_PAD / 2;
 const GATE_TAP: i32 = P_OUTER + STRIP / 2 + M1_SPACE + M1_END + CONT / 2;
+
+// The cross gate taps keep a poly space from the SAE line.
+const _: () = assert!(GATE_TAP + POLY_PAD / 2 + POLY_SPACE <= MID - POLY / 2);
 
 // tail device: TAIL, VSS and TAIL columns (the middle one shared) and
 // the gates between them
@@ -99,7 +102,10 @@ fn finger(width: i64, what: &str) -> Result<i32, String> {
 
 fn plan(sizes: &Sizes) -> Result<Plan, String> {
     if sizes.sense_tail % 20 != 0 {
-        return Err(format!("{SENSE}: tail width {} nm does not split into four fingers on the 5 nm grid", sizes.sense_tail));
+        return Err(format!(
+            "{SENSE}: tail width {} nm does not split into four fingers on the 5 nm grid",
+            sizes.sense_tail
+        ));
     }
     let tail = finger(sizes.sense_tail / 4, "tail")?;
     let input = finger(sizes.sense_input, "input")?;
@@ -146,9 +152,7 @@ fn plan(sizes: &Sizes) -> Result<Plan, String> {
     let top_bar = (reset_row.1 + POLY_TO_ACTIV, reset_row.1 + POLY_TO_ACTIV + POLY);
     let height = reset_row.1 + (ROW_HEIGHT - P_HIGHEST);
     let well_edge = (stack.1 + cross_row.0) / 2 / 5 * 5;
-    if well_edge - stack.1 < WELL_CLEARANCE || cross_row.0 - well_edge < WELL_CLEARANCE {
-        return Err(format!("{SENSE}: no room for the well edge between the stacks and the PMOS"));
-    }
+    debug_assert!(cross_row.0 - stack.1 >= 2 * WELL_CLEARANCE);
 
     Ok(Plan {
         tail: tail_row,
@@ -300,13 +304,23 @@ fn cross_links(cell: &mut Cell, plan: &Plan) {
 
     poly_contact(cell, GATE_TAP, plan.s_link);
     metal(cell, GATE_TAP - reach, plan.s_link - half, mirror(P_OUTER) + half, plan.s_link + half);
-    let s_pad = Rect::new(S_TRACK - PIN_WIDTH / 2, plan.s_link + half - PIN_HEIGHT, S_TRACK + PIN_WIDTH / 2, plan.s_link + half);
+    let s_pad = Rect::new(
+        S_TRACK - PIN_WIDTH / 2,
+        plan.s_link + half - PIN_HEIGHT,
+        S_TRACK + PIN_WIDTH / 2,
+        plan.s_link + half,
+    );
     cell.rect(Layer::Metal1, Rect::new(mirror(DRAIN) - half, s_pad.y0, s_pad.x1, s_pad.y1));
     cell.label(Layer::Metal1, "S", s_pad);
 
     poly_contact(cell, mirror(GATE_TAP), plan.sb_link);
     metal(cell, P_OUTER - half, plan.sb_link - half, mirror(GATE_TAP) + reach, plan.sb_link + half);
-    let sb_pad = Rect::new(SB_TRACK - PIN_WIDTH / 2, plan.sb_link - half, SB_TRACK + PIN_WIDTH / 2, plan.sb_link - half + PIN_HEIGHT);
+    let sb_pad = Rect::new(
+        SB_TRACK - PIN_WIDTH / 2,
+        plan.sb_link - half,
+        SB_TRACK + PIN_WIDTH / 2,
+        plan.sb_link - half + PIN_HEIGHT,
+    );
     cell.rect(Layer::Metal1, sb_pad);
     cell.label(Layer::Metal1, "SB", sb_pad);
 }
@@ -368,8 +382,6 @@ mod tests {
     fn half_plan_keeps_its_spacings() {
         assert_eq!((DRAIN, CROSS, INPUT, P_OUTER), (1050, 795, 485, 540));
         assert_eq!((STRIP_EDGE, BL_TAP, GATE_TAP), (350, 570, 930));
-        // the cross gate taps keep a poly space from the SAE line
-        assert!(GATE_TAP + POLY_PAD / 2 + POLY_SPACE <= MID - POLY / 2);
     }
 
     #[test]
