@@ -83,10 +83,14 @@ pub fn sense_netlist(sizes: &Sizes) -> Subckt {
 
 /// NAND2 set-reset latch on the sense amplifier's outputs. Both outputs
 /// sit high between reads, so DOUT holds; SB low sets DOUT high.
+///
+/// S and SB drive the NAND2 input next to VSS (B). On the input next to
+/// the output the gate load depends on the other input, so the amplifier
+/// would see unequal loads and lean toward the value DOUT already holds.
 pub fn dout_netlist() -> Subckt {
     let nand = LATCH_NAND.netlist();
     let mut cell = Subckt::new(DOUT, &["S", "SB", "DOUT", "VDD", "VSS"]);
-    cell.instance("set", &nand, &["SB", "DOUTB", "DOUT", "VDD", "VSS"]);
-    cell.instance("reset", &nand, &["S", "DOUT", "DOUTB", "VDD", "VSS"]);
+    cell.instance("set", &nand, &["DOUTB", "SB", "DOUT", "VDD", "VSS"]);
+    cell.instance("reset", &nand, &["DOUT", "S", "DOUTB", "VDD", "VSS"]);
     cell
 }
