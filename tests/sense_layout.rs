@@ -25,7 +25,7 @@ fn outline_is_one_column_wide_at_the_origin() {
     library.check(SENSE).unwrap();
     let outline = cell.boundary;
     assert_eq!((outline.x0, outline.y0, outline.width()), (0, 0, CELL_WIDTH));
-    assert_eq!(outline.height(), 6_480);
+    assert_eq!(outline.height(), 9_480);
     assert_eq!(outline.height() % 5, 0);
 }
 

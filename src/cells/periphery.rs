@@ -29,8 +29,8 @@ pub const SIZES: Sizes = Sizes {
     equalizer: 500,
     write_stack: 1000,
     sense_tail: 2000,
-    sense_input: 1000,
-    sense_cross_n: 1000,
+    sense_input: 4000,
+    sense_cross_n: 4000,
     sense_cross_p: 500,
     sense_reset: 500,
 };
