@@ -316,37 +316,47 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     Ok(library)
 }
 
-/// The latch's four NMOS share one strip (DOUT, SB, NS1, DOUTB, VSS, DOUT,
-/// NS2, S, DOUTB), which is as wide as the column. Four PMOS fingers do not
-/// fit in one strip inside the NWell enclosure, so the PMOS are two strips
-/// of two on the same columns (DOUT, VDD, DOUTB): the cross-coupled gates
-/// in the lower strip, straight above the NMOS gates, and SB and S in the
-/// upper strip, reached by poly that passes beside the lower strip. In the
-/// channel DOUTB takes its gate on a bar below the DOUT bar.
+/// The latch's four NMOS share one strip (DOUT, DOUTB, NS1, SB, VSS, S,
+/// NS2, DOUT, DOUTB), which is as wide as the column. Four PMOS fingers do
+/// not fit in one strip inside the NWell enclosure, so the PMOS are two
+/// strips of two on the same columns (DOUT, VDD, DOUTB): SB and S in the
+/// lower strip, straight above their NMOS gates, and the cross-coupled
+/// gates in the upper strip, reached by poly that passes beside the lower
+/// strip. The channel holds three rows: the SB and S contacts, the DOUT bar
+/// over to its gate on the right, and above it the DOUTB bar over to its
+/// gate on the left. Both outputs climb the cell edges and join their PMOS
+/// columns beside the lower strip.
 pub fn dout_layout() -> Result<Library, String> {
     let n = width_nm(DOUT, "latch NMOS", LATCH_NAND.n_nm)?;
     let p = width_nm(DOUT, "latch PMOS", LATCH_NAND.p_nm)?;
     let columns = Frame { x0: C[0], half: (C[4] - C[0]) / 8 };
     let pmos = Frame { x0: columns.col(1), half: columns.half };
     let [sb_x, dout_x, s_x] = PIN_TRACKS;
+    let half = M1_WIDTH / 2;
+    let half_pad = POLY_PAD / 2;
+    let (left, right) = (columns.col(0), columns.col(4));
 
-    // contacts in the channel: SB and S beside their gates, DOUTB and DOUT
-    // off their gates towards the middle, clear of the SB and S pads
-    let sb_contact = columns.poly(1) - POLY / 2 - POLY_SPACE - POLY_PAD / 2;
-    let s_contact = columns.poly(2) + POLY / 2 + POLY_SPACE + POLY_PAD / 2;
-    let doutb_contact = sb_x + PIN_WIDTH / 2 + M1_SPACE + M1_END + CONT / 2;
-    let dout_contact = s_x - PIN_WIDTH / 2 - M1_SPACE - M1_END - CONT / 2;
+    // contacts: SB and S just clear of the outer gates, so that the DOUT
+    // pad between them can reach down to their row; DOUTB and DOUT off
+    // their gates towards the middle, clear of the output columns
+    let sb_contact = columns.poly(0) + POLY / 2 + POLY_SPACE + half_pad;
+    let s_contact = CELL_WIDTH - sb_contact;
+    let doutb_contact = left + half + M1_SPACE + M1_END + CONT / 2;
+    let dout_contact = right - half - M1_SPACE - M1_END - CONT / 2;
 
     // vertical plan, bottom up
     let n_top = N_LOWEST + n;
     let strip_top = n_top - ACTIV_OVER_CONT + M1_END;
-    let low = (n_top + POLY_CONT_TO_ACTIV + CONT / 2).max(strip_top + M1_SPACE + M1_WIDTH / 2);
-    let high = (low + POLY_PAD + POLY_SPACE).max(low + M1_WIDTH / 2 + M1_SPACE + PIN_HEIGHT / 2);
-    let jog_y = high + PIN_HEIGHT / 2 + M1_SPACE + M1_WIDTH / 2;
-    let lower_bottom = (high + PIN_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT)
-        .max(high + CONT / 2 + POLY_CONT_TO_ACTIV)
+    let inputs = n_top + POLY_CONT_TO_ACTIV + CONT / 2;
+    let dout_y = (inputs + POLY_PAD + POLY_SPACE)
+        .max(inputs + PIN_HEIGHT / 2 + M1_SPACE + half)
+        .max(strip_top + M1_SPACE + PIN_HEIGHT - half);
+    let doutb_y = dout_y + half + M1_SPACE + half;
+    let lower_bottom = (doutb_y + half + M1_SPACE + M1_END - ACTIV_OVER_CONT)
+        .max(doutb_y + CONT / 2 + POLY_CONT_TO_ACTIV)
         .max(n_top + 2 * WELL_CLEARANCE);
     let lower_top = lower_bottom + p;
+    let jog_y = lower_bottom + p / 2;
     let bar_y = lower_top + ENDCAP + POLY_SPACE + POLY / 2;
     let upper_bottom = bar_y + POLY / 2 + POLY_TO_ACTIV;
     let upper_top = upper_bottom + p;
@@ -371,23 +381,28 @@ pub fn dout_layout() -> Result<Library, String> {
         })?;
     }
 
-    // cross-coupled gates, straight from the NMOS to the lower PMOS strip
+    // SB and S: straight from the NMOS to the lower PMOS strip, contacted
+    // beside their gates with the pads further out
     let gate_bottom = N_LOWEST - ENDCAP;
-    for index in [1, 2] {
+    for (index, contact_x, pin_x, name) in [(1, sb_contact, sb_x, "SB"), (2, s_contact, s_x, "S")] {
         poly_line(&mut cell, columns.poly(index), gate_bottom, lower_top + ENDCAP);
+        poly_contact(&mut cell, contact_x, inputs);
+        let pad = Rect::centered(pin_x, inputs, PIN_WIDTH, PIN_HEIGHT);
+        cell.rect(
+            Layer::Metal1,
+            Rect::new(pad.x0.min(contact_x - CONT / 2), pad.y0, pad.x1.max(contact_x + CONT / 2), pad.y1),
+        );
+        cell.label(Layer::Metal1, name, pad);
     }
-    poly_contact(&mut cell, doutb_contact, low);
-    poly_contact(&mut cell, dout_contact, high);
 
-    // SB and S: contacted in the channel, then beside the lower strip and
-    // over to the upper strip's gates
-    let half_pad = POLY_PAD / 2;
+    // cross-coupled gates: contacted in the channel, then beside the lower
+    // strip and over to the upper strip's gates
     let clear = POLY_TO_ACTIV + POLY / 2 + CONT_PAD;
-    let sb_beside = (pmos.col(0) - clear).min(columns.poly(0));
-    let s_beside = (pmos.col(2) + clear).max(columns.poly(3));
-    for (lower, beside, upper, contact_x, contact_y, pin_x, name) in [
-        (columns.poly(0), sb_beside, pmos.poly(0), sb_contact, low, sb_x, "SB"),
-        (columns.poly(3), s_beside, pmos.poly(1), s_contact, high, s_x, "S"),
+    let doutb_beside = (pmos.col(0) - clear).min(columns.poly(0));
+    let dout_beside = (pmos.col(2) + clear).max(columns.poly(3));
+    for (lower, beside, upper, contact_x, contact_y) in [
+        (columns.poly(0), doutb_beside, pmos.poly(0), doutb_contact, doutb_y),
+        (columns.poly(3), dout_beside, pmos.poly(1), dout_contact, dout_y),
     ] {
         poly_line(&mut cell, lower, gate_bottom, contact_y + half_pad);
         poly_line(&mut cell, beside, contact_y - half_pad, bar_y + POLY / 2);
@@ -397,30 +412,30 @@ pub fn dout_layout() -> Result<Library, String> {
         );
         poly_line(&mut cell, upper, bar_y - POLY / 2, upper_top + ENDCAP);
         poly_contact(&mut cell, contact_x, contact_y);
-        let pad = Rect::centered(pin_x, contact_y, PIN_WIDTH, PIN_HEIGHT);
-        cell.rect(
-            Layer::Metal1,
-            Rect::new(pad.x0.min(contact_x - CONT / 2), pad.y0, pad.x1.max(contact_x + CONT / 2), pad.y1),
-        );
-        cell.label(Layer::Metal1, name, pad);
     }
 
-    // DOUTB: NMOS column, bar to its gate, jog to the PMOS columns
-    let half = M1_WIDTH / 2;
-    let right = columns.col(4);
-    metal(&mut cell, right - half, strip_top - M1_END, right + half, jog_y + half);
-    metal(&mut cell, doutb_contact - CONT / 2 - M1_END, low - half, right + half, low + half);
-    let doutb = pmos.col(2);
-    metal(&mut cell, doutb - half, jog_y - half, right + half, jog_y + half);
-    metal(&mut cell, doutb - half, jog_y - half, doutb + half, upper_bottom + ACTIV_OVER_CONT + CONT);
+    // DOUT: bar over to its gate, the pad hanging below it between the SB
+    // and S pads
+    metal(&mut cell, left - half, dout_y - half, dout_contact + CONT / 2 + M1_END, dout_y + half);
+    let pad = Rect::centered(dout_x, dout_y + half - PIN_HEIGHT / 2, PIN_WIDTH, PIN_HEIGHT);
+    cell.rect(Layer::Metal1, pad);
+    cell.label(Layer::Metal1, "DOUT", pad);
 
-    // DOUT: NMOS column, bar to its gate with the pin on it, PMOS columns
-    let left = columns.col(0);
-    metal(&mut cell, left - half, strip_top - M1_END, left + half, high + half);
-    metal(&mut cell, left - half, high - half, dout_contact + CONT / 2 + M1_END, high + half);
-    let dout = pmos.col(0);
-    metal(&mut cell, dout - half, high - half, dout + half, upper_bottom + ACTIV_OVER_CONT + CONT);
-    pin(&mut cell, "DOUT", dout_x, high);
+    // DOUTB: bar over to its gate, above the DOUT bar
+    metal(&mut cell, doutb_contact - CONT / 2 - M1_END, doutb_y - half, right + half, doutb_y + half);
+
+    // outputs up the edges, then beside the lower strip to the PMOS columns
+    for (edge, column) in [(left, pmos.col(0)), (right, pmos.col(2))] {
+        metal(&mut cell, edge - half, strip_top - M1_END, edge + half, jog_y + half);
+        metal(&mut cell, edge.min(column) - half, jog_y - half, edge.max(column) + half, jog_y + half);
+        metal(
+            &mut cell,
+            column - half,
+            lower_bottom + ACTIV_OVER_CONT - M1_END,
+            column + half,
+            upper_bottom + ACTIV_OVER_CONT + CONT,
+        );
+    }
 
     let mut library = Library::default();
     library.add(cell);
