@@ -85,7 +85,12 @@ a schematic prototype of the fixed plan.
        differential within a factor of 2. Pending row ``review:R3``.
      - not built yet. The wide-footer fault against bl_diff is expected to stay
        listed as a miss with the calculation above, as the plan explains in
-       section Faults. The same patch is entered against ff_pushout.
+       section Faults. The same patch is entered against ff_pushout. The
+       sense bench on the column block showed that the 46 mV rests on the
+       input pair alone. With 1 / 0.13 um pairs the whole sense amplifier had
+       a sigma of 27.8 mV. With 4 um pairs it has 10.3 mV to 10.8 mV, and its
+       mean plus and minus 3 sigma stays within 39.2 mV (note Column block,
+       section Sense amplifier offset).
    * - R4: a lone bitcell cannot be signed off
      - high
      - A lone bitcell has an n-well and a p-substrate without ties, so it
@@ -116,7 +121,10 @@ a schematic prototype of the fixed plan.
        ``review:R5``.
      - partly built. The timing blocks hold the one-shot with its lockout
        latch and the RBL precharge that is on only while CLK is low. The
-       pattern bench and the fault do not exist yet.
+       column bench prints ``sae_to_pre_ps`` and ``dout_to_pre_ps``, the
+       precharge return after DOUT has latched, which is at least 37.7 ps in
+       every sample with its 300 ps from SAE (note Column block). The pattern
+       bench and the fault do not exist yet.
    * - R6: no CI time budget
      - medium
      - Each instance needs about 33 reads, 4 compares, 3 pattern runs and 30
@@ -301,7 +309,9 @@ faults were found.
        listed as a miss with this calculation.
      - The early-precharge fault entry in ``signoff run`` on both instances.
        Pending row ``review:R15``.
-     - not built yet
+     - partly built. The column bench prints the SAE to precharge margin on
+       the column block. The fault entry and the instance read bench do not
+       exist yet.
    * - R16: X lag cannot be measured with a short CLK high time
      - medium
      - At ss_cold the RBL trips at least 264 ps after CLK (204 ps to WLEN and
@@ -332,13 +342,15 @@ faults were found.
        and CI runs the pattern once per corner at the limits that they found.
      - The budget table and the stage times that ``.ci/run`` prints. Pending
        row ``review:R17``.
-     - partly built. The tracking and timing benches were timed on two cores
-       (notes Tracking block and Timing block, sections Budget). The budget
-       table and the pattern runs do not exist yet.
+     - partly built. The tracking, timing, column and sense benches were
+       timed on two cores (notes Tracking block, Timing block and Column
+       block, sections Budget). The budget table and the pattern runs do not
+       exist yet.
 
 One more point of this review was taken. Every block that holds
 bitcell-outline cells (the tracking row, the replica column and the column)
 needs tap cells, for the reason given in R4. The drc and lvs checks of
 ``signoff run`` cover it on each of these blocks. The tracking row and the
 replica column are cells of both sign-off configurations, on their own and
-inside their blocks, and pass both. The column is not built yet.
+inside their blocks, and pass both. The column block places a tap cell beside
+every pair of bitcells and passes both as well.
