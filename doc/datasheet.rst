@@ -176,6 +176,28 @@ signoff/NAME.toml BENCH --corner CORNER`` at commit ``c308157``.
      - 8.5 ps
      - 9.0 ps
 
+Column block
+============
+
+Each instance has a column block, ``sram16x4_column`` and
+``sram16x16_column``, one bitline pair with 16 bitcells and its periphery,
+3.57 um by 63.96 um. Its circuit, layout, benches and figures are in our note
+Column block. On the extracted block at commit ``241e9ca`` (``signoff sim``
+with the column bench, nominal) the write and the read of a 1 pass at every
+corner, and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt / ff_hot / ss_cold
+   * - BL minus BLB at SAE, SAE 150 ps after the wordline
+     - 513 / 684 / 274 mV
+   * - SAE to DOUT
+     - 134 / 93 / 250 ps
+   * - sense amplifier offset, sigma of 30 samples
+     - 10.8 / 10.6 / 10.3 mV
+
 Clock
 =====
 

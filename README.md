@@ -2,7 +2,7 @@
 
 abbtrack generates small single-port SRAM instances on IHP SG13G2 whose sense and wordline timing comes from an adaptive replica bitline. At the fast corner a tracking wordline cuts part of the replica load early, so the sense enable moves out and the bitline differential grows, while at the slow corner the replica path behaves like a plain one and adds no delay. The first instances are `sram16x4` and `sram16x16`.
 
-This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X (with its gates, tracking row and RC line) and the timing blocks that close the self-timing loop around it, adaptive and plain (with the replica column, the footer and the control gates). Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
+This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X (with its gates, tracking row and RC line) the timing blocks that close the self-timing loop around it, adaptive and plain (with the replica column, the footer and the control gates), and the column block of one bit (a bitcell in every row with the precharge, write driver, sense amplifier and DOUT latch below). Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
 
 ## Building and testing
 
@@ -28,6 +28,8 @@ The views are written as follows:
 | `build/cells/spice/NAME_timing.spice`, `build/cells/spice/NAME_timing_plain.spice` | the adaptive and the plain timing block of instance NAME, which include the replica column (`replica_column_r*`, `replica_cell`, `dummy_cell`) and their control gates, and in the adaptive block the tracking block and the footer (`nswitch_*`) |
 | `build/cells/benches/NAME/tracking.sp` | the tracking bench filled for instance NAME |
 | `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME |
+| `build/cells/spice/NAME_column.spice` | the column block of instance NAME, which includes the bitcell and the periphery cells (`column_precharge`, `column_write`, `column_sense`, `column_dout` and their gates) |
+| `build/cells/benches/NAME/column.sp` | the column bench filled for instance NAME |
 
 Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
 
@@ -73,9 +75,9 @@ Both are the newest versions that the registry serves. The lef21 writer ends eac
 | path | contents |
 |---|---|
 | `src/` | the `abbtrack` crate (command line, sizes, netlist model, layout, GDS and LEF writers) |
-| `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line, replica and dummy cells with the replica column |
+| `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line, replica and dummy cells with the replica column, column tap, and the column periphery (netlists, sense amplifier layout, other periphery layouts) |
 | `src/blocks/` | one file for each block, and the channel router |
-| `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`, `timing.sp`, `timing_lag.sp`, `timing_compare.sp`) |
+| `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`, `timing.sp`, `timing_lag.sp`, `timing_compare.sp`, `column.sp`) and the sense amplifier's offset bench (`sense.sp`) |
 | `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
 | `tests/cases/` | inputs that we write ourselves |
 | `doc/` | the datasheet, the design review table, the notes on the tracking and timing blocks, and `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib (run outside CI) |
