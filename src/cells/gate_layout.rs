@@ -388,8 +388,16 @@ pub(crate) fn spread(low: i32, high: i32) -> Vec<i32> {
     (0..count).map(|i| start + i * pitch).collect()
 }
 
-/// Rails, ties, NWell and the pSD strips, all as wide as the cell.
+/// Rails, ties, NWell and the pSD strips of one gate row, all as wide as
+/// the cell.
 pub(crate) fn rails_and_wells(cell: &mut Cell, width: i32) {
+    frame(cell, width, ROW_HEIGHT, WELL_EDGE, WELL_EDGE);
+}
+
+/// Rails and ties of a cell `height` tall, with the well tie and the pSD
+/// top as far below the top as in a gate row, NWell from `well_edge` up
+/// and the PMOS pSD from `psd_bottom` up.
+pub(crate) fn frame(cell: &mut Cell, width: i32, height: i32, well_edge: i32, psd_bottom: i32) {
     let (bottom, top) = SUBSTRATE_TIE;
     cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
     cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
@@ -398,17 +406,18 @@ pub(crate) fn rails_and_wells(cell: &mut Cell, width: i32) {
         contact(cell, x, (bottom + top) / 2);
     }
 
-    let (bottom, top) = WELL_TIE;
+    let lift = height - ROW_HEIGHT;
+    let (bottom, top) = (WELL_TIE.0 + lift, WELL_TIE.1 + lift);
     cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top));
     let inner = WELL_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
     for x in spread(inner, width - inner) {
         contact(cell, x, (bottom + top) / 2);
     }
-    cell.rect(Layer::NWell, Rect::new(0, WELL_EDGE, width, ROW_HEIGHT));
-    cell.rect(Layer::PSd, Rect::new(0, WELL_EDGE, width, PMOS_PSD_TOP));
+    cell.rect(Layer::NWell, Rect::new(0, well_edge, width, height));
+    cell.rect(Layer::PSd, Rect::new(0, psd_bottom, width, PMOS_PSD_TOP + lift));
 
     let vss = Rect::new(0, 0, width, RAIL_WIDTH);
-    let vdd = Rect::new(0, ROW_HEIGHT - RAIL_WIDTH, width, ROW_HEIGHT);
+    let vdd = Rect::new(0, height - RAIL_WIDTH, width, height);
     cell.rect(Layer::Metal1, vss);
     cell.rect(Layer::Metal1, vdd);
     cell.label(Layer::Metal1, "VSS", vss);

@@ -4,11 +4,11 @@
 //! BLB pass through on the bitcell's Metal2 lines.
 
 use crate::bitcell::{C, CELL_WIDTH};
+use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
-    contact, island, metal, pin, poly_contact, poly_line, spread, Frame, Island, Region, Role, Side, CONT_PAD,
-    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT,
-    SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET, WELL_CLEARANCE, WELL_EDGE, WELL_TIE, WELL_TIE_INSET,
-    WIDE_SPACE,
+    contact, island, metal, pin, poly_contact, poly_line, Frame, Island, Region, Role, Side, CONT_PAD,
+    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT,
+    WELL_CLEARANCE, WELL_EDGE, WELL_TIE, WIDE_SPACE,
 };
 use crate::cells::periphery::{Sizes, DIN_INVERTER, DOUT, LATCH_NAND, PRECHARGE, WRITE};
 use crate::layers::Layer;
@@ -57,7 +57,6 @@ const M1_SPACE: i32 = 180;
 const POLY_CONT_TO_ACTIV: i32 = 140;
 
 // distances from the top edge, as in a gate row
-const TOP_PSD: i32 = ROW_HEIGHT - PMOS_PSD_TOP;
 const TOP_ACTIV: i32 = ROW_HEIGHT - P_HIGHEST;
 const TOP_TIE: i32 = ROW_HEIGHT - WELL_TIE.0;
 
@@ -79,30 +78,7 @@ fn width_nm(cell: &str, what: &str, width: i64) -> Result<i32, String> {
 /// Rails with their ties, NWell from `well_edge` to the top and pSD over
 /// the PMOS part from `psd_bottom`, all as wide as the column.
 fn frame(cell: &mut Cell, height: i32, well_edge: i32, psd_bottom: i32) {
-    let width = CELL_WIDTH;
-    let (bottom, top) = SUBSTRATE_TIE;
-    cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
-    cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
-    let inner = SUBSTRATE_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
-    for x in spread(inner, width - inner) {
-        contact(cell, x, (bottom + top) / 2);
-    }
-
-    let (bottom, top) = (height - TOP_TIE, height - TOP_TIE + (WELL_TIE.1 - WELL_TIE.0));
-    cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top));
-    let inner = WELL_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
-    for x in spread(inner, width - inner) {
-        contact(cell, x, (bottom + top) / 2);
-    }
-    cell.rect(Layer::NWell, Rect::new(0, well_edge, width, height));
-    cell.rect(Layer::PSd, Rect::new(0, psd_bottom, width, height - TOP_PSD));
-
-    let vss = Rect::new(0, 0, width, RAIL_WIDTH);
-    let vdd = Rect::new(0, height - RAIL_WIDTH, width, height);
-    cell.rect(Layer::Metal1, vss);
-    cell.rect(Layer::Metal1, vdd);
-    cell.label(Layer::Metal1, "VSS", vss);
-    cell.label(Layer::Metal1, "VDD", vdd);
+    gate_layout::frame(cell, CELL_WIDTH, height, well_edge, psd_bottom);
 }
 
 /// Shapes drawn in a gate row's coordinates, moved up by `dy`. The gate

@@ -7,11 +7,10 @@
 //! that cross S and SB between the stacks and the PMOS.
 
 use crate::bitcell::CELL_WIDTH;
+use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
     contact, metal, pin, poly_contact, poly_line, spread, CONT_PAD, HALF_PITCH, N_LOWEST, PIN_HEIGHT, PIN_WIDTH,
-    PMOS_PSD_TOP, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, STRIP, SUBSTRATE_PSD_TOP, SUBSTRATE_TIE, SUBSTRATE_TIE_INSET,
-    WELL_CLEARANCE, WELL_TIE, WELL_TIE_INSET,
-};
+    P_HIGHEST, ROW_HEIGHT, STRIP, WELL_CLEARANCE, };
 use crate::cells::periphery::{Sizes, SENSE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -191,32 +190,7 @@ fn strip(cell: &mut Cell, x: i32, low: i32, high: i32) {
 }
 
 fn rails_and_wells(cell: &mut Cell, plan: &Plan) {
-    let width = CELL_WIDTH;
-    let top = plan.height;
-
-    let (bottom, upper) = SUBSTRATE_TIE;
-    cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, upper));
-    cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
-    let inner = SUBSTRATE_TIE_INSET + CONT_PAD;
-    for x in spread(inner, width - inner) {
-        contact(cell, x, (bottom + upper) / 2);
-    }
-
-    let (bottom, upper) = (top - (ROW_HEIGHT - WELL_TIE.0), top - (ROW_HEIGHT - WELL_TIE.1));
-    cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, upper));
-    let inner = WELL_TIE_INSET + CONT_PAD;
-    for x in spread(inner, width - inner) {
-        contact(cell, x, (bottom + upper) / 2);
-    }
-    cell.rect(Layer::NWell, Rect::new(0, plan.well_edge, width, top));
-    cell.rect(Layer::PSd, Rect::new(0, plan.well_edge, width, top - (ROW_HEIGHT - PMOS_PSD_TOP)));
-
-    let vss = Rect::new(0, 0, width, RAIL_WIDTH);
-    let vdd = Rect::new(0, top - RAIL_WIDTH, width, top);
-    cell.rect(Layer::Metal1, vss);
-    cell.rect(Layer::Metal1, vdd);
-    cell.label(Layer::Metal1, "VSS", vss);
-    cell.label(Layer::Metal1, "VDD", vdd);
+    gate_layout::frame(cell, CELL_WIDTH, plan.height, plan.well_edge, plan.well_edge);
 }
 
 fn tail(cell: &mut Cell, plan: &Plan) {
