@@ -225,9 +225,11 @@ the same).
      - 207
      - 50
 
-With mismatch, ``signoff run`` on both configurations at the same commit ran
+With mismatch, ``signoff run`` on both configurations at commit ``059c1d2`` ran
 10 samples at each corner. Every sample wrote the cell and read it into DOUT
-(stretch rows ``column_write_ok`` and ``column_dout_ok`` met), and the
+(stretch rows ``column_write_ok`` and ``column_dout_ok`` met), the
+differential at SAE had a mean minus 3 sigma of at least 214 mV (ss_cold,
+stretch row ``column_bl_diff``, at least 100 mV), and the
 precharge returned at least 37.7 ps after DOUT had latched (ss_cold, stretch
 row ``column_pre_after_dout``). The 300 ps from SAE to the precharge is the
 bench's own choice. The instance must give its delayed SAE at least the 250 ps
