@@ -1,23 +1,34 @@
-* timing compare bench: DONE of %instance%_timing against %instance%_timing_plain in the same read
+* timing compare bench: SAE of %instance%_timing against %instance%_timing_plain in the same read
 Vdd vdd 0 {vdd}
 Vclk clk 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
 Vwe we 0 0
-Xdut clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
-Xplain clk we wlenp saep donep rblp rwlp vdd 0 %instance%_timing_plain
+* the sense amplifiers see a read with BLB 15% below VDD
+Vblb blb_read 0 {0.85 * vdd}
 
-* each block drives its own copy of the loads
+* each block has its own copy of the clock buffer model and of the loads
+%clock%
+%plain_clock%
+Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
+Xplain clkmp clk we wlenp saep donep rblp rwlp vdd 0 %instance%_timing_plain
+
 %loads%
 %plain_loads%
 
 .control
 tran 1p 4n
 let half = @vdd[dc] / 2
+meas tran clk_rise when v(clk)=$&half rise=1
+meas tran sae_adaptive when v(sae)=$&half rise=1
+meas tran sae_plain when v(saep)=$&half rise=1
 meas tran done_adaptive when v(done)=$&half rise=1
 meas tran done_plain when v(donep)=$&half rise=1
-let pushout_ps = (done_adaptive - done_plain) * 1e12
-let penalty_ps = pushout_ps
-print pushout_ps penalty_ps
+let sae_pushout_ps = (sae_adaptive - sae_plain) * 1e12
+let sae_penalty_ps = sae_pushout_ps
+let done_pushout_ps = (done_adaptive - done_plain) * 1e12
+let sae_ps = (sae_adaptive - clk_rise) * 1e12
+let sae_plain_ps = (sae_plain - clk_rise) * 1e12
+print sae_pushout_ps sae_penalty_ps done_pushout_ps sae_ps sae_plain_ps
 * waveforms for the plots of our note Timing block
-wrdata timing_waves.txt v(clk) v(rbl) v(x) v(done) v(rblp) v(donep)
+wrdata timing_waves.txt v(clk) v(rbl) v(x) v(done) v(sae) v(rblp) v(donep) v(saep)
 .endc
 .end

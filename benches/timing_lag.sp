@@ -2,7 +2,10 @@
 Vdd vdd 0 {vdd}
 Vclk clk 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
 Vwe we 0 0
-Xdut clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
+* the sense amplifiers see a read with BLB 15% below VDD
+Vblb blb_read 0 {0.85 * vdd}
+%clock%
+Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
 
 * the loads of the timing bench
 %loads%

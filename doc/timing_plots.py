@@ -18,7 +18,7 @@ CONFIG = Path("signoff") / f"{INSTANCE}.toml"
 BENCH = "timing_compare"
 CORNERS = ["ff_hot", "ss_cold"]
 WAVES = "timing_waves.txt"
-SIGNALS = ["clk", "rbl", "x", "done", "rblp", "donep"]
+SIGNALS = ["clk", "rbl", "x", "done", "sae", "rblp", "donep", "saep"]
 
 # signoff sim works in this folder, and each run empties it
 RUN_FOLDER = Path(f"build/signoff/{INSTANCE}.sim.{BENCH}/spec") / BENCH

@@ -117,7 +117,15 @@ impl Subckt {
         }));
     }
 
-    pub fn rppd(&mut self, name: &str, plus: &str, minus: &str, bulk: &str, width_nm: i64, length_nm: i64) {
+    pub fn rppd(
+        &mut self,
+        name: &str,
+        plus: &str,
+        minus: &str,
+        bulk: &str,
+        width_nm: i64,
+        length_nm: i64,
+    ) {
         self.elements.push(Element::Rppd(Rppd {
             name: name.to_string(),
             plus: plus.to_string(),
@@ -163,7 +171,10 @@ impl Subckt {
             let name = match element {
                 Element::Mos(m) => {
                     if m.width_nm < 150 || m.length_nm < 130 || m.fingers == 0 {
-                        return Err(format!("{}: {} is below the kit's smallest device", self.name, m.name));
+                        return Err(format!(
+                            "{}: {} is below the kit's smallest device",
+                            self.name, m.name
+                        ));
                     }
                     for net in [&m.drain, &m.gate, &m.source, &m.bulk] {
                         if !valid_name(net) {
@@ -174,7 +185,10 @@ impl Subckt {
                 }
                 Element::Rppd(r) => {
                     if r.width_nm < RPPD_MIN_NM || r.length_nm < RPPD_MIN_NM {
-                        return Err(format!("{}: {} is below the kit's smallest rppd", self.name, r.name));
+                        return Err(format!(
+                            "{}: {} is below the kit's smallest rppd",
+                            self.name, r.name
+                        ));
                     }
                     for net in [&r.plus, &r.minus, &r.bulk] {
                         if !valid_name(net) {
@@ -184,10 +198,12 @@ impl Subckt {
                     &r.name
                 }
                 Element::Instance(i) => {
-                    let target = library
-                        .iter()
-                        .find(|s| s.name == i.subckt)
-                        .ok_or_else(|| format!("{}: {} uses unknown subcircuit {}", self.name, i.name, i.subckt))?;
+                    let target = library.iter().find(|s| s.name == i.subckt).ok_or_else(|| {
+                        format!(
+                            "{}: {} uses unknown subcircuit {}",
+                            self.name, i.name, i.subckt
+                        )
+                    })?;
                     if target.ports.len() != i.connections.len() {
                         return Err(format!(
                             "{}: {} gives {} nets to {}, which has {} ports",
@@ -205,7 +221,10 @@ impl Subckt {
                 }
             };
             if !valid_name(name) || !names.insert(name.to_ascii_lowercase()) {
-                return Err(format!("{}: bad or repeated element name '{name}'", self.name));
+                return Err(format!(
+                    "{}: bad or repeated element name '{name}'",
+                    self.name
+                ));
             }
         }
         Ok(())
@@ -215,7 +234,13 @@ impl Subckt {
     /// of their own files, which sit in the same folder.
     pub fn to_spice(&self) -> String {
         let mut out = String::new();
-        writeln!(out, "* {} (written by abbtrack {})", self.name, env!("CARGO_PKG_VERSION")).unwrap();
+        writeln!(
+            out,
+            "* {} (written by abbtrack {})",
+            self.name,
+            env!("CARGO_PKG_VERSION")
+        )
+        .unwrap();
         for used in self.uses() {
             writeln!(out, ".include {used}.spice").unwrap();
         }
@@ -301,7 +326,9 @@ mod tests {
         let mut line = Subckt::new("line", &["A", "B", "VSS"]);
         line.rppd("R0", "A", "B", "VSS", 500, 5000);
         assert!(line.check(&[]).is_ok());
-        assert!(line.to_spice().contains("XR0 A B VSS rppd w=0.5u l=5u b=0\n"));
+        assert!(line
+            .to_spice()
+            .contains("XR0 A B VSS rppd w=0.5u l=5u b=0\n"));
         line.rppd("R1", "A", "B", "VSS", 495, 5000);
         assert!(line.check(&[]).unwrap_err().contains("smallest rppd"));
     }
