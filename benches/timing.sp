@@ -1,4 +1,4 @@
-* timing bench: CLK to DONE and SAE, RWL fall against DONE, RBL peak of %instance%_timing in a read
+* timing bench: CLK to DONE and SAE stage by stage, RWL fall against DONE, RBL peak of %instance%_timing in a read
 Vdd vdd 0 {vdd}
 Vclk clk 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
 Vwe we 0 0
@@ -14,6 +14,7 @@ tran 1p 4n
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran clkm_rise when v(clkm)=$&half rise=1
+meas tran wlen_rise when v(wlen)=$&half rise=1
 meas tran done_rise when v(done)=$&half rise=1
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran rwl_rise when v(rwl)=$&half rise=1
@@ -23,11 +24,15 @@ meas tran rbl_peak max v(rbl) from=$&clk_rise to=$&done_rise
 let clock_skew_ps = (clkm_rise - clk_rise) * 1e12
 let done_ps = (done_rise - clk_rise) * 1e12
 let sae_ps = (sae_rise - clk_rise) * 1e12
-let done_to_sae_ps = (sae_rise - done_rise) * 1e12
+let wlen_stage_ps = (wlen_rise - clkm_rise) * 1e12
+let rwl_stage_ps = (rwl_rise - wlen_rise) * 1e12
+let rbl_stage_ps = (done_rise - rwl_rise) * 1e12
+let sae_stage_ps = (sae_rise - done_rise) * 1e12
 let rwl_ps = (rwl_rise - clk_rise) * 1e12
 let rwl_after_done_ps = (rwl_fall - done_rise) * 1e12
 let x_ps = (x_fall - clk_rise) * 1e12
 let rbl_peak_mv = (rbl_peak - @vdd[dc]) * 1e3
-print clock_skew_ps done_ps sae_ps done_to_sae_ps rwl_ps rwl_after_done_ps x_ps rbl_peak_mv
+print clock_skew_ps wlen_stage_ps rwl_stage_ps rbl_stage_ps sae_stage_ps
+print done_ps sae_ps rwl_ps rwl_after_done_ps x_ps rbl_peak_mv
 .endc
 .end

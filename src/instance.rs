@@ -13,9 +13,7 @@ pub const MAX_COLUMNS: u32 = 64;
 impl Instance {
     pub fn new(rows: u32, columns: u32) -> Result<Instance, String> {
         if !(MIN_ROWS..=MAX_ROWS).contains(&rows) || !rows.is_power_of_two() {
-            return Err(format!(
-                "rows must be a power of two from {MIN_ROWS} to {MAX_ROWS}, not {rows}"
-            ));
+            return Err(format!("rows must be a power of two from {MIN_ROWS} to {MAX_ROWS}, not {rows}"));
         }
         if !(1..=MAX_COLUMNS).contains(&columns) {
             return Err(format!("columns must be 1 to {MAX_COLUMNS}, not {columns}"));
@@ -24,15 +22,10 @@ impl Instance {
     }
 
     pub fn parse(name: &str) -> Result<Instance, String> {
-        let bad =
-            || format!("'{name}' is not an instance name of the form sramRxC, such as sram16x4");
-        let (rows, columns) = name
-            .strip_prefix("sram")
-            .and_then(|rest| rest.split_once('x'))
-            .ok_or_else(bad)?;
+        let bad = || format!("'{name}' is not an instance name of the form sramRxC, such as sram16x4");
+        let (rows, columns) = name.strip_prefix("sram").and_then(|rest| rest.split_once('x')).ok_or_else(bad)?;
         let number = |text: &str| -> Result<u32, String> {
-            if text.is_empty() || !text.bytes().all(|b| b.is_ascii_digit()) || text.starts_with('0')
-            {
+            if text.is_empty() || !text.bytes().all(|b| b.is_ascii_digit()) || text.starts_with('0') {
                 return Err(bad());
             }
             text.parse().map_err(|_| bad())
@@ -58,17 +51,9 @@ mod tests {
 
     #[test]
     fn bad_names_and_sizes_fail() {
-        for name in [
-            "sram",
-            "sram16",
-            "sram16x",
-            "sramx4",
-            "ram16x4",
-            "sram16x4x",
-            "sram016x4",
-            "sram16x-4",
-            "sram24x4",
-        ] {
+        for name in
+            ["sram", "sram16", "sram16x", "sramx4", "ram16x4", "sram16x4x", "sram016x4", "sram16x-4", "sram24x4"]
+        {
             assert!(Instance::parse(name).is_err(), "{name}");
         }
         assert!(Instance::parse("sram8x4").is_err());

@@ -121,10 +121,7 @@ mod tests {
     fn numbers_round_trip() {
         for layer in ALL {
             let (number, datatype) = layer.gds(Purpose::Drawing).unwrap();
-            assert_eq!(
-                Layer::from_gds(number, datatype),
-                Some((layer, Purpose::Drawing))
-            );
+            assert_eq!(Layer::from_gds(number, datatype), Some((layer, Purpose::Drawing)));
         }
         assert_eq!(Layer::Metal2.gds(Purpose::Text), Some((10, 25)));
         assert_eq!(Layer::Activ.gds(Purpose::Pin), None);

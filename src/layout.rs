@@ -4,8 +4,8 @@
 use std::collections::BTreeMap;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
-    GdsStructRef, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
 };
 
 use crate::layers::{Layer, Purpose};
@@ -23,21 +23,11 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
-        Rect {
-            x0: x0.min(x1),
-            y0: y0.min(y1),
-            x1: x0.max(x1),
-            y1: y0.max(y1),
-        }
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
     pub fn centered(cx: i32, cy: i32, width: i32, height: i32) -> Rect {
-        Rect::new(
-            cx - width / 2,
-            cy - height / 2,
-            cx + width - width / 2,
-            cy + height - height / 2,
-        )
+        Rect::new(cx - width / 2, cy - height / 2, cx + width - width / 2, cy + height - height / 2)
     }
 
     pub fn width(&self) -> i32 {
@@ -61,9 +51,7 @@ impl Rect {
     }
 
     pub fn on_grid(&self) -> bool {
-        [self.x0, self.y0, self.x1, self.y1]
-            .iter()
-            .all(|v| v % GRID_NM == 0)
+        [self.x0, self.y0, self.x1, self.y1].iter().all(|v| v % GRID_NM == 0)
     }
 
     pub fn transformed(&self, place: &Placement) -> Rect {
@@ -115,13 +103,7 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(name: &str, boundary: Rect) -> Cell {
-        Cell {
-            name: name.to_string(),
-            boundary,
-            shapes: Vec::new(),
-            labels: Vec::new(),
-            placements: Vec::new(),
-        }
+        Cell { name: name.to_string(), boundary, shapes: Vec::new(), labels: Vec::new(), placements: Vec::new() }
     }
 
     pub fn rect(&mut self, layer: Layer, rect: Rect) {
@@ -129,20 +111,11 @@ impl Cell {
     }
 
     pub fn label(&mut self, layer: Layer, text: &str, rect: Rect) {
-        self.labels.push(Label {
-            layer,
-            text: text.to_string(),
-            rect,
-        });
+        self.labels.push(Label { layer, text: text.to_string(), rect });
     }
 
     pub fn place(&mut self, cell: &Cell, dx: i32, dy: i32, mirror_y: bool) {
-        self.placements.push(Placement {
-            cell: cell.name.clone(),
-            dx,
-            dy,
-            mirror_y,
-        });
+        self.placements.push(Placement { cell: cell.name.clone(), dx, dy, mirror_y });
     }
 }
 
@@ -158,9 +131,7 @@ impl Library {
     }
 
     pub fn get(&self, name: &str) -> Result<&Cell, String> {
-        self.cells
-            .get(name)
-            .ok_or_else(|| format!("no layout cell named {name}"))
+        self.cells.get(name).ok_or_else(|| format!("no layout cell named {name}"))
     }
 
     /// The cell and every cell below it, the top first.
@@ -189,10 +160,7 @@ impl Library {
         let mut out = cell.shapes.clone();
         for place in &cell.placements {
             for shape in self.flatten(&place.cell)? {
-                out.push(Shape {
-                    layer: shape.layer,
-                    rect: shape.rect.transformed(place),
-                });
+                out.push(Shape { layer: shape.layer, rect: shape.rect.transformed(place) });
             }
         }
         Ok(out)
@@ -209,41 +177,22 @@ impl Library {
                 .chain(std::iter::once(cell.boundary))
                 .find(|r| !r.on_grid());
             if let Some(rect) = off_grid {
-                return Err(format!(
-                    "{}: {rect:?} is off the {GRID_NM} nm grid",
-                    cell.name
-                ));
+                return Err(format!("{}: {rect:?} is off the {GRID_NM} nm grid", cell.name));
             }
-            if cell
-                .placements
-                .iter()
-                .any(|p| p.dx % GRID_NM != 0 || p.dy % GRID_NM != 0)
-            {
+            if cell.placements.iter().any(|p| p.dx % GRID_NM != 0 || p.dy % GRID_NM != 0) {
                 return Err(format!("{}: a subcell is placed off the grid", cell.name));
             }
-            if cell
-                .shapes
-                .iter()
-                .any(|s| s.rect.width() <= 0 || s.rect.height() <= 0)
-            {
+            if cell.shapes.iter().any(|s| s.rect.width() <= 0 || s.rect.height() <= 0) {
                 return Err(format!("{}: a shape has no area", cell.name));
             }
             let flat = self.flatten(&cell.name)?;
             for label in &cell.labels {
                 if !label.layer.is_metal() {
-                    return Err(format!(
-                        "{}: label {} is not on a metal",
-                        cell.name, label.text
-                    ));
+                    return Err(format!("{}: label {} is not on a metal", cell.name, label.text));
                 }
-                let covered = flat
-                    .iter()
-                    .any(|s| s.layer == label.layer && s.rect.contains(&label.rect));
+                let covered = flat.iter().any(|s| s.layer == label.layer && s.rect.contains(&label.rect));
                 if !covered {
-                    return Err(format!(
-                        "{}: label {} lies off its metal",
-                        cell.name, label.text
-                    ));
+                    return Err(format!("{}: label {} lies off its metal", cell.name, label.text));
                 }
             }
         }
@@ -254,35 +203,20 @@ impl Library {
     /// Unix epoch, so that the same layout always gives the same bytes.
     pub fn to_gds(&self, top: &str) -> Result<GdsLibrary, String> {
         self.check(top)?;
-        let stamp = GdsDateTime {
-            year: 1970,
-            month: 1,
-            day: 1,
-            hour: 0,
-            minute: 0,
-            second: 0,
-        };
-        let dates = GdsDateTimes {
-            modified: stamp.clone(),
-            accessed: stamp,
-        };
+        let stamp = GdsDateTime { year: 1970, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+        let dates = GdsDateTimes { modified: stamp.clone(), accessed: stamp };
         let mut library = GdsLibrary::new(top);
         library.units = GdsUnits::new(1e-3, 1e-9);
         library.dates = dates.clone();
         for cell in self.hierarchy(top)? {
             let mut gds = GdsStruct::new(&cell.name);
             gds.dates = dates.clone();
-            let boundary = Shape {
-                layer: Layer::PrBoundary,
-                rect: cell.boundary,
-            };
+            let boundary = Shape { layer: Layer::PrBoundary, rect: cell.boundary };
             for shape in std::iter::once(&boundary).chain(cell.shapes.iter()) {
-                gds.elems
-                    .push(boundary_element(shape.layer, Purpose::Drawing, &shape.rect));
+                gds.elems.push(boundary_element(shape.layer, Purpose::Drawing, &shape.rect));
             }
             for label in &cell.labels {
-                gds.elems
-                    .push(boundary_element(label.layer, Purpose::Pin, &label.rect));
+                gds.elems.push(boundary_element(label.layer, Purpose::Pin, &label.rect));
                 let (layer, texttype) = label.layer.gds(Purpose::Text).expect("metal text layer");
                 let (x, y) = label.rect.center();
                 gds.elems.push(GdsElement::GdsTextElem(GdsTextElem {
@@ -294,10 +228,7 @@ impl Library {
                 }));
             }
             for place in &cell.placements {
-                let strans = place.mirror_y.then(|| GdsStrans {
-                    reflected: true,
-                    ..Default::default()
-                });
+                let strans = place.mirror_y.then(|| GdsStrans { reflected: true, ..Default::default() });
                 gds.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                     name: place.cell.clone(),
                     xy: GdsPoint::new(place.dx, place.dy),

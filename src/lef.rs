@@ -2,8 +2,8 @@
 //! label (the labelled metal rectangle) and every other metal as OBS.
 
 use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
-    LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
 use crate::layers::{self, Layer};
@@ -27,10 +27,7 @@ fn um(nm: i32) -> LefDecimal {
 }
 
 fn lef_rect(rect: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(
-        LefPoint::new(um(rect.x0), um(rect.y0)),
-        LefPoint::new(um(rect.x1), um(rect.y1)),
-    ))
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(rect.x0), um(rect.y0)), LefPoint::new(um(rect.x1), um(rect.y1))))
 }
 
 fn on_layer(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
@@ -43,11 +40,7 @@ fn on_layer(layer: Layer, rects: &[Rect]) -> LefLayerGeometries {
 
 /// The abstract of `top`. Every label must name one of `pins`, and every pin
 /// must be labelled.
-pub fn abstract_of(
-    library: &Library,
-    top: &str,
-    pins: &[(&str, PinKind)],
-) -> Result<LefLibrary, String> {
+pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Result<LefLibrary, String> {
     let cell = library.get(top)?;
     let flat = library.flatten(top)?;
     let mut used = vec![false; flat.len()];
@@ -67,20 +60,13 @@ pub fn abstract_of(
             while next < piece.len() {
                 let rect = flat[piece[next]].rect;
                 for (index, shape) in flat.iter().enumerate() {
-                    if shape.layer == label.layer
-                        && !piece.contains(&index)
-                        && touches(&rect, &shape.rect)
-                    {
+                    if shape.layer == label.layer && !piece.contains(&index) && touches(&rect, &shape.rect) {
                         piece.push(index);
                     }
                 }
                 next += 1;
             }
-            let rects: Vec<Rect> = piece
-                .iter()
-                .filter(|i| !used[**i])
-                .map(|i| flat[*i].rect)
-                .collect();
+            let rects: Vec<Rect> = piece.iter().filter(|i| !used[**i]).map(|i| flat[*i].rect).collect();
             for index in piece {
                 used[index] = true;
             }
@@ -94,10 +80,7 @@ pub fn abstract_of(
         }
         let (direction, use_) = match kind {
             PinKind::Input => (LefPinDirection::Input, LefPinUse::Signal),
-            PinKind::Output => (
-                LefPinDirection::Output { tristate: false },
-                LefPinUse::Signal,
-            ),
+            PinKind::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
             PinKind::Inout => (LefPinDirection::Inout, LefPinUse::Signal),
             PinKind::Power => (LefPinDirection::Inout, LefPinUse::Power),
             PinKind::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
@@ -108,30 +91,19 @@ pub fn abstract_of(
             use_: Some(use_),
             ports: vec![LefPort {
                 class: None,
-                layers: by_layer
-                    .iter()
-                    .map(|(layer, rects)| on_layer(*layer, rects))
-                    .collect(),
+                layers: by_layer.iter().map(|(layer, rects)| on_layer(*layer, rects)).collect(),
             }],
             ..Default::default()
         });
     }
-    if let Some(stray) = cell
-        .labels
-        .iter()
-        .find(|l| !pins.iter().any(|(n, _)| *n == l.text))
-    {
+    if let Some(stray) = cell.labels.iter().find(|l| !pins.iter().any(|(n, _)| *n == l.text)) {
         return Err(format!("{top}: label {} is not a pin", stray.text));
     }
 
     let mut obs = Vec::new();
     for layer in layers::ALL.into_iter().filter(|l| l.is_metal()) {
-        let rects: Vec<Rect> = flat
-            .iter()
-            .zip(&used)
-            .filter(|(s, used)| s.layer == layer && !**used)
-            .map(|(s, _)| s.rect)
-            .collect();
+        let rects: Vec<Rect> =
+            flat.iter().zip(&used).filter(|(s, used)| s.layer == layer && !**used).map(|(s, _)| s.rect).collect();
         if !rects.is_empty() {
             obs.push(on_layer(layer, &rects));
         }
@@ -140,11 +112,8 @@ pub fn abstract_of(
     let boundary = cell.boundary;
     let mut lef_macro = LefMacro::new(top);
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
-    lef_macro.foreign = Some(LefForeign {
-        cell_name: top.to_string(),
-        pt: Some(LefPoint::new(um(0), um(0))),
-        orient: None,
-    });
+    lef_macro.foreign =
+        Some(LefForeign { cell_name: top.to_string(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
     lef_macro.origin = Some(LefPoint::new(um(-boundary.x0), um(-boundary.y0)));
     lef_macro.size = Some((um(boundary.width()), um(boundary.height())));
     lef_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
@@ -162,16 +131,11 @@ pub fn abstract_of(
 /// LEF text of an abstract. lef21 ends the MACRO line with a semicolon,
 /// which LEF does not have and lef21's own reader refuses, so it is dropped.
 pub fn to_text(library: &LefLibrary) -> Result<String, String> {
-    let text = library
-        .to_string()
-        .map_err(|e| format!("LEF writer: {e:?}"))?;
+    let text = library.to_string().map_err(|e| format!("LEF writer: {e:?}"))?;
     let mut out = String::with_capacity(text.len());
     for line in text.lines() {
         let trimmed = line.trim_end();
-        match trimmed
-            .strip_prefix("MACRO ")
-            .and_then(|rest| rest.strip_suffix(" ;"))
-        {
+        match trimmed.strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
             Some(name) => out.push_str(&format!("MACRO {}", name.trim())),
             None => out.push_str(trimmed),
         }
@@ -213,12 +177,7 @@ mod tests {
 
     #[test]
     fn unlabelled_pin_and_stray_label_fail() {
-        assert!(abstract_of(
-            &library(),
-            "block",
-            &[("A", PinKind::Input), ("B", PinKind::Input)]
-        )
-        .is_err());
+        assert!(abstract_of(&library(), "block", &[("A", PinKind::Input), ("B", PinKind::Input)]).is_err());
         assert!(abstract_of(&library(), "block", &[]).is_err());
     }
 }

@@ -11,21 +11,15 @@ const USAGE: &str = "usage: abbtrack cells --out DIR [--kit ihp-sg13g2] [--insta
 
 fn count(option: &str, value: Option<&String>) -> Result<u32, String> {
     let value = value.ok_or_else(|| format!("{option} needs a whole number"))?;
-    value
-        .parse()
-        .map_err(|_| format!("{option} takes a whole number, not '{value}'"))
+    value.parse().map_err(|_| format!("{option} takes a whole number, not '{value}'"))
 }
 
 /// A length in micrometres, to the nearest nanometre; it must lie on the 5 nm grid.
 fn microns(option: &str, value: Option<&String>) -> Result<i64, String> {
     let value = value.ok_or_else(|| format!("{option} needs a length in um"))?;
-    let number: f64 = value
-        .parse()
-        .map_err(|_| format!("{option} takes a length in um, not '{value}'"))?;
+    let number: f64 = value.parse().map_err(|_| format!("{option} takes a length in um, not '{value}'"))?;
     if !number.is_finite() || number <= 0.0 || number > 1000.0 {
-        return Err(format!(
-            "{option} takes a length from 0 to 1000 um, not '{value}'"
-        ));
+        return Err(format!("{option} takes a length from 0 to 1000 um, not '{value}'"));
     }
     let nm = (number * 1000.0).round() as i64;
     if (number * 1000.0 - nm as f64).abs() > 1e-6 || nm % 5 != 0 {
@@ -45,10 +39,7 @@ fn cells(args: &[String]) -> Result<(), String> {
             "--out" => out = Some(rest.next().ok_or("--out needs a folder")?.into()),
             "--kit" => kit = rest.next().ok_or("--kit needs a name")?.clone(),
             "--instance" => {
-                let instance = Instance::parse(
-                    rest.next()
-                        .ok_or("--instance needs a name such as sram16x4")?,
-                )?;
+                let instance = Instance::parse(rest.next().ok_or("--instance needs a name such as sram16x4")?)?;
                 if !instances.contains(&instance) {
                     instances.push(instance);
                 }
@@ -64,10 +55,7 @@ fn cells(args: &[String]) -> Result<(), String> {
         }
     }
     if kit != views::KIT {
-        return Err(format!(
-            "unknown kit '{kit}': only {} is supported",
-            views::KIT
-        ));
+        return Err(format!("unknown kit '{kit}': only {} is supported", views::KIT));
     }
     let out = out.ok_or_else(|| format!("cells needs --out DIR ({USAGE})"))?;
     sizes.check()?;

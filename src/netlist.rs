@@ -77,19 +77,12 @@ fn microns(nm: i64) -> String {
 }
 
 fn valid_name(name: &str) -> bool {
-    !name.is_empty()
-        && name
-            .chars()
-            .all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '[' | ']' | '<' | '>'))
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '[' | ']' | '<' | '>'))
 }
 
 impl Subckt {
     pub fn new(name: &str, ports: &[&str]) -> Self {
-        Subckt {
-            name: name.to_string(),
-            ports: ports.iter().map(|p| p.to_string()).collect(),
-            elements: Vec::new(),
-        }
+        Subckt { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), elements: Vec::new() }
     }
 
     #[allow(clippy::too_many_arguments)]
@@ -117,15 +110,7 @@ impl Subckt {
         }));
     }
 
-    pub fn rppd(
-        &mut self,
-        name: &str,
-        plus: &str,
-        minus: &str,
-        bulk: &str,
-        width_nm: i64,
-        length_nm: i64,
-    ) {
+    pub fn rppd(&mut self, name: &str, plus: &str, minus: &str, bulk: &str, width_nm: i64, length_nm: i64) {
         self.elements.push(Element::Rppd(Rppd {
             name: name.to_string(),
             plus: plus.to_string(),
@@ -171,10 +156,7 @@ impl Subckt {
             let name = match element {
                 Element::Mos(m) => {
                     if m.width_nm < 150 || m.length_nm < 130 || m.fingers == 0 {
-                        return Err(format!(
-                            "{}: {} is below the kit's smallest device",
-                            self.name, m.name
-                        ));
+                        return Err(format!("{}: {} is below the kit's smallest device", self.name, m.name));
                     }
                     for net in [&m.drain, &m.gate, &m.source, &m.bulk] {
                         if !valid_name(net) {
@@ -185,10 +167,7 @@ impl Subckt {
                 }
                 Element::Rppd(r) => {
                     if r.width_nm < RPPD_MIN_NM || r.length_nm < RPPD_MIN_NM {
-                        return Err(format!(
-                            "{}: {} is below the kit's smallest rppd",
-                            self.name, r.name
-                        ));
+                        return Err(format!("{}: {} is below the kit's smallest rppd", self.name, r.name));
                     }
                     for net in [&r.plus, &r.minus, &r.bulk] {
                         if !valid_name(net) {
@@ -198,12 +177,10 @@ impl Subckt {
                     &r.name
                 }
                 Element::Instance(i) => {
-                    let target = library.iter().find(|s| s.name == i.subckt).ok_or_else(|| {
-                        format!(
-                            "{}: {} uses unknown subcircuit {}",
-                            self.name, i.name, i.subckt
-                        )
-                    })?;
+                    let target = library
+                        .iter()
+                        .find(|s| s.name == i.subckt)
+                        .ok_or_else(|| format!("{}: {} uses unknown subcircuit {}", self.name, i.name, i.subckt))?;
                     if target.ports.len() != i.connections.len() {
                         return Err(format!(
                             "{}: {} gives {} nets to {}, which has {} ports",
@@ -221,10 +198,7 @@ impl Subckt {
                 }
             };
             if !valid_name(name) || !names.insert(name.to_ascii_lowercase()) {
-                return Err(format!(
-                    "{}: bad or repeated element name '{name}'",
-                    self.name
-                ));
+                return Err(format!("{}: bad or repeated element name '{name}'", self.name));
             }
         }
         Ok(())
@@ -234,13 +208,7 @@ impl Subckt {
     /// of their own files, which sit in the same folder.
     pub fn to_spice(&self) -> String {
         let mut out = String::new();
-        writeln!(
-            out,
-            "* {} (written by abbtrack {})",
-            self.name,
-            env!("CARGO_PKG_VERSION")
-        )
-        .unwrap();
+        writeln!(out, "* {} (written by abbtrack {})", self.name, env!("CARGO_PKG_VERSION")).unwrap();
         for used in self.uses() {
             writeln!(out, ".include {used}.spice").unwrap();
         }
@@ -272,9 +240,7 @@ impl Subckt {
                     microns(r.length_nm)
                 )
                 .unwrap(),
-                Element::Instance(i) => {
-                    writeln!(out, "X{} {} {}", i.name, i.connections.join(" "), i.subckt).unwrap()
-                }
+                Element::Instance(i) => writeln!(out, "X{} {} {}", i.name, i.connections.join(" "), i.subckt).unwrap(),
             }
         }
         writeln!(out, ".ends {}", self.name).unwrap();
@@ -326,9 +292,7 @@ mod tests {
         let mut line = Subckt::new("line", &["A", "B", "VSS"]);
         line.rppd("R0", "A", "B", "VSS", 500, 5000);
         assert!(line.check(&[]).is_ok());
-        assert!(line
-            .to_spice()
-            .contains("XR0 A B VSS rppd w=0.5u l=5u b=0\n"));
+        assert!(line.to_spice().contains("XR0 A B VSS rppd w=0.5u l=5u b=0\n"));
         line.rppd("R1", "A", "B", "VSS", 495, 5000);
         assert!(line.check(&[]).unwrap_err().contains("smallest rppd"));
     }

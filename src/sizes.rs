@@ -36,17 +36,8 @@ pub const CHOICE: Sizes = Sizes {
     fixed_cells: 1,
     variable_cells: 5,
     footer_nm: 14000,
-    gd: GdChain {
-        threshold_drop: 1,
-        inverters: 1,
-    },
-    rc: RcLine {
-        segments: 6,
-        width_nm: 500,
-        length_nm: 5000,
-        load_width_nm: 2000,
-        load_length_nm: 200,
-    },
+    gd: GdChain { threshold_drop: 1, inverters: 1 },
+    rc: RcLine { segments: 6, width_nm: 500, length_nm: 5000, load_width_nm: 2000, load_length_nm: 200 },
 };
 
 /// Bounds that keep a block drawable and its bench meaningful.
@@ -63,14 +54,9 @@ impl GdChain {
             ));
         }
         if self.inverters > MAX_INVERTERS {
-            return Err(format!(
-                "the GD chain takes at most {MAX_INVERTERS} inverters, not {}",
-                self.inverters
-            ));
+            return Err(format!("the GD chain takes at most {MAX_INVERTERS} inverters, not {}", self.inverters));
         }
-        if self.inverters < self.threshold_drop
-            || !(self.inverters - self.threshold_drop).is_multiple_of(2)
-        {
+        if self.inverters < self.threshold_drop || !(self.inverters - self.threshold_drop).is_multiple_of(2) {
             return Err(format!(
                 "the GD chain needs one inverter after each threshold-drop stage and further inverters in pairs, \
                  so {} threshold-drop stages cannot take {} inverters",
@@ -84,14 +70,9 @@ impl GdChain {
 impl RcLine {
     pub fn check(&self) -> Result<(), String> {
         if self.segments == 0 || self.segments > MAX_SEGMENTS {
-            return Err(format!(
-                "the RC line needs 1 to {MAX_SEGMENTS} segments, not {}",
-                self.segments
-            ));
+            return Err(format!("the RC line needs 1 to {MAX_SEGMENTS} segments, not {}", self.segments));
         }
-        if self.width_nm < crate::netlist::RPPD_MIN_NM
-            || self.length_nm < crate::netlist::RPPD_MIN_NM
-        {
+        if self.width_nm < crate::netlist::RPPD_MIN_NM || self.length_nm < crate::netlist::RPPD_MIN_NM {
             return Err(format!(
                 "an RC line segment must be at least 0.5 um wide and long, not {} by {} nm",
                 self.width_nm, self.length_nm
@@ -103,15 +84,7 @@ impl RcLine {
                 self.width_nm, self.length_nm
             ));
         }
-        if [
-            self.width_nm,
-            self.length_nm,
-            self.load_width_nm,
-            self.load_length_nm,
-        ]
-        .iter()
-        .any(|v| v % 5 != 0)
-        {
+        if [self.width_nm, self.length_nm, self.load_width_nm, self.load_length_nm].iter().any(|v| v % 5 != 0) {
             return Err("RC line sizes must lie on the 5 nm grid".to_string());
         }
         if self.load_width_nm < 150
@@ -140,10 +113,7 @@ impl Sizes {
             ));
         }
         if !(MIN_FOOTER_NM..=MAX_FOOTER_NM).contains(&self.footer_nm) || self.footer_nm % 5 != 0 {
-            return Err(format!(
-                "the footer must be 0.5 to 20 um wide on the 5 nm grid, not {} nm",
-                self.footer_nm
-            ));
+            return Err(format!("the footer must be 0.5 to 20 um wide on the 5 nm grid, not {} nm", self.footer_nm));
         }
         self.gd.check()?;
         self.rc.check()
@@ -161,140 +131,35 @@ mod tests {
 
     #[test]
     fn chain_polarity_is_checked() {
-        assert!(GdChain {
-            threshold_drop: 2,
-            inverters: 2
-        }
-        .check()
-        .is_ok());
-        assert!(GdChain {
-            threshold_drop: 1,
-            inverters: 3
-        }
-        .check()
-        .is_ok());
-        assert!(GdChain {
-            threshold_drop: 1,
-            inverters: 2
-        }
-        .check()
-        .is_err());
-        assert!(GdChain {
-            threshold_drop: 2,
-            inverters: 1
-        }
-        .check()
-        .is_err());
-        assert!(GdChain {
-            threshold_drop: 0,
-            inverters: 0
-        }
-        .check()
-        .is_err());
-        assert!(GdChain {
-            threshold_drop: 5,
-            inverters: 5
-        }
-        .check()
-        .is_err());
-        assert!(GdChain {
-            threshold_drop: 1,
-            inverters: 11
-        }
-        .check()
-        .is_err());
+        assert!(GdChain { threshold_drop: 2, inverters: 2 }.check().is_ok());
+        assert!(GdChain { threshold_drop: 1, inverters: 3 }.check().is_ok());
+        assert!(GdChain { threshold_drop: 1, inverters: 2 }.check().is_err());
+        assert!(GdChain { threshold_drop: 2, inverters: 1 }.check().is_err());
+        assert!(GdChain { threshold_drop: 0, inverters: 0 }.check().is_err());
+        assert!(GdChain { threshold_drop: 5, inverters: 5 }.check().is_err());
+        assert!(GdChain { threshold_drop: 1, inverters: 11 }.check().is_err());
     }
 
     #[test]
     fn group_and_footer_bounds_are_checked() {
-        assert!(Sizes {
-            footer_nm: 500,
-            ..CHOICE
-        }
-        .check()
-        .is_ok());
-        assert!(Sizes {
-            footer_nm: 20_000,
-            ..CHOICE
-        }
-        .check()
-        .is_ok());
-        assert!(Sizes {
-            footer_nm: 495,
-            ..CHOICE
-        }
-        .check()
-        .is_err());
-        assert!(Sizes {
-            footer_nm: 20_005,
-            ..CHOICE
-        }
-        .check()
-        .is_err());
-        assert!(Sizes {
-            footer_nm: 4002,
-            ..CHOICE
-        }
-        .check()
-        .is_err());
-        assert!(Sizes {
-            fixed_cells: 0,
-            ..CHOICE
-        }
-        .check()
-        .is_err());
-        assert!(Sizes {
-            variable_cells: 0,
-            ..CHOICE
-        }
-        .check()
-        .is_err());
+        assert!(Sizes { footer_nm: 500, ..CHOICE }.check().is_ok());
+        assert!(Sizes { footer_nm: 20_000, ..CHOICE }.check().is_ok());
+        assert!(Sizes { footer_nm: 495, ..CHOICE }.check().is_err());
+        assert!(Sizes { footer_nm: 20_005, ..CHOICE }.check().is_err());
+        assert!(Sizes { footer_nm: 4002, ..CHOICE }.check().is_err());
+        assert!(Sizes { fixed_cells: 0, ..CHOICE }.check().is_err());
+        assert!(Sizes { variable_cells: 0, ..CHOICE }.check().is_err());
     }
 
     #[test]
     fn line_bounds_are_checked() {
         let good = CHOICE.rc;
-        assert!(RcLine {
-            segments: 32,
-            ..good
-        }
-        .check()
-        .is_ok());
-        assert!(RcLine {
-            segments: 33,
-            ..good
-        }
-        .check()
-        .is_err());
-        assert!(RcLine {
-            segments: 0,
-            ..good
-        }
-        .check()
-        .is_err());
-        assert!(RcLine {
-            width_nm: 495,
-            ..good
-        }
-        .check()
-        .is_err());
-        assert!(RcLine {
-            length_nm: 50_005,
-            ..good
-        }
-        .check()
-        .is_err());
-        assert!(RcLine {
-            length_nm: 5002,
-            ..good
-        }
-        .check()
-        .is_err());
-        assert!(RcLine {
-            load_width_nm: 10_005,
-            ..good
-        }
-        .check()
-        .is_err());
+        assert!(RcLine { segments: 32, ..good }.check().is_ok());
+        assert!(RcLine { segments: 33, ..good }.check().is_err());
+        assert!(RcLine { segments: 0, ..good }.check().is_err());
+        assert!(RcLine { width_nm: 495, ..good }.check().is_err());
+        assert!(RcLine { length_nm: 50_005, ..good }.check().is_err());
+        assert!(RcLine { length_nm: 5002, ..good }.check().is_err());
+        assert!(RcLine { load_width_nm: 10_005, ..good }.check().is_err());
     }
 }

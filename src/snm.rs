@@ -33,9 +33,7 @@ impl Curve {
             }
             let mut pair = [0.0f64; 2];
             for (value, field) in pair.iter_mut().zip(&fields) {
-                *value = field
-                    .parse()
-                    .map_err(|_| format!("line {number}: '{field}' is not a number"))?;
+                *value = field.parse().map_err(|_| format!("line {number}: '{field}' is not a number"))?;
                 if !value.is_finite() {
                     return Err(format!("line {number}: '{field}' is not finite"));
                 }
@@ -65,12 +63,7 @@ impl Curve {
     fn new(x: Vec<f64>, y: Vec<f64>) -> Curve {
         let lowest = sparse_table(&y, f64::min);
         let highest = sparse_table(&y, f64::max);
-        Curve {
-            x,
-            y,
-            lowest,
-            highest,
-        }
+        Curve { x, y, lowest, highest }
     }
 
     fn first(&self) -> f64 {
@@ -82,10 +75,7 @@ impl Curve {
     }
 
     fn at(&self, x: f64) -> f64 {
-        let right = self
-            .x
-            .partition_point(|&point| point < x)
-            .clamp(1, self.x.len() - 1);
+        let right = self.x.partition_point(|&point| point < x).clamp(1, self.x.len() - 1);
         let left = right - 1;
         let fraction = (x - self.x[left]) / (self.x[right] - self.x[left]);
         self.y[left] + fraction * (self.y[right] - self.y[left])
@@ -93,23 +83,15 @@ impl Curve {
 
     /// Lowest value on [from, to], or minus infinity outside the sweep.
     fn lowest_over(&self, from: f64, to: f64) -> f64 {
-        self.extreme_over(from, to, &self.lowest, f64::min)
-            .unwrap_or(f64::NEG_INFINITY)
+        self.extreme_over(from, to, &self.lowest, f64::min).unwrap_or(f64::NEG_INFINITY)
     }
 
     /// Highest value on [from, to], or infinity outside the sweep.
     fn highest_over(&self, from: f64, to: f64) -> f64 {
-        self.extreme_over(from, to, &self.highest, f64::max)
-            .unwrap_or(f64::INFINITY)
+        self.extreme_over(from, to, &self.highest, f64::max).unwrap_or(f64::INFINITY)
     }
 
-    fn extreme_over(
-        &self,
-        from: f64,
-        to: f64,
-        table: &[Vec<f64>],
-        pick: fn(f64, f64) -> f64,
-    ) -> Option<f64> {
+    fn extreme_over(&self, from: f64, to: f64, table: &[Vec<f64>], pick: fn(f64, f64) -> f64) -> Option<f64> {
         if from < self.first() || to > self.last() {
             return None;
         }
@@ -130,11 +112,7 @@ impl Curve {
             .iter()
             .zip(&self.y)
             .map(|(&forced, &free)| {
-                let (q, qb) = if mirrored {
-                    (free, forced)
-                } else {
-                    (forced, free)
-                };
+                let (q, qb) = if mirrored { (free, forced) } else { (forced, free) };
                 ((q - qb) / SQRT_2, (q + qb) / SQRT_2)
             })
             .collect();
@@ -153,9 +131,7 @@ fn sparse_table(values: &[f64], pick: fn(f64, f64) -> f64) -> Vec<Vec<f64>> {
     let mut width = 1;
     while 2 * width <= values.len() {
         let below = &levels[levels.len() - 1];
-        let level = (0..=values.len() - 2 * width)
-            .map(|i| pick(below[i], below[i + width]))
-            .collect();
+        let level = (0..=values.len() - 2 * width).map(|i| pick(below[i], below[i + width])).collect();
         levels.push(level);
         width *= 2;
     }
@@ -168,9 +144,7 @@ fn query(table: &[Vec<f64>], first: usize, last: usize, pick: fn(f64, f64) -> f6
 }
 
 fn interpolate(points: &[(f64, f64)], u: f64) -> f64 {
-    let right = points
-        .partition_point(|point| point.0 < u)
-        .clamp(1, points.len() - 1);
+    let right = points.partition_point(|point| point.0 < u).clamp(1, points.len() - 1);
     let (u0, v0) = points[right - 1];
     let (u1, v1) = points[right];
     v0 + (u - u0) / (u1 - u0) * (v1 - v0)
@@ -205,20 +179,12 @@ impl Butterfly {
         }
 
         // merged grid, between whose points the distance is linear
-        let mut grid: Vec<f64> = a
-            .iter()
-            .chain(&b)
-            .map(|point| point.0)
-            .filter(|&u| u > from && u < to)
-            .collect();
+        let mut grid: Vec<f64> = a.iter().chain(&b).map(|point| point.0).filter(|&u| u > from && u < to).collect();
         grid.push(from);
         grid.push(to);
         grid.sort_by(f64::total_cmp);
         grid.dedup();
-        let distance: Vec<f64> = grid
-            .iter()
-            .map(|&u| interpolate(&a, u) - interpolate(&b, u))
-            .collect();
+        let distance: Vec<f64> = grid.iter().map(|&u| interpolate(&a, u) - interpolate(&b, u)).collect();
 
         // crossings, each as a grid position and its u
         let mut crossings: Vec<(usize, f64)> = Vec::new();
@@ -251,30 +217,15 @@ impl Butterfly {
                     qb = (qb.0.min(y), qb.1.max(y));
                 }
             }
-            let diagonal = inside
-                .iter()
-                .map(|&k| distance[k].abs())
-                .fold(0.0, f64::max);
-            lobes.push(Lobe {
-                q_low: distance[sample] > 0.0,
-                diagonal,
-                q,
-                qb,
-            });
+            let diagonal = inside.iter().map(|&k| distance[k].abs()).fold(0.0, f64::max);
+            lobes.push(Lobe { q_low: distance[sample] > 0.0, diagonal, q, qb });
         }
 
         let upper = lobes.iter().filter(|lobe| lobe.q_low).count();
         if upper == 0 || upper == lobes.len() {
-            return Err(format!(
-                "the curves cross {} times and do not form two lobes",
-                crossings.len()
-            ));
+            return Err(format!("the curves cross {} times and do not form two lobes", crossings.len()));
         }
-        Ok(Butterfly {
-            forced_q,
-            forced_qb,
-            lobes,
-        })
+        Ok(Butterfly { forced_q, forced_qb, lobes })
     }
 
     /// Seevinck: the largest diagonal of a lobe, along the 45 degree
@@ -296,13 +247,7 @@ impl Butterfly {
     }
 
     fn smaller_lobe(&self, side: impl Fn(&Lobe) -> f64) -> f64 {
-        let largest = |q_low: bool| {
-            self.lobes
-                .iter()
-                .filter(|lobe| lobe.q_low == q_low)
-                .map(&side)
-                .fold(0.0, f64::max)
-        };
+        let largest = |q_low: bool| self.lobes.iter().filter(|lobe| lobe.q_low == q_low).map(&side).fold(0.0, f64::max);
         largest(true).min(largest(false))
     }
 }
@@ -404,16 +349,8 @@ mod tests {
     #[test]
     fn ideal_inverters_give_the_hand_figure() {
         let cell = butterfly(INVERTER, INVERTER).unwrap();
-        assert!(
-            (cell.snm_direct() - 0.3).abs() < 1e-3,
-            "{}",
-            cell.snm_direct()
-        );
-        assert!(
-            (cell.snm_rotated() - 0.3).abs() < 1e-3,
-            "{}",
-            cell.snm_rotated()
-        );
+        assert!((cell.snm_direct() - 0.3).abs() < 1e-3, "{}", cell.snm_direct());
+        assert!((cell.snm_rotated() - 0.3).abs() < 1e-3, "{}", cell.snm_rotated());
     }
 
     #[test]
@@ -427,16 +364,8 @@ mod tests {
         let forward = butterfly(UNEQUAL_Q, UNEQUAL_QB).unwrap();
         let swapped = butterfly(UNEQUAL_QB, UNEQUAL_Q).unwrap();
         for cell in [&forward, &swapped] {
-            assert!(
-                (cell.snm_direct() - 0.2).abs() < 1e-3,
-                "{}",
-                cell.snm_direct()
-            );
-            assert!(
-                (cell.snm_rotated() - 0.2).abs() < 1e-3,
-                "{}",
-                cell.snm_rotated()
-            );
+            assert!((cell.snm_direct() - 0.2).abs() < 1e-3, "{}", cell.snm_direct());
+            assert!((cell.snm_rotated() - 0.2).abs() < 1e-3, "{}", cell.snm_rotated());
         }
         assert_eq!(forward.snm_direct(), swapped.snm_direct());
     }
@@ -447,34 +376,20 @@ mod tests {
         let forced_qb = Curve::read(&case("tile_tt_forced_qb.txt")).unwrap();
         let cell = Butterfly::new(forced_q, forced_qb).unwrap();
         let (direct, rotated) = (cell.snm_direct(), cell.snm_rotated());
-        assert!(
-            (direct - rotated).abs() < 0.05 * rotated,
-            "{direct} against {rotated}"
-        );
+        assert!((direct - rotated).abs() < 0.05 * rotated, "{direct} against {rotated}");
     }
 
     #[test]
     fn bad_files_fail() {
-        assert!(run("missing.txt", "tile_tt_forced_qb.txt")
-            .unwrap_err()
-            .contains("cannot read"));
-        assert!(run("tile_tt_forced_q.txt", "garbled.txt")
-            .unwrap_err()
-            .contains("line 3"));
-        assert!(run("empty.txt", "tile_tt_forced_qb.txt")
-            .unwrap_err()
-            .contains("fewer than two"));
+        assert!(run("missing.txt", "tile_tt_forced_qb.txt").unwrap_err().contains("cannot read"));
+        assert!(run("tile_tt_forced_q.txt", "garbled.txt").unwrap_err().contains("line 3"));
+        assert!(run("empty.txt", "tile_tt_forced_qb.txt").unwrap_err().contains("fewer than two"));
         assert!(main(&[case("tile_tt_forced_q.txt")]).is_err());
     }
 
     #[test]
     fn bad_sweeps_fail() {
-        for text in [
-            "0 1.0\n\n0.5 1.0\n",
-            "0 1.0\n0.5 NaN\n",
-            "0 1.0 2.0\n0.5 1.0\n",
-            "0 1.0\n0.5 1.0\n0.4 0.2\n",
-        ] {
+        for text in ["0 1.0\n\n0.5 1.0\n", "0 1.0\n0.5 NaN\n", "0 1.0 2.0\n0.5 1.0\n", "0 1.0\n0.5 1.0\n0.4 0.2\n"] {
             assert!(Curve::parse(text).is_err(), "{text:?}");
         }
     }

@@ -26,19 +26,12 @@ pub fn cell_views() -> Result<Views, String> {
     bitcell.check(&[])?;
     tile.check(&[&bitcell])?;
     let mut views = vec![spice_view(&bitcell), spice_view(&tile)];
-    views.extend(layout_views(
-        &bitcell::tile_layout(),
-        bitcell::TILE,
-        &bitcell::TILE_PINS,
-    )?);
+    views.extend(layout_views(&bitcell::tile_layout(), bitcell::TILE, &bitcell::TILE_PINS)?);
     Ok(views)
 }
 
 fn spice_view(cell: &Subckt) -> (PathBuf, Vec<u8>) {
-    (
-        PathBuf::from("spice").join(format!("{}.spice", cell.name)),
-        cell.to_spice().into_bytes(),
-    )
+    (PathBuf::from("spice").join(format!("{}.spice", cell.name)), cell.to_spice().into_bytes())
 }
 
 /// The GDS and LEF of a laid-out cell.
@@ -56,10 +49,7 @@ fn probed_layout_views(
     probes: &[String],
 ) -> Result<Views, String> {
     let mut gds = Vec::new();
-    library
-        .to_gds(top)?
-        .write(&mut gds)
-        .map_err(|e| format!("GDS writer: {e:?}"))?;
+    library.to_gds(top)?.write(&mut gds).map_err(|e| format!("GDS writer: {e:?}"))?;
     let mut pins_only = library.clone();
     if let Some(cell) = pins_only.cells.get_mut(top) {
         cell.labels.retain(|label| !probes.contains(&label.text));
@@ -67,10 +57,7 @@ fn probed_layout_views(
     let abstract_view = lef::to_text(&lef::abstract_of(&pins_only, top, pins)?)?;
     Ok(vec![
         (PathBuf::from("gds").join(format!("{top}.gds")), gds),
-        (
-            PathBuf::from("lef").join(format!("{top}.lef")),
-            abstract_view.into_bytes(),
-        ),
+        (PathBuf::from("lef").join(format!("{top}.lef")), abstract_view.into_bytes()),
     ])
 }
 
@@ -84,37 +71,20 @@ pub fn tracking_bench(instance: &Instance) -> String {
 /// places, and the filled bench.
 pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String> {
     let gates = &tracking::GATES;
-    let mut views: Views = tracking::netlists(instance, sizes, gates)?
-        .iter()
-        .map(spice_view)
-        .collect();
+    let mut views: Views = tracking::netlists(instance, sizes, gates)?.iter().map(spice_view).collect();
 
     for gate in tracking::used_gates(sizes, gates) {
         views.extend(layout_views(&gate.layout()?, &gate.name(), &gate.pins())?);
     }
     let row = tracking_row::row_layout(instance.columns)?;
-    views.extend(layout_views(
-        &row,
-        &tracking_row::row_name(instance.columns),
-        &tracking_row::PINS,
-    )?);
+    views.extend(layout_views(&row, &tracking_row::row_name(instance.columns), &tracking_row::PINS)?);
     let line = rc_line::layout(&sizes.rc)?;
-    views.extend(layout_views(
-        &line,
-        &rc_line::name(&sizes.rc),
-        &rc_line::PINS,
-    )?);
+    views.extend(layout_views(&line, &rc_line::name(&sizes.rc), &rc_line::PINS)?);
     let block = tracking::layout(instance, sizes, gates)?;
-    views.extend(layout_views(
-        &block,
-        &tracking::name(instance),
-        &tracking::PINS,
-    )?);
+    views.extend(layout_views(&block, &tracking::name(instance), &tracking::PINS)?);
 
     views.push((
-        PathBuf::from("benches")
-            .join(instance.name())
-            .join("tracking.sp"),
+        PathBuf::from("benches").join(instance.name()).join("tracking.sp"),
         tracking_bench(instance).into_bytes(),
     ));
     Ok(views)
@@ -129,10 +99,7 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
         let [first, second] = timing::CLOCK_BUFFER;
         let mut lines = vec![
             format!("Xbuf0{suffix} clk clkb{suffix} vdd 0 {}", first.name()),
-            format!(
-                "Xbuf1{suffix} clkb{suffix} clkm{suffix} vdd 0 {}",
-                second.name()
-            ),
+            format!("Xbuf1{suffix} clkb{suffix} clkm{suffix} vdd 0 {}", second.name()),
         ];
         for latch in 0..timing::latches(instance) {
             for gate in 0..timing::LATCH_CLOCK_GATES {
@@ -147,29 +114,14 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     let loads = |suffix: &str| {
         let mut lines = Vec::new();
         for row in 0..instance.rows {
-            lines.push(format!(
-                "Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}",
-                gates.row_nand.name()
-            ));
+            lines.push(format!("Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}", gates.row_nand.name()));
         }
         for column in 0..instance.columns {
-            let (s, sb, dout) = (
-                format!("s{column}{suffix}"),
-                format!("sb{column}{suffix}"),
-                format!("dout{column}{suffix}"),
-            );
-            lines.push(format!(
-                "Xsense{column}{suffix} sae{suffix} vdd blb_read {s} {sb} vdd 0 {}",
-                periphery::SENSE
-            ));
-            lines.push(format!(
-                "Xdout{column}{suffix} {s} {sb} {dout} vdd 0 {}",
-                periphery::DOUT
-            ));
-            lines.push(format!(
-                "Csae{column}{suffix} sae{suffix} 0 {}f",
-                timing::SAE_WIRE_FF
-            ));
+            let (s, sb, dout) =
+                (format!("s{column}{suffix}"), format!("sb{column}{suffix}"), format!("dout{column}{suffix}"));
+            lines.push(format!("Xsense{column}{suffix} sae{suffix} vdd blb_read {s} {sb} vdd 0 {}", periphery::SENSE));
+            lines.push(format!("Xdout{column}{suffix} {s} {sb} {dout} vdd 0 {}", periphery::DOUT));
+            lines.push(format!("Csae{column}{suffix} sae{suffix} 0 {}f", timing::SAE_WIRE_FF));
         }
         lines.join("\n")
     };
@@ -182,18 +134,9 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     };
     let folder = PathBuf::from("benches").join(instance.name());
     vec![
-        (
-            folder.join("timing.sp"),
-            fill(include_str!("../benches/timing.sp")).into_bytes(),
-        ),
-        (
-            folder.join("timing_lag.sp"),
-            fill(include_str!("../benches/timing_lag.sp")).into_bytes(),
-        ),
-        (
-            folder.join("timing_compare.sp"),
-            fill(include_str!("../benches/timing_compare.sp")).into_bytes(),
-        ),
+        (folder.join("timing.sp"), fill(include_str!("../benches/timing.sp")).into_bytes()),
+        (folder.join("timing_lag.sp"), fill(include_str!("../benches/timing_lag.sp")).into_bytes()),
+        (folder.join("timing_compare.sp"), fill(include_str!("../benches/timing_compare.sp")).into_bytes()),
     ]
 }
 
@@ -208,56 +151,30 @@ pub fn timing_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String>
             merge(&mut views, vec![spice_view(&cell)])?;
         }
         for stage in timing::stages(variant, sizes, gates) {
-            merge(
-                &mut views,
-                layout_views(
-                    &stage.gate.layout()?,
-                    &stage.gate.name(),
-                    &stage.gate.pins(),
-                )?,
-            )?;
+            merge(&mut views, layout_views(&stage.gate.layout()?, &stage.gate.name(), &stage.gate.pins())?)?;
         }
         let block = timing::layout(variant, instance, sizes, gates)?;
-        views.extend(layout_views(
-            &block,
-            &variant.name(instance),
-            &variant.pins(),
-        )?);
+        views.extend(layout_views(&block, &variant.name(instance), &variant.pins())?);
     }
     for gate in timing::CLOCK_BUFFER.iter().chain([&timing::LATCH_CLOCK]) {
         merge(&mut views, vec![spice_view(&gate.netlist())])?;
-        merge(
-            &mut views,
-            layout_views(&gate.layout()?, &gate.name(), &gate.pins())?,
-        )?;
+        merge(&mut views, layout_views(&gate.layout()?, &gate.name(), &gate.pins())?)?;
     }
     let (rows, fixed, variable) = (instance.rows, sizes.fixed_cells, sizes.variable_cells);
     let column = replica::column_layout(rows, fixed, variable)?;
-    views.extend(layout_views(
-        &column,
-        &replica::column_name(rows, fixed, variable),
-        &replica::PINS,
-    )?);
+    views.extend(layout_views(&column, &replica::column_name(rows, fixed, variable), &replica::PINS)?);
     views.extend(timing_benches(instance));
     Ok(views)
 }
 
 /// The column bench templates, filled with an instance's name and rows.
 pub fn column_benches(instance: &Instance) -> Views {
-    let wordlines: Vec<String> = (0..instance.rows - 1)
-        .map(|row| column::wordline(row).to_lowercase())
-        .collect();
-    let idle: Vec<String> = (0..instance.rows - 1)
-        .map(|row| format!("Vwl{row} wl{row} 0 0"))
-        .collect();
+    let wordlines: Vec<String> = (0..instance.rows - 1).map(|row| column::wordline(row).to_lowercase()).collect();
+    let idle: Vec<String> = (0..instance.rows - 1).map(|row| format!("Vwl{row} wl{row} 0 0")).collect();
     let others: Vec<String> = (0..instance.rows - 1)
         .map(|row| {
             let (q, qb) = column::storage(instance, row);
-            format!(
-                ".ic v(xdut.{}) = 0 v(xdut.{}) = {{vdd}}",
-                q.to_lowercase(),
-                qb.to_lowercase()
-            )
+            format!(".ic v(xdut.{}) = 0 v(xdut.{}) = {{vdd}}", q.to_lowercase(), qb.to_lowercase())
         })
         .collect();
     let fill = |text: &str| {
@@ -267,34 +184,20 @@ pub fn column_benches(instance: &Instance) -> Views {
             .replace("%others%", &others.join("\n"))
     };
     let folder = PathBuf::from("benches").join(instance.name());
-    vec![(
-        folder.join("column.sp"),
-        fill(include_str!("../benches/column.sp")).into_bytes(),
-    )]
+    vec![(folder.join("column.sp"), fill(include_str!("../benches/column.sp")).into_bytes())]
 }
 
 /// Every view of an instance's column block: netlists, the layout and
 /// abstract of the block and of each periphery cell, and the filled bench.
 pub fn column_views(instance: &Instance) -> Result<Views, String> {
-    let mut views: Views = column::netlists(instance, &periphery::SIZES)
-        .iter()
-        .map(spice_view)
-        .collect();
+    let mut views: Views = column::netlists(instance, &periphery::SIZES).iter().map(spice_view).collect();
     for (library, name, pins) in column::periphery_cells()? {
         views.extend(layout_views(&library, name, pins)?);
     }
     let block = column::layout(instance)?;
     let pins = column::pins(instance);
-    let table: Vec<(&str, PinKind)> = pins
-        .iter()
-        .map(|(name, kind)| (name.as_str(), *kind))
-        .collect();
-    views.extend(probed_layout_views(
-        &block,
-        &column::name(instance),
-        &table,
-        &column::probes(instance),
-    )?);
+    let table: Vec<(&str, PinKind)> = pins.iter().map(|(name, kind)| (name.as_str(), *kind)).collect();
+    views.extend(probed_layout_views(&block, &column::name(instance), &table, &column::probes(instance))?);
     views.extend(column_benches(instance));
     Ok(views)
 }
@@ -305,12 +208,7 @@ pub fn merge(into: &mut Views, more: Views) -> Result<(), String> {
     for (path, bytes) in more {
         match into.iter().find(|(existing, _)| *existing == path) {
             Some((_, existing)) if *existing == bytes => {}
-            Some(_) => {
-                return Err(format!(
-                    "two different views would be written to {}",
-                    path.display()
-                ))
-            }
+            Some(_) => return Err(format!("two different views would be written to {}", path.display())),
             None => into.push((path, bytes)),
         }
     }
@@ -323,22 +221,14 @@ pub fn write_views(out: &Path, views: &Views) -> Result<(), String> {
         for (relative, bytes) in views {
             let target = out.join(relative);
             let folder = target.parent().unwrap_or(out);
-            fs::create_dir_all(folder)
-                .map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
+            fs::create_dir_all(folder).map_err(|e| format!("cannot create {}: {e}", folder.display()))?;
             if target.exists() && !target.is_file() {
-                return Err(format!(
-                    "cannot write {}: it is not a file",
-                    target.display()
-                ));
+                return Err(format!("cannot write {}: it is not a file", target.display()));
             }
-            let name = target
-                .file_name()
-                .and_then(|n| n.to_str())
-                .unwrap_or("view");
+            let name = target.file_name().and_then(|n| n.to_str()).unwrap_or("view");
             let temporary = folder.join(format!(".{name}.{}.part", std::process::id()));
             staged.push((temporary.clone(), target.clone()));
-            fs::write(&temporary, bytes)
-                .map_err(|e| format!("cannot write {}: {e}", target.display()))?;
+            fs::write(&temporary, bytes).map_err(|e| format!("cannot write {}: {e}", target.display()))?;
         }
         Ok(())
     })();

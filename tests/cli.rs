@@ -9,10 +9,7 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn run(args: &[&str]) -> (i32, String, String) {
-    let output = Command::new(env!("CARGO_BIN_EXE_abbtrack"))
-        .args(args)
-        .output()
-        .unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_abbtrack")).args(args).output().unwrap();
     (
         output.status.code().unwrap_or(-1),
         String::from_utf8_lossy(&output.stdout).into_owned(),
@@ -48,12 +45,7 @@ fn cells_writes_every_view() {
     let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
     assert_eq!(code, 0, "{stderr}");
     assert_eq!(stdout.lines().count(), 4);
-    for name in [
-        "spice/bitcell.spice",
-        "spice/bitcell_tile.spice",
-        "gds/bitcell_tile.gds",
-        "lef/bitcell_tile.lef",
-    ] {
+    for name in ["spice/bitcell.spice", "spice/bitcell_tile.spice", "gds/bitcell_tile.gds", "lef/bitcell_tile.lef"] {
         assert!(out.join(name).metadata().unwrap().len() > 0, "{name}");
     }
     assert_eq!(files_under(&out).len(), 4, "stray files left");
@@ -84,13 +76,7 @@ fn unwritable_folder_fails_and_writes_nothing() {
 
 #[test]
 fn unknown_option_and_missing_value_fail() {
-    for args in [
-        vec!["cells", "--frobnicate"],
-        vec!["cells", "--out"],
-        vec!["cells"],
-        vec!["--frobnicate"],
-        vec![],
-    ] {
+    for args in [vec!["cells", "--frobnicate"], vec!["cells", "--out"], vec!["cells"], vec!["--frobnicate"], vec![]] {
         let (code, stdout, stderr) = run(&args);
         one_line_error(code, &stdout, &stderr);
     }
@@ -104,10 +90,7 @@ fn existing_views_survive_a_failed_run() {
     let before = std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap();
     let (code, _, _) = run(&["cells", "--kit", "nokit", "--out", out.to_str().unwrap()]);
     assert_ne!(code, 0);
-    assert_eq!(
-        std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(),
-        before
-    );
+    assert_eq!(std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(), before);
     assert_eq!(files_under(&out).len(), 4);
     std::fs::remove_dir_all(&out).unwrap();
 }
@@ -123,14 +106,9 @@ fn a_folder_in_the_way_fails_before_anything_is_replaced() {
 
     let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
     one_line_error(code, &stdout, &stderr);
-    assert_eq!(
-        std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(),
-        before
-    );
-    let stray: Vec<PathBuf> = files_under(&out)
-        .into_iter()
-        .filter(|p| p.to_string_lossy().ends_with(".part"))
-        .collect();
+    assert_eq!(std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(), before);
+    let stray: Vec<PathBuf> =
+        files_under(&out).into_iter().filter(|p| p.to_string_lossy().ends_with(".part")).collect();
     assert!(stray.is_empty(), "{stray:?}");
     std::fs::remove_dir_all(&out).unwrap();
 }
@@ -145,14 +123,7 @@ fn bad_instance_and_size_options_fail_and_write_nothing() {
         vec!["--instance", "sram16x65"],
         vec!["--instance", "ram16x4"],
         vec!["--instance", "sram16x4", "--threshold-drop", "0"],
-        vec![
-            "--instance",
-            "sram16x4",
-            "--threshold-drop",
-            "5",
-            "--gd-inverters",
-            "5",
-        ],
+        vec!["--instance", "sram16x4", "--threshold-drop", "5", "--gd-inverters", "5"],
         vec!["--instance", "sram16x4", "--gd-inverters", "2"],
         vec!["--instance", "sram16x4", "--gd-inverters", "two"],
         vec!["--instance", "sram16x4", "--rc-segments", "33"],
@@ -175,15 +146,8 @@ fn bad_instance_and_size_options_fail_and_write_nothing() {
 #[test]
 fn cells_with_an_instance_writes_its_tracking_block() {
     let out = scratch("instance");
-    let (code, stdout, stderr) = run(&[
-        "cells",
-        "--out",
-        out.to_str().unwrap(),
-        "--instance",
-        "sram16x4",
-        "--instance",
-        "sram16x4",
-    ]);
+    let (code, stdout, stderr) =
+        run(&["cells", "--out", out.to_str().unwrap(), "--instance", "sram16x4", "--instance", "sram16x4"]);
     assert_eq!(code, 0, "{stderr}");
     for name in [
         "spice/sram16x4_tracking.spice",
@@ -197,11 +161,7 @@ fn cells_with_an_instance_writes_its_tracking_block() {
     }
     let bench = std::fs::read_to_string(out.join("benches/sram16x4/tracking.sp")).unwrap();
     assert!(bench.contains(" sram16x4_tracking\n") && !bench.contains('%'));
-    assert_eq!(
-        files_under(&out).len(),
-        stdout.lines().count(),
-        "a file was written twice or left over"
-    );
+    assert_eq!(files_under(&out).len(), stdout.lines().count(), "a file was written twice or left over");
     std::fs::remove_dir_all(&out).unwrap();
 }
 

@@ -35,12 +35,7 @@ fn pitch_is_the_bitcell_width() {
         }
         assert_eq!(counts[bitcell::BITCELL], 16);
         assert_eq!(counts[column_tap::TAP], 8);
-        for cell in [
-            periphery::PRECHARGE,
-            periphery::WRITE,
-            periphery::SENSE,
-            periphery::DOUT,
-        ] {
+        for cell in [periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
             assert_eq!(counts[cell], 1, "{cell}");
         }
     }
@@ -54,19 +49,10 @@ fn periphery_is_stacked_below_the_bitcells_in_order() {
     let bottom = |name: &str| {
         let place = block.placements.iter().find(|p| p.cell == name).unwrap();
         let height = library.get(name).unwrap().boundary.height();
-        let y = if place.mirror_y {
-            place.dy - height
-        } else {
-            place.dy
-        };
+        let y = if place.mirror_y { place.dy - height } else { place.dy };
         (y, y + height, place.mirror_y)
     };
-    let order = [
-        periphery::DOUT,
-        periphery::SENSE,
-        periphery::WRITE,
-        periphery::PRECHARGE,
-    ];
+    let order = [periphery::DOUT, periphery::SENSE, periphery::WRITE, periphery::PRECHARGE];
     let mut y = 0;
     for (index, name) in order.iter().enumerate() {
         let (low, high, mirrored) = bottom(name);
@@ -74,27 +60,16 @@ fn periphery_is_stacked_below_the_bitcells_in_order() {
         assert_eq!(mirrored, index % 2 == 1, "{name}");
         y = high;
     }
-    let lowest_bitcell = block
-        .placements
-        .iter()
-        .filter(|p| p.cell == bitcell::BITCELL)
-        .map(|p| p.dy)
-        .min();
+    let lowest_bitcell = block.placements.iter().filter(|p| p.cell == bitcell::BITCELL).map(|p| p.dy).min();
     assert_eq!(lowest_bitcell, Some(y + column::GAP));
-    assert_eq!(
-        block.boundary.height(),
-        y + column::GAP + 16 * bitcell::CELL_HEIGHT
-    );
+    assert_eq!(block.boundary.height(), y + column::GAP + 16 * bitcell::CELL_HEIGHT);
 }
 
 #[test]
 fn block_passes_the_library_check() {
     for name in ["sram16x4", "sram16x16"] {
         let instance = instance(name);
-        column::layout(&instance)
-            .unwrap()
-            .check(&column::name(&instance))
-            .unwrap();
+        column::layout(&instance).unwrap().check(&column::name(&instance)).unwrap();
     }
 }
 
@@ -102,30 +77,16 @@ fn block_passes_the_library_check() {
 fn rows_out_of_range_fail() {
     for rows in [14, 17, 258] {
         let instance = Instance { rows, columns: 4 };
-        assert!(
-            column::layout(&instance)
-                .unwrap_err()
-                .contains("even number of rows"),
-            "{rows}"
-        );
+        assert!(column::layout(&instance).unwrap_err().contains("even number of rows"), "{rows}");
     }
-    assert!(column::layout(&Instance {
-        rows: 256,
-        columns: 4
-    })
-    .is_ok());
+    assert!(column::layout(&Instance { rows: 256, columns: 4 }).is_ok());
 }
 
 /// The top cell's text elements as (text, metal).
 fn gds_labels(instance: &Instance) -> Vec<(String, Layer)> {
     let top = column::name(instance);
     let mut bytes = Vec::new();
-    column::layout(instance)
-        .unwrap()
-        .to_gds(&top)
-        .unwrap()
-        .write(&mut bytes)
-        .unwrap();
+    column::layout(instance).unwrap().to_gds(&top).unwrap().write(&mut bytes).unwrap();
     let library = GdsLibrary::from_bytes(&bytes).unwrap();
     let cell = library.structs.iter().find(|s| s.name == top).unwrap();
     cell.elems
@@ -145,17 +106,9 @@ fn gds_labels(instance: &Instance) -> Vec<(String, Layer)> {
 fn gds_reads_back_with_every_port_and_storage_label() {
     let instance = instance("sram16x4");
     let labels = gds_labels(&instance);
-    let layer_of = |text: &str| -> Vec<Layer> {
-        labels
-            .iter()
-            .filter(|(t, _)| t == text)
-            .map(|(_, l)| *l)
-            .collect()
-    };
+    let layer_of = |text: &str| -> Vec<Layer> { labels.iter().filter(|(t, _)| t == text).map(|(_, l)| *l).collect() };
 
-    let mut expected: Vec<(String, Layer)> = (0..16)
-        .map(|row| (column::wordline(row), Layer::Metal1))
-        .collect();
+    let mut expected: Vec<(String, Layer)> = (0..16).map(|row| (column::wordline(row), Layer::Metal1)).collect();
     for (name, layer) in [
         ("PRE", Layer::Metal3),
         ("SAE", Layer::Metal3),
@@ -187,23 +140,10 @@ fn gds_reads_back_with_every_port_and_storage_label() {
 #[test]
 fn views_hold_the_block_and_every_periphery_cell() {
     let instance = instance("sram16x4");
-    let written: Vec<String> = views::column_views(&instance)
-        .unwrap()
-        .iter()
-        .map(|(path, _)| path.display().to_string())
-        .collect();
-    for cell in [
-        "sram16x4_column",
-        periphery::PRECHARGE,
-        periphery::WRITE,
-        periphery::SENSE,
-        periphery::DOUT,
-    ] {
-        for view in [
-            format!("gds/{cell}.gds"),
-            format!("lef/{cell}.lef"),
-            format!("spice/{cell}.spice"),
-        ] {
+    let written: Vec<String> =
+        views::column_views(&instance).unwrap().iter().map(|(path, _)| path.display().to_string()).collect();
+    for cell in ["sram16x4_column", periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
+        for view in [format!("gds/{cell}.gds"), format!("lef/{cell}.lef"), format!("spice/{cell}.spice")] {
             assert!(written.contains(&view), "{view}");
         }
     }

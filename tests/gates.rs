@@ -61,10 +61,7 @@ fn block_gates_draw_inside_a_common_row() {
         assert_eq!(cell.labels.len(), ports.len(), "{name}");
 
         let flat = library.flatten(&name).unwrap();
-        assert!(
-            flat.iter().all(|s| cell.boundary.contains(&s.rect)),
-            "{name}"
-        );
+        assert!(flat.iter().all(|s| cell.boundary.contains(&s.rect)), "{name}");
     }
 }
 
@@ -76,14 +73,8 @@ fn pins_take_a_via_apart_from_each_other_and_the_rails() {
         let width = gate.layout().unwrap().get(&name).unwrap().boundary.width();
         assert_eq!(pins.len(), gate.inputs().len() + 1, "{name}");
         for (pin, rect) in &pins {
-            assert!(
-                rect.width() >= PIN_WIDTH && rect.height() >= PIN_HEIGHT,
-                "{name} {pin}"
-            );
-            assert!(
-                rect.y0 > RAIL_WIDTH && rect.y1 < ROW_HEIGHT - RAIL_WIDTH,
-                "{name} {pin}"
-            );
+            assert!(rect.width() >= PIN_WIDTH && rect.height() >= PIN_HEIGHT, "{name} {pin}");
+            assert!(rect.y0 > RAIL_WIDTH && rect.y1 < ROW_HEIGHT - RAIL_WIDTH, "{name} {pin}");
             let x = rect.center().0;
             assert!(x >= 240 && x <= width - 240, "{name} {pin}");
         }
@@ -114,25 +105,12 @@ fn footer_folds_and_switch_widths_are_checked() {
     let footer = Gate::nswitch(16_000);
     let library = footer.layout().unwrap();
     let cell = library.get(&footer.name()).unwrap();
-    let fingers = cell
-        .shapes
-        .iter()
-        .filter(|s| s.layer == Layer::GatPoly && s.rect.height() > s.rect.width())
-        .count();
+    let fingers = cell.shapes.iter().filter(|s| s.layer == Layer::GatPoly && s.rect.height() > s.rect.width()).count();
     assert!(fingers > 1, "{fingers} fingers");
 
     assert!(Gate::nswitch(150).layout().is_ok());
     assert!(Gate::pswitch(20_000).layout().is_ok());
-    for gate in [
-        Gate {
-            p_nm: 1000,
-            ..Gate::nswitch(4000)
-        },
-        Gate {
-            n_nm: 500,
-            ..Gate::pswitch(1000)
-        },
-    ] {
+    for gate in [Gate { p_nm: 1000, ..Gate::nswitch(4000) }, Gate { n_nm: 500, ..Gate::pswitch(1000) }] {
         let error = gate.layout().unwrap_err();
         assert!(error.contains("must be 0"), "{error}");
     }

@@ -32,13 +32,7 @@ fn column_netlist_holds_every_subcircuit_it_uses() {
         cell.check(&others).unwrap();
     }
     let spice = all[0].to_spice();
-    assert!(
-        spice.contains("Xrow15 WL15 BL BLB Q QB VDD VSS bitcell"),
-        "{spice}"
-    );
-    assert!(
-        spice.contains("Xrow0 WL0 BL BLB Q0 QB0 VDD VSS bitcell"),
-        "{spice}"
-    );
+    assert!(spice.contains("Xrow15 WL15 BL BLB Q QB VDD VSS bitcell"), "{spice}");
+    assert!(spice.contains("Xrow0 WL0 BL BLB Q0 QB0 VDD VSS bitcell"), "{spice}");
     assert_eq!(all[0].ports.len(), 16 + 11);
 }

@@ -46,11 +46,7 @@ fn cells_check_and_fill_the_column_outline() {
         case.library.check(name).unwrap();
         let cell = case.library.get(name).unwrap();
         let outline = cell.boundary;
-        assert_eq!(
-            (outline.x0, outline.y0, outline.width()),
-            (0, 0, CELL_WIDTH),
-            "{name}"
-        );
+        assert_eq!((outline.x0, outline.y0, outline.width()), (0, 0, CELL_WIDTH), "{name}");
         assert_eq!(outline.height() % 5, 0, "{name}");
         let flat = case.library.flatten(name).unwrap();
         assert!(flat.iter().all(|s| outline.contains(&s.rect)), "{name}");
@@ -65,11 +61,7 @@ fn labels_are_the_ports() {
         let cell = case.library.get(name).unwrap();
         let labels: Vec<&str> = cell.labels.iter().map(|l| l.text.as_str()).collect();
         let ports: BTreeSet<&str> = case.netlist.ports.iter().map(String::as_str).collect();
-        assert_eq!(
-            labels.iter().copied().collect::<BTreeSet<_>>(),
-            ports,
-            "{name}"
-        );
+        assert_eq!(labels.iter().copied().collect::<BTreeSet<_>>(), ports, "{name}");
         assert_eq!(labels.len(), ports.len(), "{name}");
         let pins: BTreeSet<&str> = case.pins.iter().map(|(pin, _)| *pin).collect();
         assert_eq!(pins, ports, "{name}");
@@ -83,20 +75,9 @@ fn rails_span_the_outline() {
         let cell = case.library.get(name).unwrap();
         let height = cell.boundary.height();
         let rail = |text: &str| cell.labels.iter().find(|l| l.text == text).unwrap();
-        assert_eq!(
-            rail("VSS").rect,
-            Rect::new(0, 0, CELL_WIDTH, RAIL_WIDTH),
-            "{name}"
-        );
-        assert_eq!(
-            rail("VDD").rect,
-            Rect::new(0, height - RAIL_WIDTH, CELL_WIDTH, height),
-            "{name}"
-        );
-        assert!(
-            rail("VSS").layer == Layer::Metal1 && rail("VDD").layer == Layer::Metal1,
-            "{name}"
-        );
+        assert_eq!(rail("VSS").rect, Rect::new(0, 0, CELL_WIDTH, RAIL_WIDTH), "{name}");
+        assert_eq!(rail("VDD").rect, Rect::new(0, height - RAIL_WIDTH, CELL_WIDTH, height), "{name}");
+        assert!(rail("VSS").layer == Layer::Metal1 && rail("VDD").layer == Layer::Metal1, "{name}");
     }
 }
 
@@ -107,24 +88,13 @@ fn bitlines_run_on_metal2_and_nothing_else_does() {
         let cell = case.library.get(name).unwrap();
         let height = cell.boundary.height();
         let flat = case.library.flatten(name).unwrap();
-        let metal2: Vec<Rect> = flat
-            .iter()
-            .filter(|s| s.layer == Layer::Metal2)
-            .map(|s| s.rect)
-            .collect();
-        assert!(
-            flat.iter()
-                .all(|s| s.layer != Layer::Metal3 && s.layer != Layer::Via2),
-            "{name}"
-        );
+        let metal2: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::Metal2).map(|s| s.rect).collect();
+        assert!(flat.iter().all(|s| s.layer != Layer::Metal3 && s.layer != Layer::Via2), "{name}");
         if !case.bitlines {
             assert!(metal2.is_empty(), "{name}");
             continue;
         }
-        let lines: Vec<Rect> = [C[0], C[4]]
-            .iter()
-            .map(|x| Rect::new(x - 100, 0, x + 100, height))
-            .collect();
+        let lines: Vec<Rect> = [C[0], C[4]].iter().map(|x| Rect::new(x - 100, 0, x + 100, height)).collect();
         assert_eq!(metal2, lines, "{name}");
         for (text, line) in [("BL", lines[0]), ("BLB", lines[1])] {
             let label = cell.labels.iter().find(|l| l.text == text).unwrap();
@@ -152,23 +122,13 @@ fn signal_pads_sit_on_the_tracks() {
         for pad in &pads {
             let (x, _) = pad.center();
             assert!(PIN_TRACKS.contains(&x), "{name}: pad at {x}");
-            assert!(
-                pad.width() >= PIN_WIDTH && pad.height() >= PIN_HEIGHT,
-                "{name}: {pad:?}"
-            );
-            assert!(
-                flat.iter()
-                    .any(|s| s.layer == Layer::Metal1 && s.rect.contains(pad)),
-                "{name}: {pad:?}"
-            );
+            assert!(pad.width() >= PIN_WIDTH && pad.height() >= PIN_HEIGHT, "{name}: {pad:?}");
+            assert!(flat.iter().any(|s| s.layer == Layer::Metal1 && s.rect.contains(pad)), "{name}: {pad:?}");
         }
         for (index, first) in pads.iter().enumerate() {
             for second in &pads[index + 1..] {
                 if first.center().0 == second.center().0 {
-                    assert!(
-                        (first.center().1 - second.center().1).abs() >= 1000,
-                        "{name}: {first:?} {second:?}"
-                    );
+                    assert!((first.center().1 - second.center().1).abs() >= 1000, "{name}: {first:?} {second:?}");
                 }
             }
         }
@@ -177,12 +137,7 @@ fn signal_pads_sit_on_the_tracks() {
 
 #[test]
 fn widths_at_the_limits() {
-    let sizes = |precharge, equalizer, write_stack| Sizes {
-        precharge,
-        equalizer,
-        write_stack,
-        ..SIZES
-    };
+    let sizes = |precharge, equalizer, write_stack| Sizes { precharge, equalizer, write_stack, ..SIZES };
     assert!(layout::precharge_layout(&sizes(5000, 300, 1000)).is_ok());
     assert!(layout::precharge_layout(&sizes(300, 5000, 1000)).is_ok());
     assert!(layout::write_layout(&sizes(1000, 500, 300)).is_ok());
@@ -201,12 +156,7 @@ fn widths_at_the_limits() {
 #[test]
 fn garbled_widths_fail() {
     for garbled in [-1000, 0, 1002] {
-        let sizes = Sizes {
-            precharge: garbled,
-            equalizer: garbled,
-            write_stack: garbled,
-            ..SIZES
-        };
+        let sizes = Sizes { precharge: garbled, equalizer: garbled, write_stack: garbled, ..SIZES };
         assert!(layout::precharge_layout(&sizes).is_err(), "{garbled}");
         assert!(layout::write_layout(&sizes).is_err(), "{garbled}");
     }

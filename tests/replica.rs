@@ -8,10 +8,7 @@ fn netlists_match_expected_subcircuits() {
     let cases = [
         ("replica_cell", replica::replica_netlist()),
         ("dummy_cell", replica::dummy_netlist()),
-        (
-            "replica_column_r16_f1_v5",
-            replica::column_netlist(16, 1, 5).unwrap(),
-        ),
+        ("replica_column_r16_f1_v5", replica::column_netlist(16, 1, 5).unwrap()),
     ];
     for (name, netlist) in cases {
         let expected = std::fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
@@ -31,15 +28,9 @@ fn group_counts(column: &Subckt) -> (usize, usize, usize) {
         })
         .collect();
     let replicas = instances.iter().filter(|i| i.subckt == replica::REPLICA);
-    let variable = replicas
-        .clone()
-        .filter(|i| i.connections[2] == "VSS_VAR")
-        .count();
+    let variable = replicas.clone().filter(|i| i.connections[2] == "VSS_VAR").count();
     let on_rwl = replicas.filter(|i| i.connections[0] == "RWL").count();
-    let dummies = instances
-        .iter()
-        .filter(|i| i.subckt == replica::DUMMY)
-        .count();
+    let dummies = instances.iter().filter(|i| i.subckt == replica::DUMMY).count();
     (variable, on_rwl, dummies)
 }
 
@@ -75,11 +66,7 @@ fn pins_sit_on_metal2_at_the_bottom_edge() {
     let library = replica::column_layout(16, 1, 5).unwrap();
     library.check(&name).unwrap();
     let column = library.get(&name).unwrap();
-    let mut found: Vec<(&str, (i32, i32))> = column
-        .labels
-        .iter()
-        .map(|l| (l.text.as_str(), l.rect.center()))
-        .collect();
+    let mut found: Vec<(&str, (i32, i32))> = column.labels.iter().map(|l| (l.text.as_str(), l.rect.center())).collect();
     found.sort();
     let expected = [
         ("RBL", (255, 50)),
@@ -89,10 +76,7 @@ fn pins_sit_on_metal2_at_the_bottom_edge() {
         ("VSS_VAR", (1_335, 50)),
     ];
     assert_eq!(found, expected);
-    assert!(column
-        .labels
-        .iter()
-        .all(|l| l.layer == Layer::Metal2 && l.rect.y0 == 0));
+    assert!(column.labels.iter().all(|l| l.layer == Layer::Metal2 && l.rect.y0 == 0));
     assert!(lef::abstract_of(&library, &name, &replica::PINS).is_ok());
 }
 
@@ -109,25 +93,12 @@ fn every_shape_lies_inside_the_outline() {
 
 #[test]
 fn bad_groups_fail() {
-    for (rows, fixed, variable) in [
-        (14, 1, 5),
-        (258, 1, 5),
-        (17, 1, 5),
-        (16, 0, 5),
-        (16, 1, 0),
-        (16, 8, 9),
-        (16, u32::MAX, 1),
-        (u32::MAX, 1, 5),
-    ] {
-        assert!(
-            replica::column_netlist(rows, fixed, variable).is_err(),
-            "{rows} {fixed} {variable}"
-        );
+    for (rows, fixed, variable) in
+        [(14, 1, 5), (258, 1, 5), (17, 1, 5), (16, 0, 5), (16, 1, 0), (16, 8, 9), (16, u32::MAX, 1), (u32::MAX, 1, 5)]
+    {
+        assert!(replica::column_netlist(rows, fixed, variable).is_err(), "{rows} {fixed} {variable}");
         let error = replica::column_layout(rows, fixed, variable).unwrap_err();
-        assert!(
-            error.contains(&replica::column_name(rows, fixed, variable)),
-            "{error}"
-        );
+        assert!(error.contains(&replica::column_name(rows, fixed, variable)), "{error}");
     }
     for (rows, fixed, variable) in [(16, 1, 1), (16, 8, 8), (256, 1, 5)] {
         assert!(replica::column_layout(rows, fixed, variable).is_ok());
@@ -157,10 +128,6 @@ fn source_line_is_cut_once_below_the_first_dummy() {
             }
         }
         let boundary = variable as i32 * 2_460;
-        assert_eq!(
-            joined,
-            vec![(0, boundary - 210), (boundary, 39_360)],
-            "{name}"
-        );
+        assert_eq!(joined, vec![(0, boundary - 210), (boundary, 39_360)], "{name}");
     }
 }

@@ -24,10 +24,7 @@ fn outline_is_one_column_wide_at_the_origin() {
     let (library, cell) = drawn();
     library.check(SENSE).unwrap();
     let outline = cell.boundary;
-    assert_eq!(
-        (outline.x0, outline.y0, outline.width()),
-        (0, 0, CELL_WIDTH)
-    );
+    assert_eq!((outline.x0, outline.y0, outline.width()), (0, 0, CELL_WIDTH));
     assert_eq!(outline.height(), 9_480);
     assert_eq!(outline.height() % 5, 0);
 }
@@ -53,27 +50,14 @@ fn bitlines_run_on_metal2_over_the_full_height() {
     let height = cell.boundary.height();
     for (name, x) in [("BL", 255), ("BLB", 2_415)] {
         let rect = label(&cell, name);
-        assert_eq!(
-            cell.labels.iter().find(|l| l.text == name).unwrap().layer,
-            Layer::Metal2
-        );
+        assert_eq!(cell.labels.iter().find(|l| l.text == name).unwrap().layer, Layer::Metal2);
         assert_eq!(*rect, Rect::new(x - 100, 0, x + 100, height), "{name}");
     }
 
     // the two lines are all the Metal2, and there is no Metal3
     let flat = library.flatten(SENSE).unwrap();
-    let metal2: Vec<Rect> = flat
-        .iter()
-        .filter(|s| s.layer == Layer::Metal2)
-        .map(|s| s.rect)
-        .collect();
-    assert_eq!(
-        metal2,
-        vec![
-            Rect::new(155, 0, 355, height),
-            Rect::new(2_315, 0, 2_515, height)
-        ]
-    );
+    let metal2: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::Metal2).map(|s| s.rect).collect();
+    assert_eq!(metal2, vec![Rect::new(155, 0, 355, height), Rect::new(2_315, 0, 2_515, height)]);
     assert!(flat.iter().all(|s| s.layer != Layer::Metal3));
 }
 
@@ -82,16 +66,8 @@ fn rails_carry_the_supplies() {
     let (_, cell) = drawn();
     let height = cell.boundary.height();
     assert_eq!(*label(&cell, "VSS"), Rect::new(0, 0, CELL_WIDTH, 480));
-    assert_eq!(
-        *label(&cell, "VDD"),
-        Rect::new(0, height - 480, CELL_WIDTH, height)
-    );
-    let well = cell
-        .shapes
-        .iter()
-        .find(|s| s.layer == Layer::NWell)
-        .unwrap()
-        .rect;
+    assert_eq!(*label(&cell, "VDD"), Rect::new(0, height - 480, CELL_WIDTH, height));
+    let well = cell.shapes.iter().find(|s| s.layer == Layer::NWell).unwrap().rect;
     assert_eq!((well.x0, well.x1, well.y1), (0, CELL_WIDTH, height));
 }
 
@@ -104,10 +80,7 @@ fn signal_pads_sit_on_the_tracks() {
         assert_eq!(found.layer, Layer::Metal1, "{name}");
         let (x, y) = found.rect.center();
         assert!(TRACKS.contains(&x), "{name} at x {x}");
-        assert!(
-            found.rect.width() >= 290 && found.rect.height() >= 330,
-            "{name}"
-        );
+        assert!(found.rect.width() >= 290 && found.rect.height() >= 330, "{name}");
         centres.push((x, y));
     }
     for (i, a) in centres.iter().enumerate() {
@@ -120,15 +93,8 @@ fn signal_pads_sit_on_the_tracks() {
 
 #[test]
 fn garbled_sizes_fail() {
-    let negative = Sizes {
-        sense_tail: -2000,
-        ..SIZES
-    };
+    let negative = Sizes { sense_tail: -2000, ..SIZES };
     assert!(sense_layout::layout(&negative).is_err());
-    let zero = Sizes {
-        sense_input: 0,
-        sense_cross_n: 0,
-        ..SIZES
-    };
+    let zero = Sizes { sense_input: 0, sense_cross_n: 0, ..SIZES };
     assert!(sense_layout::layout(&zero).is_err());
 }

@@ -27,26 +27,14 @@ fn instance_of<'a>(cell: &'a Subckt, name: &str) -> &'a [String] {
 
 #[test]
 fn groups_and_footer_follow_the_sizes() {
-    let other = Sizes {
-        fixed_cells: 2,
-        variable_cells: 8,
-        footer_nm: 4000,
-        ..CHOICE
-    };
-    for (sizes, column, footer) in [
-        (CHOICE, "replica_column_r16_f1_v5", "nswitch_n14000"),
-        (other, "replica_column_r16_f2_v8", "nswitch_n4000"),
-    ] {
+    let other = Sizes { fixed_cells: 2, variable_cells: 8, footer_nm: 4000, ..CHOICE };
+    for (sizes, column, footer) in
+        [(CHOICE, "replica_column_r16_f1_v5", "nswitch_n14000"), (other, "replica_column_r16_f2_v8", "nswitch_n4000")]
+    {
         let cells = netlists(Variant::Adaptive, &sizes);
         let block = cells[0].to_spice();
-        assert!(
-            block.contains(&format!("Xcolumn RWL RBL VSS_VAR VDD VSS {column}\n")),
-            "{block}"
-        );
-        assert!(
-            block.contains(&format!("Xfooter X VSS_VAR VDD VSS {footer}\n")),
-            "{block}"
-        );
+        assert!(block.contains(&format!("Xcolumn RWL RBL VSS_VAR VDD VSS {column}\n")), "{block}");
+        assert!(block.contains(&format!("Xfooter X VSS_VAR VDD VSS {footer}\n")), "{block}");
 
         let column_cell = cells.iter().find(|c| c.name == column).unwrap();
         let mut fixed = 0;
@@ -54,11 +42,7 @@ fn groups_and_footer_follow_the_sizes() {
         let mut dummies = 0;
         for element in &column_cell.elements {
             if let Element::Instance(i) = element {
-                match (
-                    i.subckt.as_str(),
-                    i.connections[0].as_str(),
-                    i.connections[2].as_str(),
-                ) {
+                match (i.subckt.as_str(), i.connections[0].as_str(), i.connections[2].as_str()) {
                     ("replica_cell", "RWL", "VSS_VAR") => variable += 1,
                     ("replica_cell", "RWL", "VSS") => fixed += 1,
                     ("dummy_cell", _, _) => dummies += 1,
@@ -66,14 +50,7 @@ fn groups_and_footer_follow_the_sizes() {
                 }
             }
         }
-        assert_eq!(
-            (fixed, variable, dummies),
-            (
-                sizes.fixed_cells,
-                sizes.variable_cells,
-                16 - fixed - variable
-            )
-        );
+        assert_eq!((fixed, variable, dummies), (sizes.fixed_cells, sizes.variable_cells, 16 - fixed - variable));
     }
 }
 
@@ -81,18 +58,8 @@ fn groups_and_footer_follow_the_sizes() {
 fn plain_block_has_no_footer_nor_or_taps() {
     let cells = netlists(Variant::Plain, &CHOICE);
     let names: Vec<&str> = cells.iter().map(|c| c.name.as_str()).collect();
-    for part in [
-        "tracking",
-        "tdinv",
-        "rc_line",
-        "nswitch",
-        "twl_load",
-        "nor2_n1000_p2000",
-    ] {
-        assert!(
-            !names.iter().any(|n| n.contains(part)),
-            "{part} in {names:?}"
-        );
+    for part in ["tracking", "tdinv", "rc_line", "nswitch", "twl_load", "nor2_n1000_p2000"] {
+        assert!(!names.iter().any(|n| n.contains(part)), "{part} in {names:?}");
     }
     let block = &cells[0];
     assert_eq!(block.name, "sram16x4_timing_plain");
@@ -106,23 +73,15 @@ fn plain_block_has_no_footer_nor_or_taps() {
     // the RWL of both blocks comes from the same row NAND2 and inverter
     let adaptive = netlists(Variant::Adaptive, &CHOICE);
     for label in ["rwl0", "rwl1", "wlen0", "wlen1"] {
-        assert_eq!(
-            instance_of(block, label),
-            instance_of(&adaptive[0], label),
-            "{label}"
-        );
+        assert_eq!(instance_of(block, label), instance_of(&adaptive[0], label), "{label}");
     }
-    assert_eq!(
-        instance_of(block, "rwl0"),
-        ["WLEN", "VDD", "RWLB", "VDD", "VSS"]
-    );
+    assert_eq!(instance_of(block, "rwl0"), ["WLEN", "VDD", "RWLB", "VDD", "VSS"]);
 }
 
 #[test]
 fn timing_gds_reads_back_with_port_labels() {
     for variant in [Variant::Adaptive, Variant::Plain] {
-        let library =
-            timing::layout(variant, &sram16x4(), &CHOICE, &timing::gates(&sram16x4())).unwrap();
+        let library = timing::layout(variant, &sram16x4(), &CHOICE, &timing::gates(&sram16x4())).unwrap();
         let top = variant.name(&sram16x4());
         let mut bytes = Vec::new();
         library.to_gds(&top).unwrap().write(&mut bytes).unwrap();
@@ -131,71 +90,28 @@ fn timing_gds_reads_back_with_port_labels() {
         let mut labels = BTreeSet::new();
         for elem in &gds.structs[0].elems {
             if let GdsElement::GdsTextElem(t) = elem {
-                let metal = if matches!(t.string.as_str(), "VDD" | "VSS") {
-                    Layer::Metal2
-                } else {
-                    Layer::Metal3
-                };
-                assert_eq!(
-                    Some((t.layer, t.texttype)),
-                    metal.gds(Purpose::Text),
-                    "{}",
-                    t.string
-                );
+                let metal = if matches!(t.string.as_str(), "VDD" | "VSS") { Layer::Metal2 } else { Layer::Metal3 };
+                assert_eq!(Some((t.layer, t.texttype)), metal.gds(Purpose::Text), "{}", t.string);
                 labels.insert(t.string.clone());
             }
         }
-        let ports: BTreeSet<String> = variant
-            .pins()
-            .iter()
-            .map(|(name, _)| name.to_string())
-            .collect();
+        let ports: BTreeSet<String> = variant.pins().iter().map(|(name, _)| name.to_string()).collect();
         assert_eq!(labels, ports);
         let outline = library.get(&top).unwrap().boundary;
-        assert!(library
-            .flatten(&top)
-            .unwrap()
-            .iter()
-            .all(|s| outline.contains(&s.rect)));
+        assert!(library.flatten(&top).unwrap().iter().all(|s| outline.contains(&s.rect)));
     }
 }
 
 #[test]
 fn bad_sizes_fail() {
-    for sizes in [
-        Sizes {
-            fixed_cells: 0,
-            ..CHOICE
-        },
-        Sizes {
-            variable_cells: 16,
-            ..CHOICE
-        },
-        Sizes {
-            footer_nm: 400,
-            ..CHOICE
-        },
-    ] {
+    for sizes in
+        [Sizes { fixed_cells: 0, ..CHOICE }, Sizes { variable_cells: 16, ..CHOICE }, Sizes { footer_nm: 400, ..CHOICE }]
+    {
         assert!(
-            timing::netlists(
-                Variant::Adaptive,
-                &sram16x4(),
-                &sizes,
-                &timing::gates(&sram16x4())
-            )
-            .is_err(),
+            timing::netlists(Variant::Adaptive, &sram16x4(), &sizes, &timing::gates(&sram16x4())).is_err(),
             "{sizes:?}"
         );
-        assert!(
-            timing::layout(
-                Variant::Plain,
-                &sram16x4(),
-                &sizes,
-                &timing::gates(&sram16x4())
-            )
-            .is_err(),
-            "{sizes:?}"
-        );
+        assert!(timing::layout(Variant::Plain, &sram16x4(), &sizes, &timing::gates(&sram16x4())).is_err(), "{sizes:?}");
     }
 }
 
@@ -205,9 +121,7 @@ fn on_net(cell: &Subckt, net: &str) -> BTreeSet<String> {
         .iter()
         .filter_map(|e| match e {
             Element::Instance(i) if i.connections.iter().any(|n| n == net) => Some(i.name.clone()),
-            Element::Mos(m) if [&m.drain, &m.gate, &m.source].iter().any(|n| *n == net) => {
-                Some(m.name.clone())
-            }
+            Element::Mos(m) if [&m.drain, &m.gate, &m.source].iter().any(|n| *n == net) => Some(m.name.clone()),
             _ => None,
         })
         .collect()
@@ -219,10 +133,7 @@ fn clock_branches_are_separate_nets() {
         let gates = timing::gates(&instance);
         let adaptive = &timing::netlists(Variant::Adaptive, &instance, &CHOICE, &gates).unwrap()[0];
         let plain = &timing::netlists(Variant::Plain, &instance, &CHOICE, &gates).unwrap()[0];
-        let main: BTreeSet<String> = ["ck", "wlen0", "pre"]
-            .iter()
-            .map(|s| s.to_string())
-            .collect();
+        let main: BTreeSet<String> = ["ck", "wlen0", "pre"].iter().map(|s| s.to_string()).collect();
         for block in [adaptive, plain] {
             assert!(
                 block.ports.iter().any(|p| p == "CLK") && block.ports.iter().any(|p| p == "TCLK"),
@@ -230,11 +141,7 @@ fn clock_branches_are_separate_nets() {
                 block.name
             );
             assert_eq!(on_net(block, "CLK"), main, "{}", block.name);
-            assert!(
-                on_net(block, "CLK").is_disjoint(&on_net(block, "TCLK")),
-                "{}",
-                block.name
-            );
+            assert!(on_net(block, "CLK").is_disjoint(&on_net(block, "TCLK")), "{}", block.name);
         }
         let tracking: BTreeSet<String> = ["tracking".to_string()].into();
         assert_eq!(on_net(adaptive, "TCLK"), tracking);
@@ -245,12 +152,7 @@ fn clock_branches_are_separate_nets() {
 
 #[test]
 fn tracking_block_runs_on_its_own_branch() {
-    let parts = abbtrack::blocks::tracking::netlists(
-        &sram16x4(),
-        &CHOICE,
-        &abbtrack::blocks::tracking::GATES,
-    )
-    .unwrap();
+    let parts = abbtrack::blocks::tracking::netlists(&sram16x4(), &CHOICE, &abbtrack::blocks::tracking::GATES).unwrap();
     let block = &parts[0];
     assert_eq!(block.ports[0], "TCLK");
     assert!(!block.ports.iter().any(|p| p == "CLK"));

@@ -31,38 +31,19 @@ fn block_netlist_matches_expected_subcircuit() {
 #[test]
 fn chain_follows_the_stage_counts() {
     let gates = tracking::GATES;
-    let two = Sizes {
-        gd: GdChain {
-            threshold_drop: 2,
-            inverters: 4,
-        },
-        ..CHOICE
-    };
+    let two = Sizes { gd: GdChain { threshold_drop: 2, inverters: 4 }, ..CHOICE };
     let stages = tracking::chain(&two, &gates);
-    let kinds: Vec<bool> = stages
-        .iter()
-        .map(|(gate, _)| *gate == gates.threshold_drop)
-        .collect();
+    let kinds: Vec<bool> = stages.iter().map(|(gate, _)| *gate == gates.threshold_drop).collect();
     assert_eq!(kinds, vec![true, false, true, false, false, false]);
     assert_eq!(stages.last().unwrap().1, "TWL_GD");
     assert_eq!(stages[0].1, "GD1");
 
     let netlist = &tracking::netlists(&sram16x4(), &two, &gates).unwrap()[0];
     let text = netlist.to_spice();
-    assert_eq!(
-        text.matches(&gates.threshold_drop.name()).count(),
-        3,
-        "{text}"
-    );
+    assert_eq!(text.matches(&gates.threshold_drop.name()).count(), 3, "{text}");
     assert!(text.contains("Xgd5 GD5 TWL_GD VDD VSS"));
 
-    let odd = Sizes {
-        gd: GdChain {
-            threshold_drop: 2,
-            inverters: 3,
-        },
-        ..CHOICE
-    };
+    let odd = Sizes { gd: GdChain { threshold_drop: 2, inverters: 3 }, ..CHOICE };
     assert!(tracking::netlists(&sram16x4(), &odd, &gates).is_err());
     assert!(tracking::layout(&sram16x4(), &odd, &gates).is_err());
 }
@@ -76,14 +57,11 @@ struct Label {
 #[test]
 fn block_gds_reads_back_with_cells_layers_and_port_labels() {
     let instance = sram16x4();
-    let library =
-        GdsLibrary::from_bytes(&view(&instance, &CHOICE, "gds/sram16x4_tracking.gds")).unwrap();
+    let library = GdsLibrary::from_bytes(&view(&instance, &CHOICE, "gds/sram16x4_tracking.gds")).unwrap();
     let names: BTreeSet<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(library.structs[0].name, "sram16x4_tracking");
-    let mut expected: BTreeSet<String> = tracking::used_gates(&CHOICE, &tracking::GATES)
-        .iter()
-        .map(|g| g.name())
-        .collect();
+    let mut expected: BTreeSet<String> =
+        tracking::used_gates(&CHOICE, &tracking::GATES).iter().map(|g| g.name()).collect();
     for cell in [
         "sram16x4_tracking",
         "tracking_row_c4",
@@ -107,25 +85,15 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
                     layers.insert(known.unwrap().0);
                 }
                 GdsElement::GdsTextElem(t) if gds.name == "sram16x4_tracking" => {
-                    labels.push(Label {
-                        layer: t.layer,
-                        datatype: t.texttype,
-                        text: t.string.clone(),
-                    })
+                    labels.push(Label { layer: t.layer, datatype: t.texttype, text: t.string.clone() })
                 }
                 _ => {}
             }
         }
     }
-    for layer in [
-        Layer::PolyRes,
-        Layer::SalBlock,
-        Layer::ExtBlock,
-        Layer::GatPoly,
-        Layer::NWell,
-        Layer::Metal3,
-        Layer::Via2,
-    ] {
+    for layer in
+        [Layer::PolyRes, Layer::SalBlock, Layer::ExtBlock, Layer::GatPoly, Layer::NWell, Layer::Metal3, Layer::Via2]
+    {
         assert!(layers.contains(&layer), "{} missing", layer.name());
     }
 
@@ -136,37 +104,17 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
             "VDD" | "VSS" => Layer::Metal2,
             _ => Layer::Metal3,
         };
-        assert_eq!(
-            Some((label.layer, label.datatype)),
-            metal.gds(Purpose::Text),
-            "{}",
-            label.text
-        );
+        assert_eq!(Some((label.layer, label.datatype)), metal.gds(Purpose::Text), "{}", label.text);
     }
 }
 
 #[test]
 fn block_outline_holds_every_shape_and_grows_with_columns() {
     let narrow = tracking::layout(&sram16x4(), &CHOICE, &tracking::GATES).unwrap();
-    let wide = tracking::layout(
-        &Instance::parse("sram16x16").unwrap(),
-        &CHOICE,
-        &tracking::GATES,
-    )
-    .unwrap();
-    for (library, top) in [
-        (&narrow, "sram16x4_tracking"),
-        (&wide, "sram16x16_tracking"),
-    ] {
+    let wide = tracking::layout(&Instance::parse("sram16x16").unwrap(), &CHOICE, &tracking::GATES).unwrap();
+    for (library, top) in [(&narrow, "sram16x4_tracking"), (&wide, "sram16x16_tracking")] {
         let outline = library.get(top).unwrap().boundary;
-        assert!(
-            library
-                .flatten(top)
-                .unwrap()
-                .iter()
-                .all(|s| outline.contains(&s.rect)),
-            "{top}"
-        );
+        assert!(library.flatten(top).unwrap().iter().all(|s| outline.contains(&s.rect)), "{top}");
     }
     // twelve more loads of 2.67 um and one more tap of 0.8 um
     let grow = wide.get("tracking_row_c16").unwrap().boundary.width()

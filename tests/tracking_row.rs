@@ -4,10 +4,7 @@ use abbtrack::lef;
 
 #[test]
 fn netlists_match_expected_subcircuits() {
-    let cases = [
-        ("twl_load", tracking_row::load_netlist()),
-        ("tracking_row_c4", tracking_row::row_netlist(4)),
-    ];
+    let cases = [("twl_load", tracking_row::load_netlist()), ("tracking_row_c4", tracking_row::row_netlist(4))];
     for (name, netlist) in cases {
         let expected = std::fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
         let expected = expected.replace("0.1.0", env!("CARGO_PKG_VERSION"));
@@ -18,13 +15,7 @@ fn netlists_match_expected_subcircuits() {
 #[test]
 fn width_is_loads_plus_taps() {
     // 2.67 um loads and 0.8 um taps: 2 taps up to 14 loads, 3 for 16, 6 for 64
-    for (columns, width) in [
-        (4, 12_280),
-        (14, 38_980),
-        (15, 42_450),
-        (16, 45_120),
-        (64, 175_680),
-    ] {
+    for (columns, width) in [(4, 12_280), (14, 38_980), (15, 42_450), (16, 45_120), (64, 175_680)] {
         let library = tracking_row::row_layout(columns).unwrap();
         let row = library.get(&tracking_row::row_name(columns)).unwrap();
         assert_eq!(row.boundary.width(), width, "C = {columns}");
@@ -59,21 +50,9 @@ fn labels_sit_on_metal1_at_both_ends() {
     let name = tracking_row::row_name(16);
     library.check(&name).unwrap();
     let row = library.get(&name).unwrap();
-    let mut found: Vec<(&str, (i32, i32))> = row
-        .labels
-        .iter()
-        .map(|l| (l.text.as_str(), l.rect.center()))
-        .collect();
+    let mut found: Vec<(&str, (i32, i32))> = row.labels.iter().map(|l| (l.text.as_str(), l.rect.center())).collect();
     found.sort();
-    assert_eq!(
-        found,
-        vec![
-            ("TWL", (400, 565)),
-            ("TWL", (44_720, 565)),
-            ("VDD", (400, 2_690)),
-            ("VSS", (400, 140))
-        ]
-    );
+    assert_eq!(found, vec![("TWL", (400, 565)), ("TWL", (44_720, 565)), ("VDD", (400, 2_690)), ("VSS", (400, 140))]);
     assert!(row.labels.iter().all(|l| l.layer == Layer::Metal1));
     assert!(lef::abstract_of(&library, &name, &tracking_row::PINS).is_ok());
 }
@@ -85,14 +64,8 @@ fn every_shape_lies_inside_the_outline() {
         let name = tracking_row::row_name(columns);
         let outline = library.get(&name).unwrap().boundary;
         let flat = library.flatten(&name).unwrap();
-        assert!(
-            flat.iter().all(|s| outline.contains(&s.rect)),
-            "C = {columns}"
-        );
-        assert!(
-            flat.iter().all(|s| s.layer != Layer::Metal3),
-            "C = {columns}"
-        );
+        assert!(flat.iter().all(|s| outline.contains(&s.rect)), "C = {columns}");
+        assert!(flat.iter().all(|s| s.layer != Layer::Metal3), "C = {columns}");
     }
 }
 

@@ -50,13 +50,9 @@ fn gds_labels(library: &GdsLibrary, cell: &str) -> Vec<Label> {
     top.elems
         .iter()
         .filter_map(|e| match e {
-            GdsElement::GdsTextElem(t) => Some(Label {
-                layer: t.layer,
-                datatype: t.texttype,
-                text: t.string.clone(),
-                x: t.xy.x,
-                y: t.xy.y,
-            }),
+            GdsElement::GdsTextElem(t) => {
+                Some(Label { layer: t.layer, datatype: t.texttype, text: t.string.clone(), x: t.xy.x, y: t.xy.y })
+            }
             _ => None,
         })
         .collect()
@@ -69,10 +65,7 @@ fn gds_reads_back_with_cells_layers_and_labels() {
     let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(names[0], "bitcell_tile");
     let set: BTreeSet<&str> = names.iter().copied().collect();
-    assert_eq!(
-        set,
-        BTreeSet::from(["bitcell", "bitcell_tap", "bitcell_tile"])
-    );
+    assert_eq!(set, BTreeSet::from(["bitcell", "bitcell_tap", "bitcell_tile"]));
 
     let mut layers = BTreeSet::new();
     for gds in &library.structs {
@@ -84,23 +77,10 @@ fn gds_reads_back_with_cells_layers_and_labels() {
             }
         }
     }
-    for (layer, datatype) in [
-        (1, 0),
-        (5, 0),
-        (6, 0),
-        (8, 0),
-        (10, 0),
-        (14, 0),
-        (19, 0),
-        (31, 0),
-        (189, 0),
-        (8, 2),
-        (10, 2),
-    ] {
-        assert!(
-            layers.contains(&(layer, datatype)),
-            "{layer}/{datatype} missing"
-        );
+    for (layer, datatype) in
+        [(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 0), (8, 2), (10, 2)]
+    {
+        assert!(layers.contains(&(layer, datatype)), "{layer}/{datatype} missing");
     }
 
     // label positions from the drawing: tap 0.8 um wide, bitcell columns at 0.255, 0.765, 1.905, 2.415 um
@@ -116,15 +96,8 @@ fn gds_reads_back_with_cells_layers_and_labels() {
     ];
     assert_eq!(labels.len(), expect.len());
     for (name, layer, x, y) in expect {
-        let label = labels
-            .iter()
-            .find(|l| l.text == name)
-            .unwrap_or_else(|| panic!("{name}"));
-        assert_eq!(
-            (label.layer, label.datatype, label.x, label.y),
-            (layer, 25, x, y),
-            "{name}"
-        );
+        let label = labels.iter().find(|l| l.text == name).unwrap_or_else(|| panic!("{name}"));
+        assert_eq!((label.layer, label.datatype, label.x, label.y), (layer, 25, x, y), "{name}");
     }
 }
 
@@ -170,10 +143,7 @@ fn lef_pins_sit_on_the_gds_labels() {
     let lef_macro = &lef.macros[0];
     assert_eq!(lef_macro.name, "bitcell_tile");
     let size = lef_macro.size.as_ref().unwrap();
-    assert_eq!(
-        (size.0.to_string(), size.1.to_string()),
-        ("3.470".to_string(), "4.920".to_string())
-    );
+    assert_eq!((size.0.to_string(), size.1.to_string()), ("3.470".to_string(), "4.920".to_string()));
 
     let pins: BTreeSet<&str> = lef_macro.pins.iter().map(|p| p.name.as_str()).collect();
     let labelled: BTreeSet<&str> = labels.iter().map(|l| l.text.as_str()).collect();
@@ -185,9 +155,7 @@ fn lef_pins_sit_on_the_gds_labels() {
         let (x, y) = (label.x as f64 / 1000.0, label.y as f64 / 1000.0);
         let hit = pin.ports.iter().flat_map(|p| &p.layers).any(|l| {
             l.layer_name == metal.name()
-                && lef_rects(&l.geometries)
-                    .iter()
-                    .any(|r| r.0 <= x && x <= r.2 && r.1 <= y && y <= r.3)
+                && lef_rects(&l.geometries).iter().any(|r| r.0 <= x && x <= r.2 && r.1 <= y && y <= r.3)
         });
         assert!(hit, "pin {} does not cover its label", pin.name);
     }
@@ -195,10 +163,7 @@ fn lef_pins_sit_on_the_gds_labels() {
 
 fn bench(instance: &str, name: &str) -> String {
     let instance = abbtrack::instance::Instance::parse(instance).unwrap();
-    let (_, bytes) = views::timing_benches(&instance)
-        .into_iter()
-        .find(|(path, _)| path.ends_with(name))
-        .unwrap();
+    let (_, bytes) = views::timing_benches(&instance).into_iter().find(|(path, _)| path.ends_with(name)).unwrap();
     String::from_utf8(bytes).unwrap()
 }
 
@@ -208,8 +173,7 @@ fn loads_on(text: &str, net: &str, cell: &str) -> usize {
         .filter(|line| line.starts_with('X') || line.starts_with('C'))
         .map(|line| line.split_whitespace().collect::<Vec<_>>())
         .filter(|words| {
-            words[1..].contains(&net)
-                && (words.last() == Some(&cell) || (cell == "C" && words[0].starts_with('C')))
+            words[1..].contains(&net) && (words.last() == Some(&cell) || (cell == "C" && words[0].starts_with('C')))
         })
         .count()
 }
@@ -219,11 +183,7 @@ fn sae_load_grows_with_the_columns() {
     for (instance, columns) in [("sram16x4", 4), ("sram16x16", 16)] {
         for name in ["timing.sp", "timing_lag.sp", "timing_compare.sp"] {
             let text = bench(instance, name);
-            assert_eq!(
-                loads_on(&text, "sae", "column_sense"),
-                columns,
-                "{instance} {name}"
-            );
+            assert_eq!(loads_on(&text, "sae", "column_sense"), columns, "{instance} {name}");
             assert_eq!(loads_on(&text, "sae", "C"), columns, "{instance} {name}");
             let copies = if name == "timing_compare.sp" { 2 } else { 1 };
             assert_eq!(
@@ -233,11 +193,7 @@ fn sae_load_grows_with_the_columns() {
             );
         }
         let compare = bench(instance, "timing_compare.sp");
-        assert_eq!(
-            loads_on(&compare, "saep", "column_sense"),
-            columns,
-            "{instance}"
-        );
+        assert_eq!(loads_on(&compare, "saep", "column_sense"), columns, "{instance}");
     }
 }
 
@@ -255,10 +211,7 @@ fn sae_gate_load_matches_hand_figure() {
         })
         .sum();
     let text = bench("sram16x4", "timing.sp");
-    assert_eq!(
-        per_column * loads_on(&text, "sae", "column_sense") as i64,
-        12_000
-    );
+    assert_eq!(per_column * loads_on(&text, "sae", "column_sense") as i64, 12_000);
 }
 
 #[test]
@@ -267,11 +220,7 @@ fn clock_model_carries_every_latch() {
     // inverter gates each
     for (instance, latches) in [("sram16x4", 10), ("sram16x16", 22)] {
         let text = bench(instance, "timing.sp");
-        assert_eq!(
-            loads_on(&text, "clkm", "inv_n500_p1000"),
-            2 * latches,
-            "{instance}"
-        );
+        assert_eq!(loads_on(&text, "clkm", "inv_n500_p1000"), 2 * latches, "{instance}");
         assert!(text.contains("Xdut clkm clk "), "{instance}");
     }
 }

@@ -59,9 +59,7 @@ pub fn probes(instance: &Instance) -> Vec<String> {
 }
 
 pub fn pins(instance: &Instance) -> Vec<(String, PinKind)> {
-    let mut pins: Vec<(String, PinKind)> = (0..instance.rows)
-        .map(|row| (wordline(row), PinKind::Input))
-        .collect();
+    let mut pins: Vec<(String, PinKind)> = (0..instance.rows).map(|row| (wordline(row), PinKind::Input)).collect();
     pins.extend(PINS.iter().map(|(name, kind)| (name.to_string(), *kind)));
     pins
 }
@@ -80,31 +78,14 @@ pub fn netlists(instance: &Instance, sizes: &Sizes) -> Vec<Subckt> {
     for row in 0..instance.rows {
         let (q, qb) = storage(instance, row);
         let wl = wordline(row);
-        block.instance(
-            &format!("row{row}"),
-            &bitcell,
-            &[&wl, "BL", "BLB", &q, &qb, "VDD", "VSS"],
-        );
+        block.instance(&format!("row{row}"), &bitcell, &[&wl, "BL", "BLB", &q, &qb, "VDD", "VSS"]);
     }
     block.instance("precharge", &precharge, &["PRE", "BL", "BLB", "VDD", "VSS"]);
     block.instance("write", &write, &["WE", "DIN", "BL", "BLB", "VDD", "VSS"]);
-    block.instance(
-        "sense",
-        &sense,
-        &["SAE", "BL", "BLB", "S", "SB", "VDD", "VSS"],
-    );
+    block.instance("sense", &sense, &["SAE", "BL", "BLB", "S", "SB", "VDD", "VSS"]);
     block.instance("dout", &dout, &["S", "SB", "DOUT", "VDD", "VSS"]);
 
-    vec![
-        block,
-        bitcell,
-        precharge,
-        write,
-        DIN_INVERTER.netlist(),
-        sense,
-        dout,
-        LATCH_NAND.netlist(),
-    ]
+    vec![block, bitcell, precharge, write, DIN_INVERTER.netlist(), sense, dout, LATCH_NAND.netlist()]
 }
 
 /// Space between the periphery and the bitcells. The precharge cell's
@@ -171,21 +152,9 @@ type PinTable = &'static [(&'static str, PinKind)];
 /// and its pins.
 pub fn periphery_cells() -> Result<Vec<(Library, &'static str, PinTable)>, String> {
     Ok(vec![
-        (
-            periphery_layout::dout_layout()?,
-            periphery::DOUT,
-            &periphery_layout::DOUT_PINS,
-        ),
-        (
-            sense_layout::layout(&periphery::SIZES)?,
-            periphery::SENSE,
-            &sense_layout::PINS,
-        ),
-        (
-            periphery_layout::write_layout(&periphery::SIZES)?,
-            periphery::WRITE,
-            &periphery_layout::WRITE_PINS,
-        ),
+        (periphery_layout::dout_layout()?, periphery::DOUT, &periphery_layout::DOUT_PINS),
+        (sense_layout::layout(&periphery::SIZES)?, periphery::SENSE, &sense_layout::PINS),
+        (periphery_layout::write_layout(&periphery::SIZES)?, periphery::WRITE, &periphery_layout::WRITE_PINS),
         (
             periphery_layout::precharge_layout(&periphery::SIZES)?,
             periphery::PRECHARGE,
@@ -202,22 +171,10 @@ fn periphery_rows() -> Result<Vec<Row>, String> {
     for (index, (library, name, _)) in periphery_cells()?.into_iter().enumerate() {
         let boundary = library.get(name)?.boundary;
         let height = boundary.height();
-        if boundary.x0 != 0
-            || boundary.y0 != 0
-            || boundary.width() != CELL_WIDTH
-            || height < 2 * RAIL_WIDTH
-        {
-            return Err(format!(
-                "{name}: the outline must run from (0, 0) to ({CELL_WIDTH}, H), not {boundary:?}"
-            ));
+        if boundary.x0 != 0 || boundary.y0 != 0 || boundary.width() != CELL_WIDTH || height < 2 * RAIL_WIDTH {
+            return Err(format!("{name}: the outline must run from (0, 0) to ({CELL_WIDTH}, H), not {boundary:?}"));
         }
-        rows.push(Row {
-            library,
-            name,
-            y,
-            height,
-            mirrored: index % 2 == 1,
-        });
+        rows.push(Row { library, name, y, height, mirrored: index % 2 == 1 });
         y += height;
     }
     Ok(rows)
@@ -231,28 +188,20 @@ struct Wiring {
 }
 
 fn apart(a: &Rect, b: &Rect) -> bool {
-    a.x0 - b.x1 >= METAL_SPACE
-        || b.x0 - a.x1 >= METAL_SPACE
-        || a.y0 - b.y1 >= METAL_SPACE
-        || b.y0 - a.y1 >= METAL_SPACE
+    a.x0 - b.x1 >= METAL_SPACE || b.x0 - a.x1 >= METAL_SPACE || a.y0 - b.y1 >= METAL_SPACE || b.y0 - a.y1 >= METAL_SPACE
 }
 
 impl Wiring {
     fn fits(&self, net: &str, metal2: &[Rect], metal3: &[Rect]) -> bool {
         let clear = |drawn: &[(String, Rect)], new: &[Rect]| {
-            drawn
-                .iter()
-                .filter(|(other, _)| other != net)
-                .all(|(_, rect)| new.iter().all(|n| apart(rect, n)))
+            drawn.iter().filter(|(other, _)| other != net).all(|(_, rect)| new.iter().all(|n| apart(rect, n)))
         };
         clear(&self.metal2, metal2) && clear(&self.metal3, metal3)
     }
 
     fn add(&mut self, net: &str, metal2: &[Rect], metal3: &[Rect]) {
-        self.metal2
-            .extend(metal2.iter().map(|r| (net.to_string(), *r)));
-        self.metal3
-            .extend(metal3.iter().map(|r| (net.to_string(), *r)));
+        self.metal2.extend(metal2.iter().map(|r| (net.to_string(), *r)));
+        self.metal3.extend(metal3.iter().map(|r| (net.to_string(), *r)));
     }
 }
 
@@ -315,13 +264,7 @@ const JOG_COST: i64 = 5000;
 /// them and Metal3 jogs between neighbouring tracks, clear of every other
 /// net's wiring. The search keeps a via's end clear of other Metal2 all
 /// along a track, which is a little more than a straight run needs.
-fn route_net(
-    wiring: &Wiring,
-    net: &str,
-    start: (i32, i32),
-    target: Target,
-    top: i32,
-) -> Option<Route> {
+fn route_net(wiring: &Wiring, net: &str, start: (i32, i32), target: Target, top: i32) -> Option<Route> {
     let xs: Vec<i32> = PIN_TRACKS.iter().map(|t| TAP_WIDTH + t).collect();
     let levels = (top / STEP + 1) as usize;
     let index = |track: usize, level: usize| track * levels + level;
@@ -335,8 +278,7 @@ fn route_net(
         for (track, x) in xs.iter().enumerate() {
             if rect.x0 < x + reach && rect.x1 > x - reach {
                 let low = ((rect.y0 - METAL_SPACE - END) / STEP + 1).max(0);
-                let high =
-                    ((rect.y1 + METAL_SPACE + END + STEP - 1) / STEP - 1).min(levels as i32 - 1);
+                let high = ((rect.y1 + METAL_SPACE + END + STEP - 1) / STEP - 1).min(levels as i32 - 1);
                 for level in low..=high {
                     free[index(track, level as usize)] = false;
                 }
@@ -401,10 +343,7 @@ fn route_net(
         path.push(from[*path.last()?]);
     }
     path.reverse();
-    let points: Vec<(i32, i32)> = path
-        .iter()
-        .map(|n| (xs[n / levels], (n % levels) as i32 * STEP))
-        .collect();
+    let points: Vec<(i32, i32)> = path.iter().map(|n| (xs[n / levels], (n % levels) as i32 * STEP)).collect();
 
     // runs of one direction; the ends are vertical so that the pads get Metal2
     let mut runs: Vec<((i32, i32), (i32, i32))> = Vec::new();
@@ -423,18 +362,11 @@ fn route_net(
         runs.push((end, end));
     }
 
-    let mut found = Route {
-        metal2: Vec::new(),
-        metal3: Vec::new(),
-        via2: Vec::new(),
-        exit: None,
-    };
+    let mut found = Route { metal2: Vec::new(), metal3: Vec::new(), via2: Vec::new(), exit: None };
     for (number, (a, b)) in runs.iter().enumerate() {
         if a.0 == b.0 {
             let to_edge = matches!(target, Target::Edge) && number == runs.len() - 1;
-            found
-                .metal2
-                .push(vertical(a.0, a.1, if to_edge { 0 } else { b.1 }));
+            found.metal2.push(vertical(a.0, a.1, if to_edge { 0 } else { b.1 }));
             if to_edge {
                 found.exit = Some(a.0);
             }
@@ -444,9 +376,7 @@ fn route_net(
             found.via2.push(*b);
         }
     }
-    wiring
-        .fits(net, &found.metal2, &found.metal3)
-        .then_some(found)
+    wiring.fits(net, &found.metal2, &found.metal3).then_some(found)
 }
 
 /// The block's layout: the bitcell column with its taps on the left, and
@@ -455,9 +385,7 @@ fn route_net(
 pub fn layout(instance: &Instance) -> Result<Library, String> {
     let top = name(instance);
     if !(MIN_ROWS..=MAX_ROWS).contains(&instance.rows) || !instance.rows.is_multiple_of(2) {
-        return Err(format!(
-            "{top}: the bitcell column holds an even number of rows from {MIN_ROWS} to {MAX_ROWS}"
-        ));
+        return Err(format!("{top}: the bitcell column holds an even number of rows from {MIN_ROWS} to {MAX_ROWS}"));
     }
     let rows = periphery_rows()?;
     let periphery_top = rows.last().map(|r| r.y + r.height).unwrap_or(0);
@@ -481,15 +409,7 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         for x in [left, right] {
             route::via(&mut block, Layer::Via2, x, strap_y);
         }
-        block.rect(
-            Layer::Metal3,
-            Rect::new(
-                left - END,
-                strap_y - MN_WIDTH / 2,
-                right + END,
-                strap_y + MN_WIDTH / 2,
-            ),
-        );
+        block.rect(Layer::Metal3, Rect::new(left - END, strap_y - MN_WIDTH / 2, right + END, strap_y + MN_WIDTH / 2));
     }
     let cell_y = |row: u32, y: i32| {
         if row.is_multiple_of(2) {
@@ -502,16 +422,7 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
     // periphery
     for row in &rows {
         let cell = row.library.get(row.name)?;
-        block.place(
-            cell,
-            TAP_WIDTH,
-            if row.mirrored {
-                row.y + row.height
-            } else {
-                row.y
-            },
-            row.mirrored,
-        );
+        block.place(cell, TAP_WIDTH, if row.mirrored { row.y + row.height } else { row.y }, row.mirrored);
         for cell in row.library.cells.values() {
             library.add(cell.clone());
         }
@@ -520,35 +431,18 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
     // bitlines across the gap
     for x in [C[0], C[4]] {
         let x = TAP_WIDTH + x;
-        block.rect(
-            Layer::Metal2,
-            Rect::new(
-                x - MN_WIDTH / 2,
-                periphery_top - MN_WIDTH,
-                x + MN_WIDTH / 2,
-                array_y,
-            ),
-        );
+        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, periphery_top - MN_WIDTH, x + MN_WIDTH / 2, array_y));
     }
 
     // supplies: the tap lines run down past the periphery, and every rail
     // reaches them
     for x in [column_tap::VDD_X, column_tap::VSS_X] {
-        block.rect(
-            Layer::Metal2,
-            Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, array_y),
-        );
+        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, array_y));
     }
     for row in &rows {
-        for (cell_y, x) in [
-            (RAIL_WIDTH / 2, column_tap::VSS_X),
-            (row.height - RAIL_WIDTH / 2, column_tap::VDD_X),
-        ] {
+        for (cell_y, x) in [(RAIL_WIDTH / 2, column_tap::VSS_X), (row.height - RAIL_WIDTH / 2, column_tap::VDD_X)] {
             let y = row.y(cell_y);
-            block.rect(
-                Layer::Metal1,
-                Rect::new(0, y - RAIL_WIDTH / 2, TAP_WIDTH, y + RAIL_WIDTH / 2),
-            );
+            block.rect(Layer::Metal1, Rect::new(0, y - RAIL_WIDTH / 2, TAP_WIDTH, y + RAIL_WIDTH / 2));
             route::via(&mut block, Layer::Via1, x, y);
         }
     }
@@ -560,10 +454,7 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
             if label.layer == Layer::Metal1 && label.text != "VDD" && label.text != "VSS" {
                 let (x, y) = label.rect.center();
                 if !PIN_TRACKS.contains(&x) {
-                    return Err(format!(
-                        "{}: pin {} is off the tracks at x = {x}",
-                        row.name, label.text
-                    ));
+                    return Err(format!("{}: pin {} is off the tracks at x = {x}", row.name, label.text));
                 }
                 pads.push((label.text.clone(), TAP_WIDTH + x, row.y(y)));
             }
@@ -578,26 +469,12 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
     // every pad keeps room for its via, and the cells' VSS line ends above the precharge cell
     let mut wiring = Wiring::default();
     let vss_end = TAP_WIDTH + C[2];
-    wiring.add(
-        "VSS",
-        &[Rect::new(
-            vss_end - MN_WIDTH / 2,
-            array_y,
-            vss_end + MN_WIDTH / 2,
-            height,
-        )],
-        &[],
-    );
+    wiring.add("VSS", &[Rect::new(vss_end - MN_WIDTH / 2, array_y, vss_end + MN_WIDTH / 2, height)], &[]);
     for (net, x, y) in &pads {
         wiring.add(net, &[vertical(*x, *y, *y)], &[]);
         route::via(&mut block, Layer::Via1, *x, *y);
     }
-    let on_net = |net: &str| -> Vec<(i32, i32)> {
-        pads.iter()
-            .filter(|p| p.0 == net)
-            .map(|p| (p.1, p.2))
-            .collect()
-    };
+    let on_net = |net: &str| -> Vec<(i32, i32)> { pads.iter().filter(|p| p.0 == net).map(|p| (p.1, p.2)).collect() };
 
     // Metal3 at the pins
     for (net, reach) in NETS {
@@ -609,24 +486,13 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         let &[(x, y)] = on_net(net).as_slice() else {
             return Err(format!("{top}: {net} needs exactly one periphery pin"));
         };
-        let metal3 = [Rect::new(
-            0,
-            y - MN_WIDTH / 2,
-            right.max(x + END),
-            y + MN_WIDTH / 2,
-        )];
+        let metal3 = [Rect::new(0, y - MN_WIDTH / 2, right.max(x + END), y + MN_WIDTH / 2)];
         if !wiring.fits(net, &[], &metal3) {
-            return Err(format!(
-                "{top}: the {net} line at y = {y} comes too close to another net"
-            ));
+            return Err(format!("{top}: the {net} line at y = {y} comes too close to another net"));
         }
         wiring.add(net, &[], &metal3);
         route::via(&mut block, Layer::Via2, x, y);
-        block.label(
-            Layer::Metal3,
-            net,
-            Rect::new(0, y - PIN / 2, PIN, y + PIN / 2),
-        );
+        block.label(Layer::Metal3, net, Rect::new(0, y - PIN / 2, PIN, y + PIN / 2));
     }
 
     // The rest along the tracks, one net after another. An order can shut
@@ -666,18 +532,13 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
             break;
         }
     }
-    let (wiring, found) =
-        done.ok_or_else(|| format!("{top}: no route for {failed} on the tracks"))?;
+    let (wiring, found) = done.ok_or_else(|| format!("{top}: no route for {failed} on the tracks"))?;
     for (net, wires) in &found {
         for (x, y) in &wires.via2 {
             route::via(&mut block, Layer::Via2, *x, *y);
         }
         if let Some(x) = wires.exit {
-            block.label(
-                Layer::Metal2,
-                net,
-                Rect::new(x - PIN / 2, 0, x + PIN / 2, PIN),
-            );
+            block.label(Layer::Metal2, net, Rect::new(x - PIN / 2, 0, x + PIN / 2, PIN));
         }
     }
     for (net, rect) in &wiring.metal2 {
@@ -692,59 +553,18 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
     // labels
     for row in 0..instance.rows {
         let y = cell_y(row, WL_Y);
-        block.label(
-            Layer::Metal1,
-            &wordline(row),
-            Rect::new(0, y - PIN / 2, PIN, y + PIN / 2),
-        );
+        block.label(Layer::Metal1, &wordline(row), Rect::new(0, y - PIN / 2, PIN, y + PIN / 2));
         let (q, qb) = storage(instance, row);
         let y = cell_y(row, STORAGE_LABEL_Y);
-        block.label(
-            Layer::Metal1,
-            &q,
-            Rect::centered(TAP_WIDTH + C[1], y, PIN, PIN),
-        );
-        block.label(
-            Layer::Metal1,
-            &qb,
-            Rect::centered(TAP_WIDTH + C[3], y, PIN, PIN),
-        );
+        block.label(Layer::Metal1, &q, Rect::centered(TAP_WIDTH + C[1], y, PIN, PIN));
+        block.label(Layer::Metal1, &qb, Rect::centered(TAP_WIDTH + C[3], y, PIN, PIN));
     }
-    let sense = rows
-        .iter()
-        .find(|r| r.name == periphery::SENSE)
-        .ok_or("no sense amplifier row")?;
+    let sense = rows.iter().find(|r| r.name == periphery::SENSE).ok_or("no sense amplifier row")?;
     let sense_y = sense.y + sense.height / 2;
-    block.label(
-        Layer::Metal2,
-        "BL",
-        Rect::centered(TAP_WIDTH + C[0], sense_y, PIN, PIN),
-    );
-    block.label(
-        Layer::Metal2,
-        "BLB",
-        Rect::centered(TAP_WIDTH + C[4], sense_y, PIN, PIN),
-    );
-    block.label(
-        Layer::Metal2,
-        "VDD",
-        Rect::new(
-            column_tap::VDD_X - PIN / 2,
-            0,
-            column_tap::VDD_X + PIN / 2,
-            PIN,
-        ),
-    );
-    block.label(
-        Layer::Metal2,
-        "VSS",
-        Rect::new(
-            column_tap::VSS_X - PIN / 2,
-            0,
-            column_tap::VSS_X + PIN / 2,
-            PIN,
-        ),
-    );
+    block.label(Layer::Metal2, "BL", Rect::centered(TAP_WIDTH + C[0], sense_y, PIN, PIN));
+    block.label(Layer::Metal2, "BLB", Rect::centered(TAP_WIDTH + C[4], sense_y, PIN, PIN));
+    block.label(Layer::Metal2, "VDD", Rect::new(column_tap::VDD_X - PIN / 2, 0, column_tap::VDD_X + PIN / 2, PIN));
+    block.label(Layer::Metal2, "VSS", Rect::new(column_tap::VSS_X - PIN / 2, 0, column_tap::VSS_X + PIN / 2, PIN));
 
     library.add(block);
     library.add(bitcell);
@@ -765,12 +585,8 @@ mod tests {
 
     #[test]
     fn free_track_runs_straight_to_the_edge() {
-        let found =
-            route_net(&Wiring::default(), "A", (track(1), 5000), Target::Edge, TOP).unwrap();
-        assert_eq!(
-            found.metal2,
-            vec![Rect::new(track(1) - 100, 0, track(1) + 100, 5000 + END)]
-        );
+        let found = route_net(&Wiring::default(), "A", (track(1), 5000), Target::Edge, TOP).unwrap();
+        assert_eq!(found.metal2, vec![Rect::new(track(1) - 100, 0, track(1) + 100, 5000 + END)]);
         assert!(found.metal3.is_empty() && found.via2.is_empty());
         assert_eq!(found.exit, Some(track(1)));
     }
@@ -790,40 +606,13 @@ mod tests {
     fn space_to_another_net_is_kept_to_the_nanometre() {
         let end = 8000 + END + METAL_SPACE;
         let mut wiring = Wiring::default();
-        wiring.add(
-            "B",
-            &[Rect::new(track(0) - 100, end, track(0) + 100, end + 1000)],
-            &[],
-        );
-        let found = route_net(
-            &wiring,
-            "A",
-            (track(0), 5000),
-            Target::Pad(track(0), 8000),
-            TOP,
-        )
-        .unwrap();
+        wiring.add("B", &[Rect::new(track(0) - 100, end, track(0) + 100, end + 1000)], &[]);
+        let found = route_net(&wiring, "A", (track(0), 5000), Target::Pad(track(0), 8000), TOP).unwrap();
         assert!(found.metal3.is_empty());
 
         let mut wiring = Wiring::default();
-        wiring.add(
-            "B",
-            &[Rect::new(
-                track(0) - 100,
-                end - 5,
-                track(0) + 100,
-                end + 1000,
-            )],
-            &[],
-        );
-        assert!(route_net(
-            &wiring,
-            "A",
-            (track(0), 5000),
-            Target::Pad(track(0), 8000),
-            TOP
-        )
-        .is_none());
+        wiring.add("B", &[Rect::new(track(0) - 100, end - 5, track(0) + 100, end + 1000)], &[]);
+        assert!(route_net(&wiring, "A", (track(0), 5000), Target::Pad(track(0), 8000), TOP).is_none());
     }
 
     #[test]

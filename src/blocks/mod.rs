@@ -32,11 +32,7 @@ pub struct Stage {
 
 impl Stage {
     pub fn new(gate: Gate, label: &str, nets: &[&str]) -> Stage {
-        Stage {
-            gate,
-            label: label.to_string(),
-            nets: nets.iter().map(|n| n.to_string()).collect(),
-        }
+        Stage { gate, label: label.to_string(), nets: nets.iter().map(|n| n.to_string()).collect() }
     }
 }
 
@@ -62,20 +58,14 @@ pub struct GateRow {
 /// Places the stages' gates side by side from `x0` and adds their cells to
 /// `library`.
 pub fn gate_row(library: &mut Library, stages: &[Stage], x0: i32) -> Result<GateRow, String> {
-    let mut row = GateRow {
-        placements: Vec::new(),
-        pins: Vec::new(),
-        end: x0,
-        height: 0,
-    };
+    let mut row = GateRow { placements: Vec::new(), pins: Vec::new(), end: x0, height: 0 };
     for stage in stages {
         let drawn = stage.gate.layout()?;
         let cell = drawn.get(&stage.gate.name())?.clone();
         row.height = cell.boundary.height();
         for ((_, rect), net) in stage.gate.pin_rects()?.into_iter().zip(&stage.nets) {
             let (px, py) = rect.center();
-            row.pins
-                .push(Pin::new(net, row.end + px, py, Layer::Metal1));
+            row.pins.push(Pin::new(net, row.end + px, py, Layer::Metal1));
         }
         row.placements.push((cell.clone(), row.end));
         row.end += cell.boundary.width();
@@ -85,11 +75,7 @@ pub fn gate_row(library: &mut Library, stages: &[Stage], x0: i32) -> Result<Gate
 }
 
 /// The centres and metals of a cell's labels of one text, left first.
-pub fn label_centres(
-    library: &Library,
-    cell: &str,
-    text: &str,
-) -> Result<Vec<(i32, i32, Layer)>, String> {
+pub fn label_centres(library: &Library, cell: &str, text: &str) -> Result<Vec<(i32, i32, Layer)>, String> {
     let mut found: Vec<(i32, i32, Layer)> = library
         .get(cell)?
         .labels

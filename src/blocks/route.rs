@@ -24,12 +24,7 @@ pub struct Pin {
 
 impl Pin {
     pub fn new(net: &str, x: i32, y: i32, layer: Layer) -> Pin {
-        Pin {
-            net: net.to_string(),
-            x,
-            y,
-            layer,
-        }
+        Pin { net: net.to_string(), x, y, layer }
     }
 }
 
@@ -48,20 +43,14 @@ fn grow_to_minimum(length: i32) -> i32 {
 pub fn metal2_vertical(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
     let (low, high) = (y0.min(y1) - END, y0.max(y1) + END);
     let grow = grow_to_minimum(high - low);
-    cell.rect(
-        Layer::Metal2,
-        Rect::new(x - MN_WIDTH / 2, low - grow, x + MN_WIDTH / 2, high + grow),
-    );
+    cell.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, low - grow, x + MN_WIDTH / 2, high + grow));
 }
 
 /// A horizontal Metal3 wire between two via centres.
 pub fn metal3_horizontal(cell: &mut Cell, y: i32, x0: i32, x1: i32) {
     let (low, high) = (x0.min(x1) - END, x0.max(x1) + END);
     let grow = grow_to_minimum(high - low);
-    cell.rect(
-        Layer::Metal3,
-        Rect::new(low - grow, y - MN_WIDTH / 2, high + grow, y + MN_WIDTH / 2),
-    );
+    cell.rect(Layer::Metal3, Rect::new(low - grow, y - MN_WIDTH / 2, high + grow, y + MN_WIDTH / 2));
 }
 
 /// Pins of different nets need a pitch between their verticals. Pins of
@@ -91,21 +80,13 @@ pub fn channel_with(
 ) -> Result<Vec<(String, i32)>, String> {
     for (index, a) in pins.iter().enumerate() {
         if !matches!(a.layer, Layer::Metal1 | Layer::Metal2) {
-            return Err(format!(
-                "pin of {} lies on {}, not Metal1 or Metal2",
-                a.net,
-                a.layer.name()
-            ));
+            return Err(format!("pin of {} lies on {}, not Metal1 or Metal2", a.net, a.layer.name()));
         }
         if let Some(b) = pins[index + 1..].iter().find(|b| too_close(a, b)) {
-            return Err(format!(
-                "pins of {} and {} are closer than {} nm in x",
-                a.net, b.net, PITCH
-            ));
+            return Err(format!("pins of {} and {} are closer than {} nm in x", a.net, b.net, PITCH));
         }
     }
-    let mut tracks: Vec<(String, i32)> =
-        given.iter().map(|(net, y)| (net.to_string(), *y)).collect();
+    let mut tracks: Vec<(String, i32)> = given.iter().map(|(net, y)| (net.to_string(), *y)).collect();
     let mut next = y0;
     for pin in pins {
         if !tracks.iter().any(|(net, _)| *net == pin.net) {
@@ -148,24 +129,9 @@ mod tests {
     fn each_net_gets_one_track_in_order() {
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
         let tracks = channel(&mut cell, &pins(), 1000).unwrap();
-        assert_eq!(
-            tracks,
-            vec![("A".to_string(), 1000), ("B".to_string(), 1480)]
-        );
-        assert_eq!(
-            cell.shapes
-                .iter()
-                .filter(|s| s.layer == Layer::Via1)
-                .count(),
-            2
-        );
-        assert_eq!(
-            cell.shapes
-                .iter()
-                .filter(|s| s.layer == Layer::Via2)
-                .count(),
-            3
-        );
+        assert_eq!(tracks, vec![("A".to_string(), 1000), ("B".to_string(), 1480)]);
+        assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via1).count(), 2);
+        assert_eq!(cell.shapes.iter().filter(|s| s.layer == Layer::Via2).count(), 3);
         assert!(cell.shapes.iter().all(|s| s.rect.on_grid()));
     }
 
@@ -173,16 +139,10 @@ mod tests {
     fn given_tracks_are_kept_and_skipped() {
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
         let tracks = channel_with(&mut cell, &pins(), 1000, &[("B", 1300)]).unwrap();
-        assert_eq!(
-            tracks,
-            vec![("B".to_string(), 1300), ("A".to_string(), 1960)]
-        );
+        assert_eq!(tracks, vec![("B".to_string(), 1300), ("A".to_string(), 1960)]);
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
         let tracks = channel_with(&mut cell, &pins(), 1000, &[("C", 1000)]).unwrap();
-        assert_eq!(
-            tracks,
-            vec![("A".to_string(), 1480), ("B".to_string(), 1960)]
-        );
+        assert_eq!(tracks, vec![("A".to_string(), 1480), ("B".to_string(), 1960)]);
     }
 
     #[test]
@@ -190,21 +150,12 @@ mod tests {
         let mut cell = Cell::new("c", Rect::new(0, 0, 3000, 6000));
         let mut close = pins();
         close[1].x = 475;
-        assert!(channel(&mut cell, &close, 1000)
-            .unwrap_err()
-            .contains("closer"));
+        assert!(channel(&mut cell, &close, 1000).unwrap_err().contains("closer"));
         close[1].x = 480;
         close[2].x = 5;
-        assert!(channel(&mut cell, &close, 1000)
-            .unwrap_err()
-            .contains("closer"));
+        assert!(channel(&mut cell, &close, 1000).unwrap_err().contains("closer"));
         close[2].x = 0;
-        assert!(channel(
-            &mut Cell::new("c", Rect::new(0, 0, 3000, 6000)),
-            &close,
-            1000
-        )
-        .is_ok());
+        assert!(channel(&mut Cell::new("c", Rect::new(0, 0, 3000, 6000)), &close, 1000).is_ok());
         close[1].layer = Layer::Metal3;
         assert!(channel(&mut cell, &close, 1000).is_err());
     }

@@ -9,8 +9,7 @@
 use crate::blocks::route::{self, Pin};
 use crate::blocks::tracking;
 use crate::blocks::{
-    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD,
-    STRAP_VSS, STRAP_WIDTH,
+    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD, STRAP_VSS, STRAP_WIDTH,
 };
 use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
@@ -63,10 +62,7 @@ pub struct Gates {
 /// amplifiers.
 pub fn gates(instance: &Instance) -> Gates {
     let driver = (SAE_NMOS_PER_COLUMN * instance.columns as i64).max(1000);
-    Gates {
-        sae_driver: Gate::inverter(driver, 2 * driver),
-        ..GATES
-    }
+    Gates { sae_driver: Gate::inverter(driver, 2 * driver), ..GATES }
 }
 
 /// NMOS width of the SAE driver for each column. A sense amplifier loads
@@ -115,10 +111,7 @@ impl Variant {
     }
 
     pub fn pins(self) -> Vec<(&'static str, PinKind)> {
-        PINS.iter()
-            .copied()
-            .filter(|(name, _)| self == Variant::Adaptive || *name != "X")
-            .collect()
+        PINS.iter().copied().filter(|(name, _)| self == Variant::Adaptive || *name != "X").collect()
     }
 
     /// The variable group's source: the footer's drain, or VSS.
@@ -148,23 +141,14 @@ pub fn stages(variant: Variant, sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
         stage(gates.sae_driver, "sae1", &["SAEB", "SAE"]),
     ];
     if variant == Variant::Adaptive {
-        order.push(stage(
-            Gate::nswitch(sizes.footer_nm),
-            "footer",
-            &["X", "VSS_VAR"],
-        ));
+        order.push(stage(Gate::nswitch(sizes.footer_nm), "footer", &["X", "VSS_VAR"]));
     }
     order
 }
 
 /// Every subcircuit of the block, the block first, each once. The adaptive
 /// block includes the tracking block's subcircuits too.
-pub fn netlists(
-    variant: Variant,
-    instance: &Instance,
-    sizes: &Sizes,
-    gates: &Gates,
-) -> Result<Vec<Subckt>, String> {
+pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Vec<Subckt>, String> {
     sizes.check()?;
     let column = replica::column_netlist(instance.rows, sizes.fixed_cells, sizes.variable_cells)?;
     let pins: Vec<&str> = variant.pins().iter().map(|(name, _)| *name).collect();
@@ -175,25 +159,12 @@ pub fn netlists(
         nets.extend(["VDD", "VSS"]);
         block.instance(&stage.label, &stage.gate.netlist(), &nets);
     }
-    block.instance(
-        "column",
-        &column,
-        &["RWL", "RBL", variant.variable_source(), "VDD", "VSS"],
-    );
+    block.instance("column", &column, &["RWL", "RBL", variant.variable_source(), "VDD", "VSS"]);
 
-    let mut all = vec![
-        block,
-        column,
-        replica::replica_netlist(),
-        replica::dummy_netlist(),
-    ];
+    let mut all = vec![block, column, replica::replica_netlist(), replica::dummy_netlist()];
     if variant == Variant::Adaptive {
         let parts = tracking::netlists(instance, sizes, &tracking::GATES)?;
-        all[0].instance(
-            "tracking",
-            &parts[0],
-            &["TCLK", "X", "TWL_GD", "TWL_RC", "VDD", "VSS"],
-        );
+        all[0].instance("tracking", &parts[0], &["TCLK", "X", "TWL_GD", "TWL_RC", "VDD", "VSS"]);
         for part in parts {
             if !all.iter().any(|cell| cell.name == part.name) {
                 all.push(part);
@@ -228,12 +199,7 @@ fn label_centre(library: &Library, cell: &str, text: &str) -> Result<(i32, i32, 
 /// top of the channel and, in the adaptive block, the tracking block to
 /// the right. The tracking block's CLK and X tracks continue into the
 /// channel at their own height.
-pub fn layout(
-    variant: Variant,
-    instance: &Instance,
-    sizes: &Sizes,
-    gates: &Gates,
-) -> Result<Library, String> {
+pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Library, String> {
     sizes.check()?;
     let top = variant.name(instance);
     let mut library = Library::default();
@@ -242,16 +208,8 @@ pub fn layout(
     // control row, right of the replica column's place
     let order = stages(variant, sizes, gates);
     let column_x = FIRST_X;
-    let GateRow {
-        mut placements,
-        pins: row_pins,
-        end: row_end,
-        height: row_height,
-    } = gate_row(
-        &mut library,
-        &order,
-        column_x + replica::COLUMN_WIDTH + route::PITCH,
-    )?;
+    let GateRow { mut placements, pins: row_pins, end: row_end, height: row_height } =
+        gate_row(&mut library, &order, column_x + replica::COLUMN_WIDTH + route::PITCH)?;
     pins.extend(row_pins);
     let y0 = row_height + CHANNEL_MARGIN;
 
@@ -304,29 +262,16 @@ pub fn layout(
         let (px, py, layer) = label_centre(&column, &column_name, text)?;
         Ok(Pin::new(net, column_x + px, column_y + py, layer))
     };
-    pins.extend([
-        at("RWL", "RWL")?,
-        at("RBL", "RBL")?,
-        at(variant.variable_source(), "VSS_VAR")?,
-    ]);
+    pins.extend([at("RWL", "RWL")?, at("RBL", "RBL")?, at(variant.variable_source(), "VSS_VAR")?]);
     let supplies = [at("VDD", "VDD")?, at("VSS", "VSS")?];
     // The column draws its own lines at 0.41 um, Metal2 width and space,
     // and the supply stubs end above every track, so that is what they need.
     let line_pitch = crate::rules::MN_WIDTH + 210;
-    if let Some(pin) = supplies.iter().find(|s| {
-        pins.iter()
-            .any(|p| p.net != s.net && (p.x - s.x).abs() < line_pitch)
-    }) {
-        return Err(format!(
-            "{top}: the column's {} line comes too close to a pin",
-            pin.net
-        ));
+    if let Some(pin) = supplies.iter().find(|s| pins.iter().any(|p| p.net != s.net && (p.x - s.x).abs() < line_pitch)) {
+        return Err(format!("{top}: the column's {} line comes too close to a pin", pin.net));
     }
 
-    let width = (column_x + column_cell.boundary.width())
-        .max(row_end)
-        .max(tracking_x + tracking_width)
-        + FIRST_X / 2;
+    let width = (column_x + column_cell.boundary.width()).max(row_end).max(tracking_x + tracking_width) + FIRST_X / 2;
     let height = (column_y + column_cell.boundary.height()).max(tracking_height);
     let mut block = Cell::new(&top, Rect::new(0, 0, width, height));
     for (cell, x) in &placements {
@@ -340,76 +285,36 @@ pub fn layout(
     // signal routing, with the tracking block's tracks joined
     let tracks = route::channel_with(&mut block, &pins, y0, &given)?;
     for (net, y, to_x) in joins.iter().filter(|_| variant == Variant::Adaptive) {
-        let from = pins
-            .iter()
-            .filter(|p| p.net == *net)
-            .map(|p| p.x)
-            .max()
-            .unwrap_or(*to_x);
+        let from = pins.iter().filter(|p| p.net == *net).map(|p| p.x).max().unwrap_or(*to_x);
         route::metal3_horizontal(&mut block, *y, from, *to_x);
     }
     // The tracking branch has no pin in the control row. Its port is a
     // stub on its own track, at the tracking block's clock input in the
     // adaptive block and at the end of the row in the plain one.
-    let (_, tclk_y) = given
-        .iter()
-        .find(|(net, _)| *net == "TCLK")
-        .copied()
-        .unwrap_or(("TCLK", y0));
+    let (_, tclk_y) = given.iter().find(|(net, _)| *net == "TCLK").copied().unwrap_or(("TCLK", y0));
     let tclk_x = match variant {
-        Variant::Adaptive => joins
-            .iter()
-            .find(|(net, _, _)| *net == "TCLK")
-            .map(|(_, _, x)| *x)
-            .unwrap_or(row_end),
+        Variant::Adaptive => joins.iter().find(|(net, _, _)| *net == "TCLK").map(|(_, _, x)| *x).unwrap_or(row_end),
         Variant::Plain => row_end,
     };
     let stub = 3 * route::PITCH;
     route::metal3_horizontal(&mut block, tclk_y, tclk_x - stub, tclk_x);
-    block.label(
-        Layer::Metal3,
-        "TCLK",
-        Rect::centered(tclk_x - stub, tclk_y, 100, 100),
-    );
+    block.label(Layer::Metal3, "TCLK", Rect::centered(tclk_x - stub, tclk_y, 100, 100));
 
     for (net, _) in &PINS {
         if matches!(*net, "VDD" | "VSS" | "TCLK") || (variant == Variant::Plain && *net == "X") {
             continue;
         }
-        let (_, y) = tracks
-            .iter()
-            .find(|(n, _)| n == net)
-            .ok_or_else(|| format!("{top}: port {net} has no track"))?;
-        let x = pins
-            .iter()
-            .filter(|p| p.net == *net)
-            .map(|p| p.x)
-            .min()
-            .unwrap_or(0);
+        let (_, y) = tracks.iter().find(|(n, _)| n == net).ok_or_else(|| format!("{top}: port {net} has no track"))?;
+        let x = pins.iter().filter(|p| p.net == *net).map(|p| p.x).min().unwrap_or(0);
         block.label(Layer::Metal3, net, Rect::centered(x, *y, 100, 100));
     }
 
     // supplies: the control rails reach the straps on the left and, in the
     // adaptive block, run on into the tracking block's rails
     let rail = gate_layout::RAIL_WIDTH;
-    let rail_end = if variant == Variant::Adaptive {
-        tracking_x + FIRST_X
-    } else {
-        row_end
-    };
-    block.rect(
-        Layer::Metal1,
-        Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, rail_end, rail),
-    );
-    block.rect(
-        Layer::Metal1,
-        Rect::new(
-            STRAP_VDD - STRAP_WIDTH / 2,
-            row_height - rail,
-            rail_end,
-            row_height,
-        ),
-    );
+    let rail_end = if variant == Variant::Adaptive { tracking_x + FIRST_X } else { row_end };
+    block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, rail_end, rail));
+    block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_height - rail, rail_end, row_height));
     route::via(&mut block, Layer::Via1, STRAP_VSS, rail / 2);
     route::via(&mut block, Layer::Via1, STRAP_VDD, row_height - rail / 2);
 
@@ -417,11 +322,7 @@ pub fn layout(
     let [vdd, vss] = supplies;
     let strap_y = [
         (vdd, STRAP_VDD, tracks_top + CHANNEL_MARGIN / 2),
-        (
-            vss,
-            STRAP_VSS,
-            tracks_top + CHANNEL_MARGIN / 2 + route::PITCH,
-        ),
+        (vss, STRAP_VSS, tracks_top + CHANNEL_MARGIN / 2 + route::PITCH),
     ];
     for (pin, strap_x, y) in strap_y {
         route::metal2_vertical(&mut block, pin.x, pin.y, y);
@@ -430,34 +331,13 @@ pub fn layout(
         route::via(&mut block, Layer::Via2, strap_x, y);
     }
     let strap_top = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH + 145;
+    block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, strap_top));
     block.rect(
         Layer::Metal2,
-        Rect::new(
-            STRAP_VSS - STRAP_WIDTH / 2,
-            0,
-            STRAP_VSS + STRAP_WIDTH / 2,
-            strap_top,
-        ),
+        Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_height - rail, STRAP_VDD + STRAP_WIDTH / 2, strap_top),
     );
-    block.rect(
-        Layer::Metal2,
-        Rect::new(
-            STRAP_VDD - STRAP_WIDTH / 2,
-            row_height - rail,
-            STRAP_VDD + STRAP_WIDTH / 2,
-            strap_top,
-        ),
-    );
-    block.label(
-        Layer::Metal2,
-        "VSS",
-        Rect::centered(STRAP_VSS, row_height / 2, 100, 100),
-    );
-    block.label(
-        Layer::Metal2,
-        "VDD",
-        Rect::centered(STRAP_VDD, row_height + CHANNEL_MARGIN, 100, 100),
-    );
+    block.label(Layer::Metal2, "VSS", Rect::centered(STRAP_VSS, row_height / 2, 100, 100));
+    block.label(Layer::Metal2, "VDD", Rect::centered(STRAP_VDD, row_height + CHANNEL_MARGIN, 100, 100));
 
     library.add(block);
     library.check(&top)?;

@@ -8,8 +8,7 @@
 
 use crate::blocks::route::{self, Pin};
 use crate::blocks::{
-    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD,
-    STRAP_VSS, STRAP_WIDTH,
+    distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD, STRAP_VSS, STRAP_WIDTH,
 };
 use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
@@ -74,11 +73,7 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
         .into_iter()
         .enumerate()
         .map(|(index, gate)| {
-            let net = if index + 1 == last {
-                "TWL_GD".to_string()
-            } else {
-                format!("GD{}", index + 1)
-            };
+            let net = if index + 1 == last { "TWL_GD".to_string() } else { format!("GD{}", index + 1) };
             (gate, net)
         })
         .collect()
@@ -88,10 +83,8 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
 /// The netlist and the layout both come from this list.
 pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
     let stage = Stage::new;
-    let mut order = vec![
-        stage(gates.driver_in, "drv0", &["TCLK", "TWLB"]),
-        stage(gates.driver_out, "drv1", &["TWLB", "TWL"]),
-    ];
+    let mut order =
+        vec![stage(gates.driver_in, "drv0", &["TCLK", "TWLB"]), stage(gates.driver_out, "drv1", &["TWLB", "TWL"])];
     let mut input = "TCLK".to_string();
     for (index, (gate, output)) in chain(sizes, gates).into_iter().enumerate() {
         order.push(stage(gate, &format!("gd{index}"), &[&input, &output]));
@@ -122,12 +115,8 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
 
     // gate row
     let order = stages(sizes, gates);
-    let GateRow {
-        placements,
-        pins: row_pins,
-        end: row_end,
-        height: gate_height,
-    } = gate_row(&mut library, &order, FIRST_X)?;
+    let GateRow { placements, pins: row_pins, end: row_end, height: gate_height } =
+        gate_row(&mut library, &order, FIRST_X)?;
     pins.extend(row_pins);
 
     // upper cells, moved right until no pin comes too close to another net's
@@ -142,10 +131,7 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let far = twl[twl.len() - 1];
     let line_in = label_centres(&line, &line_name, "IN")?[0];
     let line_out = label_centres(&line, &line_name, "OUT")?[0];
-    let mut nets: Vec<&str> = order
-        .iter()
-        .flat_map(|stage| stage.nets.iter().map(String::as_str))
-        .collect();
+    let mut nets: Vec<&str> = order.iter().flat_map(|stage| stage.nets.iter().map(String::as_str)).collect();
     nets.push("TWL_FAR");
     nets.sort();
     nets.dedup();
@@ -156,25 +142,16 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
         let upper = vec![
             Pin::new("TWL", row_x + near.0, upper_y + near.1, near.2),
             Pin::new("TWL_FAR", row_x + far.0, upper_y + far.1, far.2),
-            Pin::new(
-                "TWL_FAR",
-                line_x + line_in.0,
-                upper_y + line_in.1,
-                line_in.2,
-            ),
+            Pin::new("TWL_FAR", line_x + line_in.0, upper_y + line_in.1, line_in.2),
             Pin::new("RCE", line_x + line_out.0, upper_y + line_out.1, line_out.2),
         ];
-        let clash = upper
-            .iter()
-            .any(|u| pins.iter().any(|p| route::too_close(p, u)));
+        let clash = upper.iter().any(|u| pins.iter().any(|p| route::too_close(p, u)));
         if !clash {
             break upper;
         }
         row_x += crate::layout::GRID_NM * 48;
         if row_x > row_end + 100_000 {
-            return Err(format!(
-                "{top}: no place for the tracking row clears the gate pins"
-            ));
+            return Err(format!("{top}: no place for the tracking row clears the gate pins"));
         }
     };
     let line_x = row_x + row_cell.boundary.width() + LINE_GAP;
@@ -197,12 +174,7 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let mut labelled = 0;
     for (net, y) in &tracks {
         if ["TCLK", "X", "TWL_GD", "TWL_RC"].contains(&net.as_str()) {
-            let x = pins
-                .iter()
-                .filter(|p| p.net == *net)
-                .map(|p| p.x)
-                .min()
-                .unwrap_or(0);
+            let x = pins.iter().filter(|p| p.net == *net).map(|p| p.x).min().unwrap_or(0);
             block.label(Layer::Metal3, net, Rect::centered(x, *y, 100, 100));
             labelled += 1;
         }
@@ -213,32 +185,12 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
 
     // supplies: Metal1 rails reach two Metal2 straps on the left
     let rail = gate_layout::RAIL_WIDTH;
-    block.rect(
-        Layer::Metal1,
-        Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, FIRST_X, rail),
-    );
-    block.rect(
-        Layer::Metal1,
-        Rect::new(
-            STRAP_VDD - STRAP_WIDTH / 2,
-            gate_height - rail,
-            FIRST_X,
-            gate_height,
-        ),
-    );
-    block.rect(
-        Layer::Metal1,
-        Rect::new(STRAP_VSS - STRAP_WIDTH / 2, upper_y, row_x, upper_y + 280),
-    );
+    block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, FIRST_X, rail));
+    block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, FIRST_X, gate_height));
+    block.rect(Layer::Metal1, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, upper_y, row_x, upper_y + 280));
     let row_vdd = upper_y + row_cell.boundary.height();
-    block.rect(
-        Layer::Metal1,
-        Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_vdd - 160, row_x, row_vdd),
-    );
-    block.rect(
-        Layer::Metal1,
-        Rect::centered(STRAP_VDD, row_vdd - 145, STRAP_WIDTH, 290),
-    );
+    block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_vdd - 160, row_x, row_vdd));
+    block.rect(Layer::Metal1, Rect::centered(STRAP_VDD, row_vdd - 145, STRAP_WIDTH, 290));
     for (x, y) in [
         (STRAP_VSS, rail / 2),
         (STRAP_VSS, upper_y + 140),
@@ -247,44 +199,18 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     ] {
         route::via(&mut block, Layer::Via1, x, y);
     }
+    block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, upper_y + 280));
     block.rect(
         Layer::Metal2,
-        Rect::new(
-            STRAP_VSS - STRAP_WIDTH / 2,
-            0,
-            STRAP_VSS + STRAP_WIDTH / 2,
-            upper_y + 280,
-        ),
+        Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, STRAP_VDD + STRAP_WIDTH / 2, row_vdd),
     );
-    block.rect(
-        Layer::Metal2,
-        Rect::new(
-            STRAP_VDD - STRAP_WIDTH / 2,
-            gate_height - rail,
-            STRAP_VDD + STRAP_WIDTH / 2,
-            row_vdd,
-        ),
-    );
-    block.label(
-        Layer::Metal2,
-        "VSS",
-        Rect::centered(STRAP_VSS, upper_y / 2, 100, 100),
-    );
-    block.label(
-        Layer::Metal2,
-        "VDD",
-        Rect::centered(STRAP_VDD, upper_y / 2, 100, 100),
-    );
+    block.label(Layer::Metal2, "VSS", Rect::centered(STRAP_VSS, upper_y / 2, 100, 100));
+    block.label(Layer::Metal2, "VDD", Rect::centered(STRAP_VDD, upper_y / 2, 100, 100));
 
     // the RC line's ground joins the row's ground rail
     block.rect(
         Layer::Metal1,
-        Rect::new(
-            row_x + row_cell.boundary.width() - 400,
-            upper_y + 50,
-            line_x + 300,
-            upper_y + 280,
-        ),
+        Rect::new(row_x + row_cell.boundary.width() - 400, upper_y + 50, line_x + 300, upper_y + 280),
     );
 
     library.add(block);
@@ -307,13 +233,7 @@ pub fn netlists(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Vec
     block.instance("line", &line, &["TWL", "RCE", "VSS"]);
 
     let used = used_gates(sizes, gates);
-    let mut all = vec![
-        block,
-        row,
-        tracking_row::load_netlist(),
-        crate::bitcell::bitcell_netlist(),
-        line,
-    ];
+    let mut all = vec![block, row, tracking_row::load_netlist(), crate::bitcell::bitcell_netlist(), line];
     all.extend(used.iter().map(Gate::netlist));
     for gate in &used {
         gate.check()?;

@@ -19,26 +19,11 @@ pub const VSS_X: i32 = 610;
 // Substrate tie level with the bitcell's N strip, n-well tie under the VDD
 // rail. The n-well tie keeps 0.24 um inside the well's left edge (NW.e)
 // and meets the Activ area rule (Act.d).
-const P_TIE: Rect = Rect {
-    x0: VSS_X - 150,
-    y0: 480,
-    x1: VSS_X + 150,
-    y1: 930,
-};
-const N_TIE: Rect = Rect {
-    x0: 240,
-    y0: CELL_HEIGHT - 200,
-    x1: 560,
-    y1: CELL_HEIGHT + 200,
-};
+const P_TIE: Rect = Rect { x0: VSS_X - 150, y0: 480, x1: VSS_X + 150, y1: 930 };
+const N_TIE: Rect = Rect { x0: 240, y0: CELL_HEIGHT - 200, x1: 560, y1: CELL_HEIGHT + 200 };
 
 fn flip(rect: Rect) -> Rect {
-    Rect::new(
-        rect.x0,
-        PAIR_HEIGHT - rect.y1,
-        rect.x1,
-        PAIR_HEIGHT - rect.y0,
-    )
+    Rect::new(rect.x0, PAIR_HEIGHT - rect.y1, rect.x1, PAIR_HEIGHT - rect.y0)
 }
 
 pub fn tap_layout() -> Cell {
@@ -54,10 +39,7 @@ pub fn tap_layout() -> Cell {
     let (x, y) = P_TIE.center();
     for (layer, rect) in [
         (Layer::Activ, P_TIE),
-        (
-            Layer::PSd,
-            Rect::new(P_TIE.x0 - 40, P_TIE.y0 - 110, P_TIE.x1 + 40, P_TIE.y1 + 110),
-        ),
+        (Layer::PSd, Rect::new(P_TIE.x0 - 40, P_TIE.y0 - 110, P_TIE.x1 + 40, P_TIE.y1 + 110)),
         (Layer::Cont, Rect::centered(x, y, CONT, CONT)),
         (Layer::Metal1, Rect::centered(x, y, 300, 330)),
         (Layer::Via1, Rect::centered(x, y, VIA, VIA)),
@@ -67,24 +49,15 @@ pub fn tap_layout() -> Cell {
     }
 
     // n-well tie under the shared VDD rail, onto the VDD line
-    tap.rect(
-        Layer::NWell,
-        Rect::new(0, WELL_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - WELL_BOTTOM),
-    );
+    tap.rect(Layer::NWell, Rect::new(0, WELL_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - WELL_BOTTOM));
     tap.rect(Layer::Activ, N_TIE);
     let (x, y) = N_TIE.center();
     tap.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
-    tap.rect(
-        Layer::Metal1,
-        Rect::new(0, VDD_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - VDD_BOTTOM),
-    );
+    tap.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - VDD_BOTTOM));
     tap.rect(Layer::Via1, Rect::centered(VDD_X, CELL_HEIGHT, VIA, VIA));
 
     for x in [VDD_X, VSS_X] {
-        tap.rect(
-            Layer::Metal2,
-            Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, PAIR_HEIGHT),
-        );
+        tap.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, PAIR_HEIGHT));
     }
     tap
 }

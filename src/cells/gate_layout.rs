@@ -7,8 +7,8 @@ use crate::cells::gates::{Gate, GateKind};
 use crate::layers::Layer;
 use crate::layout::{Cell, Rect};
 use crate::rules::{
-    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, POLY, POLY_PAD,
-    POLY_TO_ACTIV, VIA, VIA_END,
+    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA,
+    VIA_END,
 };
 
 pub const ROW_HEIGHT: i32 = 5280;
@@ -160,11 +160,7 @@ pub(crate) fn split(total: i64, count: usize) -> Option<Vec<i32>> {
     if (base * 5) < SMALLEST as usize {
         return None;
     }
-    Some(
-        (0..count)
-            .map(|i| ((base + usize::from(i < extra)) * 5) as i32)
-            .collect(),
-    )
+    Some((0..count).map(|i| ((base + usize::from(i < extra)) * 5) as i32).collect())
 }
 
 pub(crate) fn channel(kind: GateKind, fingers: usize) -> i32 {
@@ -183,11 +179,7 @@ pub(crate) fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Opti
         GateKind::NSwitch => (split(gate.n_nm, fingers)?, Vec::new()),
         _ => (split(gate.n_nm, fingers)?, split(gate.p_nm, fingers)?),
     };
-    let pass = if pass_fingers > 0 {
-        split(gate.pass_nm, pass_fingers)?
-    } else {
-        Vec::new()
-    };
+    let pass = if pass_fingers > 0 { split(gate.pass_nm, pass_fingers)? } else { Vec::new() };
     let series: &[i32] = match gate.kind {
         GateKind::Nand2 => &n,
         GateKind::Nor2 => &p,
@@ -210,19 +202,8 @@ pub(crate) fn try_plan(gate: &Gate, fingers: usize, pass_fingers: usize) -> Opti
     }
     let n_top = (WELL_EDGE - gap / 2).clamp(low, high);
     let narrow = n.iter().chain(&p).chain(&pass).any(|w| *w < NARROW);
-    let half = if narrow {
-        HALF_PITCH_PADDED
-    } else {
-        HALF_PITCH
-    };
-    Some(Plan {
-        n,
-        p,
-        pass,
-        n_top,
-        p_bottom: n_top + gap,
-        half,
-    })
+    let half = if narrow { HALF_PITCH_PADDED } else { HALF_PITCH };
+    Some(Plan { n, p, pass, n_top, p_bottom: n_top + gap, half })
 }
 
 pub(crate) fn plan(gate: &Gate) -> Result<Plan, String> {
@@ -242,11 +223,7 @@ pub(crate) fn plan(gate: &Gate) -> Result<Plan, String> {
     let together = |fingers| um(P_HIGHEST - N_LOWEST - channel(gate.kind, fingers));
     let pair = match gate.kind {
         GateKind::Nand2 | GateKind::Nor2 => {
-            format!(
-                "{} um, or {} um once the series stack is folded",
-                together(1),
-                together(2)
-            )
+            format!("{} um, or {} um once the series stack is folded", together(1), together(2))
         }
         GateKind::Inverter | GateKind::ThresholdDrop | GateKind::PSwitch | GateKind::NSwitch => {
             format!("{} um", together(1))
@@ -276,10 +253,7 @@ pub(crate) fn contact(cell: &mut Cell, x: i32, y: i32) {
 }
 
 pub(crate) fn poly_line(cell: &mut Cell, x: i32, y0: i32, y1: i32) {
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(x - POLY / 2, y0, x + POLY / 2, y1),
-    );
+    cell.rect(Layer::GatPoly, Rect::new(x - POLY / 2, y0, x + POLY / 2, y1));
 }
 
 pub(crate) fn poly_contact(cell: &mut Cell, x: i32, y: i32) {
@@ -293,12 +267,7 @@ pub(crate) fn gate_bar(cell: &mut Cell, frame: &Frame, fingers: i32, row: i32) {
     let half_pad = POLY_PAD / 2;
     cell.rect(
         Layer::GatPoly,
-        Rect::new(
-            frame.col(0) - half_pad,
-            row - half_pad,
-            frame.poly(fingers - 1) + POLY / 2,
-            row + half_pad,
-        ),
+        Rect::new(frame.col(0) - half_pad, row - half_pad, frame.poly(fingers - 1) + POLY / 2, row + half_pad),
     );
     contact(cell, frame.col(0), row);
 }
@@ -309,23 +278,11 @@ pub(crate) fn output_straps(cell: &mut Cell, frame: &Frame, plan: &Plan, row: i3
     let outputs: Vec<i32> = (1..=fingers).step_by(2).collect();
     for i in &outputs {
         let x = frame.col(*i);
-        metal(
-            cell,
-            x - STRIP / 2,
-            plan.n_top - M1_END,
-            x + STRIP / 2,
-            plan.p_bottom + M1_END,
-        );
+        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, plan.p_bottom + M1_END);
     }
     if let (Some(first), Some(last)) = (outputs.first(), outputs.last()) {
         if first != last {
-            metal(
-                cell,
-                frame.col(*first) - STRIP / 2,
-                row - STRIP / 2,
-                frame.col(*last) + STRIP / 2,
-                row + STRIP / 2,
-            );
+            metal(cell, frame.col(*first) - STRIP / 2, row - STRIP / 2, frame.col(*last) + STRIP / 2, row + STRIP / 2);
         }
     }
 }
@@ -351,30 +308,19 @@ pub(crate) fn pack(low: i32, high: i32) -> Vec<i32> {
     out
 }
 
-pub(crate) fn island(
-    cell: &mut Cell,
-    frame: &Frame,
-    region: &Region,
-    island: &Island,
-) -> Result<(), String> {
+pub(crate) fn island(cell: &mut Cell, frame: &Frame, region: &Region, island: &Island) -> Result<(), String> {
     let front = region.front;
     let count = island.widths.len() as i32;
     let narrowest = island.widths.iter().copied().min().unwrap_or(NARROW);
     let band_back = front - narrowest;
-    let back_bar = (
-        band_back + ACTIV_OVER_CONT,
-        band_back + ACTIV_OVER_CONT + CONT,
-    );
+    let back_bar = (band_back + ACTIV_OVER_CONT, band_back + ACTIV_OVER_CONT + CONT);
     let front_bar = (front - ACTIV_OVER_CONT - CONT, front - ACTIV_OVER_CONT);
 
     for (offset, width) in island.widths.iter().enumerate() {
         let index = island.first + offset as i32;
         let x = frame.poly(index);
         let reach = POLY / 2 + SOURCE_DRAIN;
-        cell.rect(
-            Layer::Activ,
-            region.rect(x - reach, front - width, x + reach, front),
-        );
+        cell.rect(Layer::Activ, region.rect(x - reach, front - width, x + reach, front));
     }
 
     for offset in 0..=count {
@@ -384,28 +330,13 @@ pub(crate) fn island(
         if role == Role::Bare {
             continue;
         }
-        let left = if offset > 0 {
-            island.widths[offset as usize - 1]
-        } else {
-            0
-        };
+        let left = if offset > 0 { island.widths[offset as usize - 1] } else { 0 };
         let right = island.widths.get(offset as usize).copied().unwrap_or(0);
         // Pads reach no further than the shorter neighbour, so that they
         // never stand beside a gate's end cap, unless contacts need more.
-        let shorter = if left == 0 || right == 0 {
-            left.max(right)
-        } else {
-            left.min(right)
-        };
-        let height = if shorter < NARROW {
-            NARROW.max(left).max(right)
-        } else {
-            shorter
-        };
-        cell.rect(
-            Layer::Activ,
-            region.rect(x - CONT_PAD, front - height, x + CONT_PAD, front),
-        );
+        let shorter = if left == 0 || right == 0 { left.max(right) } else { left.min(right) };
+        let height = if shorter < NARROW { NARROW.max(left).max(right) } else { shorter };
+        cell.rect(Layer::Activ, region.rect(x - CONT_PAD, front - height, x + CONT_PAD, front));
 
         let (mut low, mut high) = (front - height + ACTIV_OVER_CONT, front - ACTIV_OVER_CONT);
         let mut reach = Vec::new();
@@ -417,25 +348,15 @@ pub(crate) fn island(
                 }
             }
             if *a == index || *b == index {
-                reach.push(if *band == Band::Back {
-                    back_bar
-                } else {
-                    front_bar
-                });
+                reach.push(if *band == Band::Back { back_bar } else { front_bar });
             }
         }
         let contacts = pack(low, high);
         if contacts.is_empty() {
-            return Err(format!(
-                "a finger of {} um leaves no room for a contact",
-                um(narrowest)
-            ));
+            return Err(format!("a finger of {} um leaves no room for a contact", um(narrowest)));
         }
         for bottom in &contacts {
-            cell.rect(
-                Layer::Cont,
-                region.rect(x - CONT / 2, *bottom, x + CONT / 2, bottom + CONT),
-            );
+            cell.rect(Layer::Cont, region.rect(x - CONT / 2, *bottom, x + CONT / 2, bottom + CONT));
         }
         let mut strip_low = contacts.last().copied().unwrap_or(low) - M1_END;
         let mut strip_high = contacts[0] + CONT + M1_END;
@@ -446,27 +367,12 @@ pub(crate) fn island(
         if role == Role::Rail {
             strip_low = 0;
         }
-        cell.rect(
-            Layer::Metal1,
-            region.rect(x - STRIP / 2, strip_low, x + STRIP / 2, strip_high),
-        );
+        cell.rect(Layer::Metal1, region.rect(x - STRIP / 2, strip_low, x + STRIP / 2, strip_high));
     }
 
     for (a, b, band) in &island.links {
-        let (low, high) = if *band == Band::Back {
-            back_bar
-        } else {
-            front_bar
-        };
-        cell.rect(
-            Layer::Metal1,
-            region.rect(
-                frame.col(*a) - STRIP / 2,
-                low,
-                frame.col(*b) + STRIP / 2,
-                high,
-            ),
-        );
+        let (low, high) = if *band == Band::Back { back_bar } else { front_bar };
+        cell.rect(Layer::Metal1, region.rect(frame.col(*a) - STRIP / 2, low, frame.col(*b) + STRIP / 2, high));
     }
     Ok(())
 }
@@ -493,15 +399,7 @@ pub(crate) fn rails_and_wells(cell: &mut Cell, width: i32) {
 /// and the PMOS pSD from `psd_bottom` up.
 pub(crate) fn frame(cell: &mut Cell, width: i32, height: i32, well_edge: i32, psd_bottom: i32) {
     let (bottom, top) = SUBSTRATE_TIE;
-    cell.rect(
-        Layer::Activ,
-        Rect::new(
-            SUBSTRATE_TIE_INSET,
-            bottom,
-            width - SUBSTRATE_TIE_INSET,
-            top,
-        ),
-    );
+    cell.rect(Layer::Activ, Rect::new(SUBSTRATE_TIE_INSET, bottom, width - SUBSTRATE_TIE_INSET, top));
     cell.rect(Layer::PSd, Rect::new(0, 0, width, SUBSTRATE_PSD_TOP));
     let inner = SUBSTRATE_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
     for x in spread(inner, width - inner) {
@@ -510,19 +408,13 @@ pub(crate) fn frame(cell: &mut Cell, width: i32, height: i32, well_edge: i32, ps
 
     let lift = height - ROW_HEIGHT;
     let (bottom, top) = (WELL_TIE.0 + lift, WELL_TIE.1 + lift);
-    cell.rect(
-        Layer::Activ,
-        Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top),
-    );
+    cell.rect(Layer::Activ, Rect::new(WELL_TIE_INSET, bottom, width - WELL_TIE_INSET, top));
     let inner = WELL_TIE_INSET + ACTIV_OVER_CONT + CONT / 2;
     for x in spread(inner, width - inner) {
         contact(cell, x, (bottom + top) / 2);
     }
     cell.rect(Layer::NWell, Rect::new(0, well_edge, width, height));
-    cell.rect(
-        Layer::PSd,
-        Rect::new(0, psd_bottom, width, PMOS_PSD_TOP + lift),
-    );
+    cell.rect(Layer::PSd, Rect::new(0, psd_bottom, width, PMOS_PSD_TOP + lift));
 
     let vss = Rect::new(0, 0, width, RAIL_WIDTH);
     let vdd = Rect::new(0, height - RAIL_WIDTH, width, height);
@@ -541,23 +433,15 @@ pub(crate) fn outline(left: i32, right: i32) -> (i32, i32) {
 }
 
 pub(crate) fn alternating(count: usize) -> Vec<Role> {
-    (0..=count)
-        .map(|i| if i % 2 == 0 { Role::Rail } else { Role::Net })
-        .collect()
+    (0..=count).map(|i| if i % 2 == 0 { Role::Rail } else { Role::Net }).collect()
 }
 
 /// The gate's cell. Widths that do not fold into the row give an error.
 pub fn draw(gate: &Gate) -> Result<Cell, String> {
     gate.check()?;
     let plan = plan(gate)?;
-    let n = Region {
-        side: Side::N,
-        front: plan.n_top,
-    };
-    let p = Region {
-        side: Side::P,
-        front: ROW_HEIGHT - plan.p_bottom,
-    };
+    let n = Region { side: Side::N, front: plan.n_top };
+    let p = Region { side: Side::P, front: ROW_HEIGHT - plan.p_bottom };
     let fingers = plan.n.len().max(plan.p.len()) as i32;
     let pitch = 2 * plan.half;
 
@@ -565,10 +449,7 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
         GateKind::Inverter => (P_MARGIN, fingers * pitch + P_MARGIN),
         GateKind::ThresholdDrop => {
             let pass = plan.pass.len() as i32;
-            (
-                P_MARGIN.max((pass + 1) * pitch + N_MARGIN),
-                fingers * pitch + P_MARGIN,
-            )
+            (P_MARGIN.max((pass + 1) * pitch + N_MARGIN), fingers * pitch + P_MARGIN)
         }
         GateKind::Nand2 | GateKind::Nor2 => (P_MARGIN, (2 * fingers + 1) * pitch + PIN_MARGIN),
         GateKind::PSwitch => (P_MARGIN, fingers * pitch + P_MARGIN),
@@ -578,10 +459,7 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
         }
     };
     let (width, x0) = outline(left, right);
-    let frame = Frame {
-        x0,
-        half: plan.half,
-    };
+    let frame = Frame { x0, half: plan.half };
     let mut cell = Cell::new(&gate.name(), Rect::new(0, 0, width, ROW_HEIGHT));
     rails_and_wells(&mut cell, width);
 
@@ -597,45 +475,14 @@ pub fn draw(gate: &Gate) -> Result<Cell, String> {
     Ok(cell)
 }
 
-pub(crate) fn inverter(
-    cell: &mut Cell,
-    frame: &Frame,
-    plan: &Plan,
-    n: &Region,
-    p: &Region,
-) -> Result<(), String> {
+pub(crate) fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
     let roles = alternating(plan.n.len());
-    island(
-        cell,
-        frame,
-        n,
-        &Island {
-            first: 0,
-            widths: &plan.n,
-            roles: roles.clone(),
-            links: Vec::new(),
-        },
-    )?;
-    island(
-        cell,
-        frame,
-        p,
-        &Island {
-            first: 0,
-            widths: &plan.p,
-            roles,
-            links: Vec::new(),
-        },
-    )?;
+    island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: roles.clone(), links: Vec::new() })?;
+    island(cell, frame, p, &Island { first: 0, widths: &plan.p, roles, links: Vec::new() })?;
     for j in 0..fingers {
         let (wn, wp) = (plan.n[j as usize], plan.p[j as usize]);
-        poly_line(
-            cell,
-            frame.poly(j),
-            plan.n_top - wn - ENDCAP,
-            plan.p_bottom + wp + ENDCAP,
-        );
+        poly_line(cell, frame.poly(j), plan.n_top - wn - ENDCAP, plan.p_bottom + wp + ENDCAP);
     }
 
     // input bar across the channel, contacted beside the first finger
@@ -659,50 +506,17 @@ pub(crate) fn threshold_drop(
     let fingers = plan.n.len() as i32;
     let pass = plan.pass.len() as i32;
     let roles = alternating(plan.n.len());
-    island(
-        cell,
-        frame,
-        n,
-        &Island {
-            first: 0,
-            widths: &plan.n,
-            roles: roles.clone(),
-            links: Vec::new(),
-        },
-    )?;
-    island(
-        cell,
-        frame,
-        p,
-        &Island {
-            first: 0,
-            widths: &plan.p,
-            roles,
-            links: Vec::new(),
-        },
-    )?;
+    island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: roles.clone(), links: Vec::new() })?;
+    island(cell, frame, p, &Island { first: 0, widths: &plan.p, roles, links: Vec::new() })?;
 
     // Pass device left of the pull-down, NG on its last column. Its NG
     // columns are joined over the fingers and its A columns in the channel.
     let first = -(pass + 1);
     let node_columns: Vec<i32> = (first..=-1).filter(|i| (-1 - i) % 2 == 0).collect();
     let input_columns: Vec<i32> = (first..=-1).filter(|i| (-1 - i) % 2 == 1).collect();
-    let links = node_columns
-        .windows(2)
-        .map(|pair| (pair[0], pair[1], Band::Back))
-        .collect();
+    let links = node_columns.windows(2).map(|pair| (pair[0], pair[1], Band::Back)).collect();
     let pass_roles = vec![Role::Net; plan.pass.len() + 1];
-    island(
-        cell,
-        frame,
-        n,
-        &Island {
-            first,
-            widths: &plan.pass,
-            roles: pass_roles,
-            links,
-        },
-    )?;
+    island(cell, frame, n, &Island { first, widths: &plan.pass, roles: pass_roles, links })?;
 
     let node_row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
     let input_row = node_row + PIN_ROW + ROW_SPACE;
@@ -710,89 +524,39 @@ pub(crate) fn threshold_drop(
 
     // pull-down gates: poly bar in the lower row, tied to the pass device
     for j in 0..fingers {
-        poly_line(
-            cell,
-            frame.poly(j),
-            plan.n_top - plan.n[j as usize] - ENDCAP,
-            node_row + half_pad,
-        );
+        poly_line(cell, frame.poly(j), plan.n_top - plan.n[j as usize] - ENDCAP, node_row + half_pad);
     }
     gate_bar(cell, frame, fingers, node_row);
     let node = frame.col(-1);
-    metal(
-        cell,
-        node - STRIP / 2,
-        plan.n_top - M1_END,
-        node + STRIP / 2,
-        node_row + STRIP / 2,
-    );
-    metal(
-        cell,
-        node - STRIP / 2,
-        node_row - STRIP / 2,
-        frame.col(0) + STRIP / 2 + M1_END,
-        node_row + STRIP / 2,
-    );
+    metal(cell, node - STRIP / 2, plan.n_top - M1_END, node + STRIP / 2, node_row + STRIP / 2);
+    metal(cell, node - STRIP / 2, node_row - STRIP / 2, frame.col(0) + STRIP / 2 + M1_END, node_row + STRIP / 2);
 
     // pull-up gates: poly bar in the upper row, wired to the pass device
     for j in 0..fingers {
-        poly_line(
-            cell,
-            frame.poly(j),
-            input_row - half_pad,
-            plan.p_bottom + plan.p[j as usize] + ENDCAP,
-        );
+        poly_line(cell, frame.poly(j), input_row - half_pad, plan.p_bottom + plan.p[j as usize] + ENDCAP);
     }
     gate_bar(cell, frame, fingers, input_row);
     for i in &input_columns {
         let x = frame.col(*i);
-        metal(
-            cell,
-            x - STRIP / 2,
-            plan.n_top - M1_END,
-            x + STRIP / 2,
-            input_row + STRIP / 2,
-        );
+        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, input_row + STRIP / 2);
     }
     let leftmost = frame.col(input_columns[0]);
-    metal(
-        cell,
-        leftmost - STRIP / 2,
-        input_row - STRIP / 2,
-        frame.col(0),
-        input_row + STRIP / 2,
-    );
+    metal(cell, leftmost - STRIP / 2, input_row - STRIP / 2, frame.col(0), input_row + STRIP / 2);
     pin(cell, "A", frame.col(0), input_row);
 
     // pass gates: up past the channel to a contact wired to the VDD rail
     let gate_row = (plan.p_bottom + 2 * half_pad).min(WELL_TIE.0 - POLY_TO_ACTIV - half_pad);
     for j in first..-1 {
         let w = plan.pass[(j - first) as usize];
-        poly_line(
-            cell,
-            frame.poly(j),
-            plan.n_top - w - ENDCAP,
-            gate_row + half_pad,
-        );
+        poly_line(cell, frame.poly(j), plan.n_top - w - ENDCAP, gate_row + half_pad);
     }
     let tie = frame.poly(-2);
     cell.rect(
         Layer::GatPoly,
-        Rect::new(
-            frame.poly(first) - POLY / 2,
-            gate_row - half_pad,
-            tie + POLY / 2,
-            gate_row + half_pad,
-        ),
+        Rect::new(frame.poly(first) - POLY / 2, gate_row - half_pad, tie + POLY / 2, gate_row + half_pad),
     );
     poly_contact(cell, tie, gate_row);
-    metal(
-        cell,
-        tie - STRIP / 2,
-        gate_row - CONT / 2 - M1_END,
-        tie + STRIP / 2,
-        ROW_HEIGHT - RAIL_WIDTH / 2,
-    );
+    metal(cell, tie - STRIP / 2, gate_row - CONT / 2 - M1_END, tie + STRIP / 2, ROW_HEIGHT - RAIL_WIDTH / 2);
 
     // output straps
     output_straps(cell, frame, plan, input_row);
@@ -825,20 +589,8 @@ pub(crate) fn two_input(
             _ => Role::Bare,
         })
         .collect();
-    let links: Vec<(i32, i32, Band)> = (1..last - 2)
-        .step_by(2)
-        .map(|i| {
-            (
-                i,
-                i + 2,
-                if (i + 1) % 4 == 2 {
-                    Band::Back
-                } else {
-                    Band::Front
-                },
-            )
-        })
-        .collect();
+    let links: Vec<(i32, i32, Band)> =
+        (1..last - 2).step_by(2).map(|i| (i, i + 2, if (i + 1) % 4 == 2 { Band::Back } else { Band::Front })).collect();
     let parallel_roles = alternating(last as usize);
     let n_widths: Vec<i32> = (0..last).map(|j| plan.n[j as usize / 2]).collect();
     let p_widths: Vec<i32> = (0..last).map(|j| plan.p[j as usize / 2]).collect();
@@ -852,70 +604,30 @@ pub(crate) fn two_input(
         Side::N => (series_outputs, parallel_outputs),
         Side::P => (parallel_outputs, series_outputs),
     };
-    island(
-        cell,
-        frame,
-        n,
-        &Island {
-            first: 0,
-            widths: &n_widths,
-            roles: n_roles,
-            links: n_links,
-        },
-    )?;
-    island(
-        cell,
-        frame,
-        p,
-        &Island {
-            first: 0,
-            widths: &p_widths,
-            roles: p_roles,
-            links: p_links,
-        },
-    )?;
+    island(cell, frame, n, &Island { first: 0, widths: &n_widths, roles: n_roles, links: n_links })?;
+    island(cell, frame, p, &Island { first: 0, widths: &p_widths, roles: p_roles, links: p_links })?;
 
     for j in 0..last {
         let (wn, wp) = (n_widths[j as usize], p_widths[j as usize]);
-        poly_line(
-            cell,
-            frame.poly(j),
-            plan.n_top - wn - ENDCAP,
-            plan.p_bottom + wp + ENDCAP,
-        );
+        poly_line(cell, frame.poly(j), plan.n_top - wn - ENDCAP, plan.p_bottom + wp + ENDCAP);
     }
 
     // channel rows, bottom up
     let n_bar = plan.n_top + CHANNEL_EDGE;
     let first_row = n_bar + BAR_ROW + ROW_SPACE + PIN_ROW / 2;
-    let second_row = if folded {
-        first_row + PIN_ROW + ROW_SPACE
-    } else {
-        first_row
-    };
+    let second_row = if folded { first_row + PIN_ROW + ROW_SPACE } else { first_row };
     let p_bar = second_row + PIN_ROW / 2 + ROW_SPACE;
 
     // inputs: one contact per poly, and a bar in its own row once folded
     for (number, name) in inputs.iter().enumerate() {
         let row = if number == 0 { first_row } else { second_row };
-        let polys: Vec<i32> = (0..last)
-            .filter(|j| (matches!(j % 4, 0 | 3)) == (number == 0))
-            .collect();
+        let polys: Vec<i32> = (0..last).filter(|j| (matches!(j % 4, 0 | 3)) == (number == 0)).collect();
         for j in &polys {
             poly_contact(cell, frame.poly(*j), row);
         }
-        let (start, end) = (
-            frame.poly(polys[0]),
-            frame.poly(*polys.last().unwrap_or(&polys[0])),
-        );
+        let (start, end) = (frame.poly(polys[0]), frame.poly(*polys.last().unwrap_or(&polys[0])));
         if start != end {
-            metal(
-                cell,
-                start - CONT / 2 - M1_END,
-                row - STRIP / 2,
-                end + CONT / 2 + M1_END,
-                row + STRIP / 2,
-            );
+            metal(cell, start - CONT / 2 - M1_END, row - STRIP / 2, end + CONT / 2 + M1_END, row + STRIP / 2);
         }
         pin(cell, name, start, row);
     }
@@ -924,87 +636,33 @@ pub(crate) fn two_input(
     let strap = frame.col(last + 1);
     for i in &n_outputs {
         let x = frame.col(*i);
-        metal(
-            cell,
-            x - STRIP / 2,
-            plan.n_top - M1_END,
-            x + STRIP / 2,
-            n_bar + BAR_ROW,
-        );
+        metal(cell, x - STRIP / 2, plan.n_top - M1_END, x + STRIP / 2, n_bar + BAR_ROW);
     }
     for i in &p_outputs {
         let x = frame.col(*i);
-        metal(
-            cell,
-            x - STRIP / 2,
-            p_bar,
-            x + STRIP / 2,
-            plan.p_bottom + M1_END,
-        );
+        metal(cell, x - STRIP / 2, p_bar, x + STRIP / 2, plan.p_bottom + M1_END);
     }
-    metal(
-        cell,
-        frame.col(n_outputs[0]) - STRIP / 2,
-        n_bar,
-        strap + STRIP / 2,
-        n_bar + BAR_ROW,
-    );
-    metal(
-        cell,
-        frame.col(p_outputs[0]) - STRIP / 2,
-        p_bar,
-        strap + STRIP / 2,
-        p_bar + BAR_ROW,
-    );
-    metal(
-        cell,
-        strap - STRIP / 2,
-        n_bar,
-        strap + STRIP / 2,
-        p_bar + BAR_ROW,
-    );
+    metal(cell, frame.col(n_outputs[0]) - STRIP / 2, n_bar, strap + STRIP / 2, n_bar + BAR_ROW);
+    metal(cell, frame.col(p_outputs[0]) - STRIP / 2, p_bar, strap + STRIP / 2, p_bar + BAR_ROW);
+    metal(cell, strap - STRIP / 2, n_bar, strap + STRIP / 2, p_bar + BAR_ROW);
     pin(cell, "Y", strap, first_row);
     Ok(())
 }
 
 /// The column under the middle of the drain columns 1, 3, 5 and so on.
 pub(crate) fn drain_pad(fingers: i32) -> i32 {
-    let last = if fingers % 2 == 1 {
-        fingers
-    } else {
-        fingers - 1
-    };
+    let last = if fingers % 2 == 1 { fingers } else { fingers - 1 };
     (1 + last) / 2
 }
 
-pub(crate) fn p_switch(
-    cell: &mut Cell,
-    frame: &Frame,
-    plan: &Plan,
-    p: &Region,
-) -> Result<(), String> {
+pub(crate) fn p_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, p: &Region) -> Result<(), String> {
     let fingers = plan.p.len() as i32;
-    island(
-        cell,
-        frame,
-        p,
-        &Island {
-            first: 0,
-            widths: &plan.p,
-            roles: alternating(plan.p.len()),
-            links: Vec::new(),
-        },
-    )?;
+    island(cell, frame, p, &Island { first: 0, widths: &plan.p, roles: alternating(plan.p.len()), links: Vec::new() })?;
 
     // input bar below the fingers
     let row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
     for j in 0..fingers {
-        poly_line(
-            cell,
-            frame.poly(j),
-            row - POLY_PAD / 2,
-            plan.p_bottom + plan.p[j as usize] + ENDCAP,
-        );
+        poly_line(cell, frame.poly(j), row - POLY_PAD / 2, plan.p_bottom + plan.p[j as usize] + ENDCAP);
     }
     gate_bar(cell, frame, fingers, row);
     pin(cell, "A", frame.col(0), row);
@@ -1012,55 +670,23 @@ pub(crate) fn p_switch(
     // drains down to the pin row
     let drains: Vec<i32> = (1..=fingers).step_by(2).map(|i| frame.col(i)).collect();
     for x in &drains {
-        metal(
-            cell,
-            x - STRIP / 2,
-            row - STRIP / 2,
-            x + STRIP / 2,
-            plan.p_bottom + M1_END,
-        );
+        metal(cell, x - STRIP / 2, row - STRIP / 2, x + STRIP / 2, plan.p_bottom + M1_END);
     }
     if let (Some(first), Some(last)) = (drains.first(), drains.last()) {
-        metal(
-            cell,
-            first - STRIP / 2,
-            row - STRIP / 2,
-            last + STRIP / 2,
-            row + STRIP / 2,
-        );
+        metal(cell, first - STRIP / 2, row - STRIP / 2, last + STRIP / 2, row + STRIP / 2);
     }
     pin(cell, "Y", frame.col(1), row);
     Ok(())
 }
 
-pub(crate) fn n_switch(
-    cell: &mut Cell,
-    frame: &Frame,
-    plan: &Plan,
-    n: &Region,
-) -> Result<(), String> {
+pub(crate) fn n_switch(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
-    island(
-        cell,
-        frame,
-        n,
-        &Island {
-            first: 0,
-            widths: &plan.n,
-            roles: alternating(plan.n.len()),
-            links: Vec::new(),
-        },
-    )?;
+    island(cell, frame, n, &Island { first: 0, widths: &plan.n, roles: alternating(plan.n.len()), links: Vec::new() })?;
 
     // input bar above the fingers
     let row = plan.n_top + CHANNEL_EDGE + PIN_ROW / 2;
     for j in 0..fingers {
-        poly_line(
-            cell,
-            frame.poly(j),
-            plan.n_top - plan.n[j as usize] - ENDCAP,
-            row + POLY_PAD / 2,
-        );
+        poly_line(cell, frame.poly(j), plan.n_top - plan.n[j as usize] - ENDCAP, row + POLY_PAD / 2);
     }
     gate_bar(cell, frame, fingers, row);
     pin(cell, "A", frame.col(0), row);

@@ -40,57 +40,27 @@ pub struct Gate {
 
 impl Gate {
     pub const fn inverter(n_nm: i64, p_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::Inverter,
-            n_nm,
-            p_nm,
-            pass_nm: 0,
-        }
+        Gate { kind: GateKind::Inverter, n_nm, p_nm, pass_nm: 0 }
     }
 
     pub const fn nand2(n_nm: i64, p_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::Nand2,
-            n_nm,
-            p_nm,
-            pass_nm: 0,
-        }
+        Gate { kind: GateKind::Nand2, n_nm, p_nm, pass_nm: 0 }
     }
 
     pub const fn nor2(n_nm: i64, p_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::Nor2,
-            n_nm,
-            p_nm,
-            pass_nm: 0,
-        }
+        Gate { kind: GateKind::Nor2, n_nm, p_nm, pass_nm: 0 }
     }
 
     pub const fn threshold_drop(n_nm: i64, p_nm: i64, pass_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::ThresholdDrop,
-            n_nm,
-            p_nm,
-            pass_nm,
-        }
+        Gate { kind: GateKind::ThresholdDrop, n_nm, p_nm, pass_nm }
     }
 
     pub const fn pswitch(p_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::PSwitch,
-            n_nm: 0,
-            p_nm,
-            pass_nm: 0,
-        }
+        Gate { kind: GateKind::PSwitch, n_nm: 0, p_nm, pass_nm: 0 }
     }
 
     pub const fn nswitch(n_nm: i64) -> Gate {
-        Gate {
-            kind: GateKind::NSwitch,
-            n_nm,
-            p_nm: 0,
-            pass_nm: 0,
-        }
+        Gate { kind: GateKind::NSwitch, n_nm, p_nm: 0, pass_nm: 0 }
     }
 
     pub fn name(&self) -> String {
@@ -108,10 +78,7 @@ impl Gate {
 
     pub fn inputs(&self) -> &'static [&'static str] {
         match self.kind {
-            GateKind::Inverter
-            | GateKind::ThresholdDrop
-            | GateKind::PSwitch
-            | GateKind::NSwitch => &["A"],
+            GateKind::Inverter | GateKind::ThresholdDrop | GateKind::PSwitch | GateKind::NSwitch => &["A"],
             GateKind::Nand2 | GateKind::Nor2 => &["A", "B"],
         }
     }
@@ -176,10 +143,7 @@ impl Gate {
             ));
         }
         if widths.iter().any(|w| *w < 150 || *w > 20_000 || w % 5 != 0) {
-            return Err(format!(
-                "{}: widths must lie on the 5 nm grid between 0.15 and 20 um",
-                self.name()
-            ));
+            return Err(format!("{}: widths must lie on the 5 nm grid between 0.15 and 20 um", self.name()));
         }
         Ok(())
     }
@@ -193,16 +157,8 @@ impl Gate {
 
     /// Pin kinds for the LEF abstract.
     pub fn pins(&self) -> Vec<(&'static str, PinKind)> {
-        let mut pins: Vec<(&'static str, PinKind)> = self
-            .inputs()
-            .iter()
-            .map(|name| (*name, PinKind::Input))
-            .collect();
-        pins.extend([
-            ("Y", PinKind::Output),
-            ("VDD", PinKind::Power),
-            ("VSS", PinKind::Ground),
-        ]);
+        let mut pins: Vec<(&'static str, PinKind)> = self.inputs().iter().map(|name| (*name, PinKind::Input)).collect();
+        pins.extend([("Y", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)]);
         pins
     }
 

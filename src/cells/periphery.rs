@@ -44,36 +44,9 @@ pub const LATCH_NAND: Gate = Gate::nand2(1000, 1000);
 /// PMOS on BL, on BLB and between them, all on while PRE is low.
 pub fn precharge_netlist(sizes: &Sizes) -> Subckt {
     let mut cell = Subckt::new(PRECHARGE, &["PRE", "BL", "BLB", "VDD", "VSS"]);
-    cell.mos(
-        "PL",
-        MosKind::Pmos,
-        "BL",
-        "PRE",
-        "VDD",
-        "VDD",
-        sizes.precharge,
-        LENGTH_NM,
-    );
-    cell.mos(
-        "PE",
-        MosKind::Pmos,
-        "BL",
-        "PRE",
-        "BLB",
-        "VDD",
-        sizes.equalizer,
-        LENGTH_NM,
-    );
-    cell.mos(
-        "PR",
-        MosKind::Pmos,
-        "BLB",
-        "PRE",
-        "VDD",
-        "VDD",
-        sizes.precharge,
-        LENGTH_NM,
-    );
+    cell.mos("PL", MosKind::Pmos, "BL", "PRE", "VDD", "VDD", sizes.precharge, LENGTH_NM);
+    cell.mos("PE", MosKind::Pmos, "BL", "PRE", "BLB", "VDD", sizes.equalizer, LENGTH_NM);
+    cell.mos("PR", MosKind::Pmos, "BLB", "PRE", "VDD", "VDD", sizes.precharge, LENGTH_NM);
     cell
 }
 
@@ -81,52 +54,12 @@ pub fn precharge_netlist(sizes: &Sizes) -> Subckt {
 /// Q) and BL for DIN low. Each side is a series pair with WE next to VSS.
 pub fn write_netlist(sizes: &Sizes) -> Subckt {
     let mut cell = Subckt::new(WRITE, &["WE", "DIN", "BL", "BLB", "VDD", "VSS"]);
-    cell.instance(
-        "inv",
-        &DIN_INVERTER.netlist(),
-        &["DIN", "DINB", "VDD", "VSS"],
-    );
+    cell.instance("inv", &DIN_INVERTER.netlist(), &["DIN", "DINB", "VDD", "VSS"]);
     let width = sizes.write_stack;
-    cell.mos(
-        "NL",
-        MosKind::Nmos,
-        "BL",
-        "DINB",
-        "WL_N",
-        "VSS",
-        width,
-        LENGTH_NM,
-    );
-    cell.mos(
-        "EL",
-        MosKind::Nmos,
-        "WL_N",
-        "WE",
-        "VSS",
-        "VSS",
-        width,
-        LENGTH_NM,
-    );
-    cell.mos(
-        "NR",
-        MosKind::Nmos,
-        "BLB",
-        "DIN",
-        "WR_N",
-        "VSS",
-        width,
-        LENGTH_NM,
-    );
-    cell.mos(
-        "ER",
-        MosKind::Nmos,
-        "WR_N",
-        "WE",
-        "VSS",
-        "VSS",
-        width,
-        LENGTH_NM,
-    );
+    cell.mos("NL", MosKind::Nmos, "BL", "DINB", "WL_N", "VSS", width, LENGTH_NM);
+    cell.mos("EL", MosKind::Nmos, "WL_N", "WE", "VSS", "VSS", width, LENGTH_NM);
+    cell.mos("NR", MosKind::Nmos, "BLB", "DIN", "WR_N", "VSS", width, LENGTH_NM);
+    cell.mos("ER", MosKind::Nmos, "WR_N", "WE", "VSS", "VSS", width, LENGTH_NM);
     cell
 }
 
@@ -136,96 +69,15 @@ pub fn write_netlist(sizes: &Sizes) -> Subckt {
 pub fn sense_netlist(sizes: &Sizes) -> Subckt {
     let mut cell = Subckt::new(SENSE, &["SAE", "BL", "BLB", "S", "SB", "VDD", "VSS"]);
     let l = LENGTH_NM;
-    cell.mos(
-        "NT",
-        MosKind::Nmos,
-        "TAIL",
-        "SAE",
-        "VSS",
-        "VSS",
-        sizes.sense_tail,
-        l,
-    );
-    cell.mos(
-        "NIL",
-        MosKind::Nmos,
-        "XL",
-        "BL",
-        "TAIL",
-        "VSS",
-        sizes.sense_input,
-        l,
-    );
-    cell.mos(
-        "NIR",
-        MosKind::Nmos,
-        "XR",
-        "BLB",
-        "TAIL",
-        "VSS",
-        sizes.sense_input,
-        l,
-    );
-    cell.mos(
-        "NXL",
-        MosKind::Nmos,
-        "SB",
-        "S",
-        "XL",
-        "VSS",
-        sizes.sense_cross_n,
-        l,
-    );
-    cell.mos(
-        "NXR",
-        MosKind::Nmos,
-        "S",
-        "SB",
-        "XR",
-        "VSS",
-        sizes.sense_cross_n,
-        l,
-    );
-    cell.mos(
-        "PXL",
-        MosKind::Pmos,
-        "SB",
-        "S",
-        "VDD",
-        "VDD",
-        sizes.sense_cross_p,
-        l,
-    );
-    cell.mos(
-        "PXR",
-        MosKind::Pmos,
-        "S",
-        "SB",
-        "VDD",
-        "VDD",
-        sizes.sense_cross_p,
-        l,
-    );
-    cell.mos(
-        "PRL",
-        MosKind::Pmos,
-        "SB",
-        "SAE",
-        "VDD",
-        "VDD",
-        sizes.sense_reset,
-        l,
-    );
-    cell.mos(
-        "PRR",
-        MosKind::Pmos,
-        "S",
-        "SAE",
-        "VDD",
-        "VDD",
-        sizes.sense_reset,
-        l,
-    );
+    cell.mos("NT", MosKind::Nmos, "TAIL", "SAE", "VSS", "VSS", sizes.sense_tail, l);
+    cell.mos("NIL", MosKind::Nmos, "XL", "BL", "TAIL", "VSS", sizes.sense_input, l);
+    cell.mos("NIR", MosKind::Nmos, "XR", "BLB", "TAIL", "VSS", sizes.sense_input, l);
+    cell.mos("NXL", MosKind::Nmos, "SB", "S", "XL", "VSS", sizes.sense_cross_n, l);
+    cell.mos("NXR", MosKind::Nmos, "S", "SB", "XR", "VSS", sizes.sense_cross_n, l);
+    cell.mos("PXL", MosKind::Pmos, "SB", "S", "VDD", "VDD", sizes.sense_cross_p, l);
+    cell.mos("PXR", MosKind::Pmos, "S", "SB", "VDD", "VDD", sizes.sense_cross_p, l);
+    cell.mos("PRL", MosKind::Pmos, "SB", "SAE", "VDD", "VDD", sizes.sense_reset, l);
+    cell.mos("PRR", MosKind::Pmos, "S", "SAE", "VDD", "VDD", sizes.sense_reset, l);
     cell
 }
 

@@ -6,17 +6,16 @@
 use crate::bitcell::{C, CELL_WIDTH};
 use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
-    contact, island, metal, pin, poly_contact, poly_line, Frame, Island, Region, Role, Side,
-    CONT_PAD, HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH,
-    ROW_HEIGHT, WELL_CLEARANCE, WELL_EDGE, WELL_TIE, WIDE_SPACE,
+    contact, island, metal, pin, poly_contact, poly_line, Frame, Island, Region, Role, Side, CONT_PAD,
+    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, WELL_CLEARANCE,
+    WELL_EDGE, WELL_TIE, WIDE_SPACE,
 };
 use crate::cells::periphery::{Sizes, DIN_INVERTER, DOUT, LATCH_NAND, PRECHARGE, WRITE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
 use crate::rules::{
-    ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA,
-    VIA_END,
+    ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END,
 };
 
 /// Centres of the Metal1 pads of the signal pins.
@@ -84,11 +83,7 @@ fn frame(cell: &mut Cell, height: i32, well_edge: i32, psd_bottom: i32) {
 
 /// Shapes drawn in a gate row's coordinates, moved up by `dy`. The gate
 /// generator's PMOS fingers hang from the top of a 5.28 um row.
-fn lifted(
-    cell: &mut Cell,
-    dy: i32,
-    draw: impl FnOnce(&mut Cell) -> Result<(), String>,
-) -> Result<(), String> {
+fn lifted(cell: &mut Cell, dy: i32, draw: impl FnOnce(&mut Cell) -> Result<(), String>) -> Result<(), String> {
     let mut scratch = Cell::new(&cell.name, cell.boundary);
     draw(&mut scratch)?;
     for shape in scratch.shapes {
@@ -121,10 +116,7 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     let wide = width_nm(PRECHARGE, "precharge", sizes.precharge)?;
     let equalizer = width_nm(PRECHARGE, "equalizer", sizes.equalizer)?;
     let tallest = wide.max(equalizer);
-    let frame_x = Frame {
-        x0: (CELL_WIDTH - 6 * HALF_PITCH_PADDED) / 2,
-        half: HALF_PITCH_PADDED,
-    };
+    let frame_x = Frame { x0: (CELL_WIDTH - 6 * HALF_PITCH_PADDED) / 2, half: HALF_PITCH_PADDED };
     let pre_x = frame_x.poly(1);
 
     // vertical plan, bottom up; the landing bars run over 1 um along the rail
@@ -157,55 +149,24 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
 
     // PMOS strip
     let dy = height - ROW_HEIGHT;
-    let region = Region {
-        side: Side::P,
-        front: ROW_HEIGHT - (p_bottom - dy),
-    };
+    let region = Region { side: Side::P, front: ROW_HEIGHT - (p_bottom - dy) };
     let widths = [wide, equalizer, wide];
     let roles = vec![Role::Rail, Role::Net, Role::Net, Role::Rail];
     lifted(&mut cell, dy, |scratch| {
-        island(
-            scratch,
-            &frame_x,
-            &region,
-            &Island {
-                first: 0,
-                widths: &widths,
-                roles,
-                links: Vec::new(),
-            },
-        )
+        island(scratch, &frame_x, &region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })
     })?;
 
     // gates, the bar over them and the PRE contact on the equalizer's gate
     for (index, width) in widths.iter().enumerate() {
         let x = frame_x.poly(index as i32);
         let top = if index == 1 { pre_y } else { bar.1 };
-        poly_line(
-            &mut cell,
-            x,
-            p_bottom - ENDCAP,
-            top.max(p_bottom + width + ENDCAP),
-        );
+        poly_line(&mut cell, x, p_bottom - ENDCAP, top.max(p_bottom + width + ENDCAP));
     }
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(
-            frame_x.poly(0) - POLY / 2,
-            bar.0,
-            frame_x.poly(2) + POLY / 2,
-            bar.1,
-        ),
-    );
+    cell.rect(Layer::GatPoly, Rect::new(frame_x.poly(0) - POLY / 2, bar.0, frame_x.poly(2) + POLY / 2, bar.1));
     let half_pad = POLY_PAD / 2;
     cell.rect(
         Layer::GatPoly,
-        Rect::new(
-            pre_x - half_pad,
-            (pre_y - half_pad).min(bar.0),
-            pre_x + half_pad,
-            (pre_y + half_pad).max(bar.1),
-        ),
+        Rect::new(pre_x - half_pad, (pre_y - half_pad).min(bar.0), pre_x + half_pad, (pre_y + half_pad).max(bar.1)),
     );
     contact(&mut cell, pre_x, pre_y);
     pin(&mut cell, "PRE", pre_x, pre_y);
@@ -214,20 +175,8 @@ pub fn precharge_layout(sizes: &Sizes) -> Result<Library, String> {
     for (column, x) in [(1, C[0]), (2, C[4])] {
         let drain = frame_x.col(column);
         let low = landing_y - LANDING_HEIGHT / 2;
-        metal(
-            &mut cell,
-            drain - M1_WIDTH / 2,
-            low,
-            drain + M1_WIDTH / 2,
-            p_bottom + ACTIV_OVER_CONT + CONT,
-        );
-        metal(
-            &mut cell,
-            x.min(drain),
-            low,
-            x.max(drain),
-            low + LANDING_HEIGHT,
-        );
+        metal(&mut cell, drain - M1_WIDTH / 2, low, drain + M1_WIDTH / 2, p_bottom + ACTIV_OVER_CONT + CONT);
+        metal(&mut cell, x.min(drain), low, x.max(drain), low + LANDING_HEIGHT);
         landing(&mut cell, x, landing_y, LANDING_HEIGHT);
     }
     bitlines(&mut cell, height);
@@ -246,14 +195,8 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     let stack = width_nm(WRITE, "write stack", sizes.write_stack)?;
     let inverter_n = width_nm(WRITE, "DIN inverter NMOS", DIN_INVERTER.n_nm)?;
     let inverter_p = width_nm(WRITE, "DIN inverter PMOS", DIN_INVERTER.p_nm)?;
-    let columns = Frame {
-        x0: C[0],
-        half: (C[4] - C[0]) / 8,
-    };
-    let inverter = Frame {
-        x0: columns.col(1),
-        half: columns.half,
-    };
+    let columns = Frame { x0: C[0], half: (C[4] - C[0]) / 8 };
+    let inverter = Frame { x0: columns.col(1), half: columns.half };
     let (we_x, din_x) = (PIN_TRACKS[0], PIN_TRACKS[2]);
 
     // vertical plan, bottom up
@@ -279,61 +222,27 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     frame(&mut cell, height, well_edge, well_edge);
 
     // write stack, bitline columns landed on Metal2
-    let stack_region = Region {
-        side: Side::N,
-        front: n_top,
-    };
+    let stack_region = Region { side: Side::N, front: n_top };
     let widths = [stack; 4];
     let roles = vec![Role::Net, Role::Bare, Role::Rail, Role::Bare, Role::Net];
-    island(
-        &mut cell,
-        &columns,
-        &stack_region,
-        &Island {
-            first: 0,
-            widths: &widths,
-            roles,
-            links: Vec::new(),
-        },
-    )?;
+    island(&mut cell, &columns, &stack_region, &Island { first: 0, widths: &widths, roles, links: Vec::new() })?;
     for x in [C[0], C[4]] {
         landing(&mut cell, x, n_top - stack / 2, PIN_HEIGHT);
     }
 
     // inverter, its source on the stack's VSS column
-    let n_region = Region {
-        side: Side::N,
-        front: inverter_top,
-    };
+    let n_region = Region { side: Side::N, front: inverter_top };
     let roles = vec![Role::Net, Role::Rail];
     island(
         &mut cell,
         &inverter,
         &n_region,
-        &Island {
-            first: 0,
-            widths: &[inverter_n],
-            roles: roles.clone(),
-            links: Vec::new(),
-        },
+        &Island { first: 0, widths: &[inverter_n], roles: roles.clone(), links: Vec::new() },
     )?;
     let dy = height - ROW_HEIGHT;
-    let p_region = Region {
-        side: Side::P,
-        front: ROW_HEIGHT - (p_bottom - dy),
-    };
+    let p_region = Region { side: Side::P, front: ROW_HEIGHT - (p_bottom - dy) };
     lifted(&mut cell, dy, |scratch| {
-        island(
-            scratch,
-            &inverter,
-            &p_region,
-            &Island {
-                first: 0,
-                widths: &[inverter_p],
-                roles,
-                links: Vec::new(),
-            },
-        )
+        island(scratch, &inverter, &p_region, &Island { first: 0, widths: &[inverter_p], roles, links: Vec::new() })
     })?;
 
     // stack gates
@@ -349,53 +258,20 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
     let half_pad = POLY_PAD / 2;
     cell.rect(
         Layer::GatPoly,
-        Rect::new(
-            we_contact - half_pad,
-            we_y - POLY / 2,
-            columns.poly(2) + POLY / 2,
-            we_y + POLY / 2,
-        ),
+        Rect::new(we_contact - half_pad, we_y - POLY / 2, columns.poly(2) + POLY / 2, we_y + POLY / 2),
     );
     poly_contact(&mut cell, we_contact, we_y);
-    metal(
-        &mut cell,
-        we_x - PIN_WIDTH / 2,
-        we_y - PIN_HEIGHT / 2,
-        we_contact + CONT / 2,
-        we_y + PIN_HEIGHT / 2,
-    );
-    cell.label(
-        Layer::Metal1,
-        "WE",
-        Rect::centered(we_x, we_y, PIN_WIDTH, PIN_HEIGHT),
-    );
+    metal(&mut cell, we_x - PIN_WIDTH / 2, we_y - PIN_HEIGHT / 2, we_contact + CONT / 2, we_y + PIN_HEIGHT / 2);
+    cell.label(Layer::Metal1, "WE", Rect::centered(we_x, we_y, PIN_WIDTH, PIN_HEIGHT));
 
     // DIN: inverter gate, and a bar under the VSS column to NR's gate
     let gate = inverter.poly(0);
     poly_line(&mut cell, gate, din_y - POLY / 2, p_top + ENDCAP);
     let nr = columns.poly(3);
-    cell.rect(
-        Layer::GatPoly,
-        Rect::new(
-            gate - POLY / 2,
-            din_y - POLY / 2,
-            nr + POLY / 2,
-            din_y + POLY / 2,
-        ),
-    );
+    cell.rect(Layer::GatPoly, Rect::new(gate - POLY / 2, din_y - POLY / 2, nr + POLY / 2, din_y + POLY / 2));
     poly_contact(&mut cell, nr, din_y);
-    metal(
-        &mut cell,
-        din_x - PIN_WIDTH / 2,
-        din_y - PIN_HEIGHT / 2,
-        nr + CONT / 2,
-        din_y + PIN_HEIGHT / 2,
-    );
-    cell.label(
-        Layer::Metal1,
-        "DIN",
-        Rect::centered(din_x, din_y, PIN_WIDTH, PIN_HEIGHT),
-    );
+    metal(&mut cell, din_x - PIN_WIDTH / 2, din_y - PIN_HEIGHT / 2, nr + CONT / 2, din_y + PIN_HEIGHT / 2);
+    cell.label(Layer::Metal1, "DIN", Rect::centered(din_x, din_y, PIN_WIDTH, PIN_HEIGHT));
 
     // DINB: output strap, down and across to NL's gate
     let drain = inverter.col(0);
@@ -408,13 +284,7 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
         p_bottom + ACTIV_OVER_CONT + CONT + M1_END,
     );
     poly_contact(&mut cell, nl, din_y);
-    metal(
-        &mut cell,
-        nl - CONT / 2 - M1_END,
-        din_y - M1_WIDTH / 2,
-        drain + M1_WIDTH / 2,
-        din_y + M1_WIDTH / 2,
-    );
+    metal(&mut cell, nl - CONT / 2 - M1_END, din_y - M1_WIDTH / 2, drain + M1_WIDTH / 2, din_y + M1_WIDTH / 2);
 
     bitlines(&mut cell, height);
     let mut library = Library::default();
@@ -435,14 +305,8 @@ pub fn write_layout(sizes: &Sizes) -> Result<Library, String> {
 pub fn dout_layout() -> Result<Library, String> {
     let n = width_nm(DOUT, "latch NMOS", LATCH_NAND.n_nm)?;
     let p = width_nm(DOUT, "latch PMOS", LATCH_NAND.p_nm)?;
-    let columns = Frame {
-        x0: C[0],
-        half: (C[4] - C[0]) / 8,
-    };
-    let pmos = Frame {
-        x0: columns.col(1),
-        half: columns.half,
-    };
+    let columns = Frame { x0: C[0], half: (C[4] - C[0]) / 8 };
+    let pmos = Frame { x0: columns.col(1), half: columns.half };
     let [sb_x, dout_x, s_x] = PIN_TRACKS;
     let half = M1_WIDTH / 2;
     let half_pad = POLY_PAD / 2;
@@ -473,51 +337,23 @@ pub fn dout_layout() -> Result<Library, String> {
     let upper_bottom = bar_y + POLY / 2 + POLY_TO_ACTIV;
     let upper_top = upper_bottom + p;
     let height = (upper_top + TOP_ACTIV).max(upper_top + ENDCAP + POLY_TO_ACTIV + TOP_TIE);
-    let well_edge = WELL_EDGE
-        .max(n_top + WELL_CLEARANCE)
-        .min(lower_bottom - WELL_CLEARANCE);
+    let well_edge = WELL_EDGE.max(n_top + WELL_CLEARANCE).min(lower_bottom - WELL_CLEARANCE);
 
     let mut cell = Cell::new(DOUT, Rect::new(0, 0, CELL_WIDTH, height));
     frame(&mut cell, height, well_edge, well_edge);
 
     // NMOS strip
-    let region = Region {
-        side: Side::N,
-        front: n_top,
-    };
+    let region = Region { side: Side::N, front: n_top };
     let roles = vec![Role::Net, Role::Bare, Role::Rail, Role::Bare, Role::Net];
-    island(
-        &mut cell,
-        &columns,
-        &region,
-        &Island {
-            first: 0,
-            widths: &[n; 4],
-            roles,
-            links: Vec::new(),
-        },
-    )?;
+    island(&mut cell, &columns, &region, &Island { first: 0, widths: &[n; 4], roles, links: Vec::new() })?;
 
     // PMOS strips, VDD in the middle column up to the rail
     let dy = height - ROW_HEIGHT;
     for bottom in [lower_bottom, upper_bottom] {
-        let region = Region {
-            side: Side::P,
-            front: ROW_HEIGHT - (bottom - dy),
-        };
+        let region = Region { side: Side::P, front: ROW_HEIGHT - (bottom - dy) };
         let roles = vec![Role::Net, Role::Rail, Role::Net];
         lifted(&mut cell, dy, |scratch| {
-            island(
-                scratch,
-                &pmos,
-                &region,
-                &Island {
-                    first: 0,
-                    widths: &[p; 2],
-                    roles,
-                    links: Vec::new(),
-                },
-            )
+            island(scratch, &pmos, &region, &Island { first: 0, widths: &[p; 2], roles, links: Vec::new() })
         })?;
     }
 
@@ -525,22 +361,12 @@ pub fn dout_layout() -> Result<Library, String> {
     // beside their gates with the pads further out
     let gate_bottom = N_LOWEST - ENDCAP;
     for (index, contact_x, pin_x, name) in [(1, sb_contact, sb_x, "SB"), (2, s_contact, s_x, "S")] {
-        poly_line(
-            &mut cell,
-            columns.poly(index),
-            gate_bottom,
-            lower_top + ENDCAP,
-        );
+        poly_line(&mut cell, columns.poly(index), gate_bottom, lower_top + ENDCAP);
         poly_contact(&mut cell, contact_x, inputs);
         let pad = Rect::centered(pin_x, inputs, PIN_WIDTH, PIN_HEIGHT);
         cell.rect(
             Layer::Metal1,
-            Rect::new(
-                pad.x0.min(contact_x - CONT / 2),
-                pad.y0,
-                pad.x1.max(contact_x + CONT / 2),
-                pad.y1,
-            ),
+            Rect::new(pad.x0.min(contact_x - CONT / 2), pad.y0, pad.x1.max(contact_x + CONT / 2), pad.y1),
         );
         cell.label(Layer::Metal1, name, pad);
     }
@@ -551,31 +377,14 @@ pub fn dout_layout() -> Result<Library, String> {
     let doutb_beside = (pmos.col(0) - clear).min(columns.poly(0));
     let dout_beside = (pmos.col(2) + clear).max(columns.poly(3));
     for (lower, beside, upper, contact_x, contact_y) in [
-        (
-            columns.poly(0),
-            doutb_beside,
-            pmos.poly(0),
-            doutb_contact,
-            doutb_y,
-        ),
-        (
-            columns.poly(3),
-            dout_beside,
-            pmos.poly(1),
-            dout_contact,
-            dout_y,
-        ),
+        (columns.poly(0), doutb_beside, pmos.poly(0), doutb_contact, doutb_y),
+        (columns.poly(3), dout_beside, pmos.poly(1), dout_contact, dout_y),
     ] {
         poly_line(&mut cell, lower, gate_bottom, contact_y + half_pad);
         poly_line(&mut cell, beside, contact_y - half_pad, bar_y + POLY / 2);
         cell.rect(
             Layer::GatPoly,
-            Rect::new(
-                beside.min(upper) - POLY / 2,
-                bar_y - POLY / 2,
-                beside.max(upper) + POLY / 2,
-                bar_y + POLY / 2,
-            ),
+            Rect::new(beside.min(upper) - POLY / 2, bar_y - POLY / 2, beside.max(upper) + POLY / 2, bar_y + POLY / 2),
         );
         poly_line(&mut cell, upper, bar_y - POLY / 2, upper_top + ENDCAP);
         poly_contact(&mut cell, contact_x, contact_y);
@@ -583,47 +392,18 @@ pub fn dout_layout() -> Result<Library, String> {
 
     // DOUT: bar over to its gate, the pad hanging below it between the SB
     // and S pads
-    metal(
-        &mut cell,
-        left - half,
-        dout_y - half,
-        dout_contact + CONT / 2 + M1_END,
-        dout_y + half,
-    );
-    let pad = Rect::centered(
-        dout_x,
-        dout_y + half - PIN_HEIGHT / 2,
-        PIN_WIDTH,
-        PIN_HEIGHT,
-    );
+    metal(&mut cell, left - half, dout_y - half, dout_contact + CONT / 2 + M1_END, dout_y + half);
+    let pad = Rect::centered(dout_x, dout_y + half - PIN_HEIGHT / 2, PIN_WIDTH, PIN_HEIGHT);
     cell.rect(Layer::Metal1, pad);
     cell.label(Layer::Metal1, "DOUT", pad);
 
     // DOUTB: bar over to its gate, above the DOUT bar
-    metal(
-        &mut cell,
-        doutb_contact - CONT / 2 - M1_END,
-        doutb_y - half,
-        right + half,
-        doutb_y + half,
-    );
+    metal(&mut cell, doutb_contact - CONT / 2 - M1_END, doutb_y - half, right + half, doutb_y + half);
 
     // outputs up the edges, then beside the lower strip to the PMOS columns
     for (edge, column) in [(left, pmos.col(0)), (right, pmos.col(2))] {
-        metal(
-            &mut cell,
-            edge - half,
-            strip_top - M1_END,
-            edge + half,
-            jog_y + half,
-        );
-        metal(
-            &mut cell,
-            edge.min(column) - half,
-            jog_y - half,
-            edge.max(column) + half,
-            jog_y + half,
-        );
+        metal(&mut cell, edge - half, strip_top - M1_END, edge + half, jog_y + half);
+        metal(&mut cell, edge.min(column) - half, jog_y - half, edge.max(column) + half, jog_y + half);
         metal(
             &mut cell,
             column - half,

@@ -6,8 +6,7 @@ use crate::layout::{Cell, Label, Library, Rect, Shape};
 use crate::lef::PinKind;
 use crate::netlist::{MosKind, Subckt};
 use crate::rules::{
-    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, POLY_OVER_CONT, POLY_PAD,
-    POLY_TO_ACTIV, VIA,
+    ACTIV_OVER_CONT, ACTIV_SPACE, CONT, CONT_PITCH, ENDCAP, M1_END, POLY_OVER_CONT, POLY_PAD, POLY_TO_ACTIV, VIA,
 };
 use crate::sizes::RcLine;
 
@@ -27,14 +26,7 @@ pub fn netlist(line: &RcLine) -> Subckt {
     };
     for segment in 0..line.segments {
         let (from, to) = (node(segment), node(segment + 1));
-        cell.rppd(
-            &format!("R{segment}"),
-            &from,
-            &to,
-            "VSS",
-            line.width_nm,
-            line.length_nm,
-        );
+        cell.rppd(&format!("R{segment}"), &from, &to, "VSS", line.width_nm, line.length_nm);
         cell.mos(
             &format!("C{segment}"),
             MosKind::Nmos,
@@ -49,11 +41,7 @@ pub fn netlist(line: &RcLine) -> Subckt {
     cell
 }
 
-pub const PINS: [(&str, PinKind); 3] = [
-    ("IN", PinKind::Input),
-    ("OUT", PinKind::Output),
-    ("VSS", PinKind::Ground),
-];
+pub const PINS: [(&str, PinKind); 3] = [("IN", PinKind::Input), ("OUT", PinKind::Output), ("VSS", PinKind::Ground)];
 
 /// rppd sheet resistance (RSRPPD) and metal-to-body resistance of one head
 /// (RCRPPD), targets of the SG13G2 Process Specification, section 2.8.
@@ -95,12 +83,7 @@ struct Side {
 
 impl Side {
     fn rect(&self, x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
-        Rect::new(
-            x0,
-            self.edge + self.outward * y0,
-            x1,
-            self.edge + self.outward * y1,
-        )
+        Rect::new(x0, self.edge + self.outward * y0, x1, self.edge + self.outward * y1)
     }
 
     fn y(&self, local: i32) -> i32 {
@@ -171,11 +154,7 @@ impl Plan {
     fn place(&self, segment: u32) -> (u32, i32, bool) {
         let row = segment / self.per_row;
         let index = segment % self.per_row;
-        let column = if row.is_multiple_of(2) {
-            index
-        } else {
-            self.per_row - 1 - index
-        };
+        let column = if row.is_multiple_of(2) { index } else { self.per_row - 1 - index };
         (row, column as i32, index.is_multiple_of(2))
     }
 
@@ -186,15 +165,9 @@ impl Plan {
     fn heads(&self, row: u32, top: bool) -> Side {
         let body = row as i32 * self.row_pitch;
         if top {
-            Side {
-                edge: body + self.length + HEAD,
-                outward: 1,
-            }
+            Side { edge: body + self.length + HEAD, outward: 1 }
         } else {
-            Side {
-                edge: body - HEAD,
-                outward: -1,
-            }
+            Side { edge: body - HEAD, outward: -1 }
         }
     }
 
@@ -207,10 +180,7 @@ impl Plan {
     }
 
     fn pad_centre(&self, column: i32, side: Side) -> (i32, i32) {
-        (
-            self.x(column) + floor_grid(self.width / 2),
-            side.y(-(LINE / 2)),
-        )
+        (self.x(column) + floor_grid(self.width / 2), side.y(-(LINE / 2)))
     }
 }
 
@@ -226,15 +196,7 @@ impl Drawing {
     }
 
     fn square(&mut self, layer: Layer, x: i32, y: i32, size: i32) {
-        self.rect(
-            layer,
-            Rect::new(
-                x - size / 2,
-                y - size / 2,
-                x + size - size / 2,
-                y + size - size / 2,
-            ),
-        );
+        self.rect(layer, Rect::new(x - size / 2, y - size / 2, x + size - size / 2, y + size - size / 2));
     }
 
     fn via_pad(&mut self, x: i32, y: i32) {
@@ -243,12 +205,7 @@ impl Drawing {
     }
 
     fn left(&self, layer: Option<Layer>) -> i32 {
-        self.shapes
-            .iter()
-            .filter(|s| layer.is_none_or(|l| s.layer == l))
-            .map(|s| s.rect.x0)
-            .min()
-            .unwrap_or(0)
+        self.shapes.iter().filter(|s| layer.is_none_or(|l| s.layer == l)).map(|s| s.rect.x0).min().unwrap_or(0)
     }
 
     fn right(&self) -> i32 {
@@ -267,32 +224,16 @@ fn cut_row(from: i32, to: i32, pitch: i32) -> Vec<i32> {
 fn draw_heads(drawing: &mut Drawing, plan: &Plan, column: i32, side: Side) {
     let x = plan.x(column);
     drawing.rect(Layer::GatPoly, side.rect(x, -HEAD, x + plan.width, 0));
-    for cut in cut_row(
-        x + POLY_OVER_CONT,
-        x + plan.width - POLY_OVER_CONT,
-        CONT_PITCH,
-    ) {
-        drawing.rect(
-            Layer::Cont,
-            side.rect(cut, -HEAD + HEAD_GAP, cut + CONT, -HEAD + HEAD_GAP + CONT),
-        );
+    for cut in cut_row(x + POLY_OVER_CONT, x + plan.width - POLY_OVER_CONT, CONT_PITCH) {
+        drawing.rect(Layer::Cont, side.rect(cut, -HEAD + HEAD_GAP, cut + CONT, -HEAD + HEAD_GAP + CONT));
     }
-    drawing.rect(
-        Layer::Metal1,
-        side.rect(x + PAD_INSET, -LINE, x + plan.width - PAD_INSET, 0),
-    );
+    drawing.rect(Layer::Metal1, side.rect(x + PAD_INSET, -LINE, x + plan.width - PAD_INSET, 0));
 }
 
 /// One gate capacitor centred between `column` and its neighbour towards
 /// `toward`, which may lie past the end of the row. Returns the x range of
 /// the Metal1 bar that drops from its gate contact to the joint.
-fn draw_load(
-    drawing: &mut Drawing,
-    plan: &Plan,
-    column: i32,
-    toward: i32,
-    side: Side,
-) -> (i32, i32) {
+fn draw_load(drawing: &mut Drawing, plan: &Plan, column: i32, toward: i32, side: Side) -> (i32, i32) {
     let low = column.min(toward);
     let centre_twice = 2 * plan.x(low) + plan.pitch + plan.width;
     let gate0 = floor_grid((centre_twice - plan.load_length) / 2);
@@ -302,49 +243,18 @@ fn draw_load(
     let width = plan.load_width;
 
     // gate, with a wider pad under a short gate
-    drawing.rect(
-        Layer::GatPoly,
-        side.rect(gate0, GATE_PAD.0, gate1, active + width + ENDCAP),
-    );
+    drawing.rect(Layer::GatPoly, side.rect(gate0, GATE_PAD.0, gate1, active + width + ENDCAP));
     if plan.load_length < POLY_PAD {
-        drawing.rect(
-            Layer::GatPoly,
-            side.rect(
-                centre - POLY_PAD / 2,
-                GATE_PAD.0,
-                centre + POLY_PAD / 2,
-                GATE_PAD.1,
-            ),
-        );
+        drawing.rect(Layer::GatPoly, side.rect(centre - POLY_PAD / 2, GATE_PAD.0, centre + POLY_PAD / 2, GATE_PAD.1));
     }
-    drawing.rect(
-        Layer::Cont,
-        side.rect(
-            centre - CONT / 2,
-            GATE_CONT,
-            centre + CONT / 2,
-            GATE_CONT + CONT,
-        ),
-    );
-    drawing.rect(
-        Layer::Metal1,
-        side.rect(centre - 130, -LINE, centre + 130, GATE_CONT + CONT + M1_END),
-    );
+    drawing.rect(Layer::Cont, side.rect(centre - CONT / 2, GATE_CONT, centre + CONT / 2, GATE_CONT + CONT));
+    drawing.rect(Layer::Metal1, side.rect(centre - 130, -LINE, centre + 130, GATE_CONT + CONT + M1_END));
 
     // channel and source/drain, which reach past a narrow channel to hold a contact
-    drawing.rect(
-        Layer::Activ,
-        side.rect(gate0 - SD_REACH, active, gate1 + SD_REACH, active + width),
-    );
+    drawing.rect(Layer::Activ, side.rect(gate0 - SD_REACH, active, gate1 + SD_REACH, active + width));
     if width < SD_REACH {
-        drawing.rect(
-            Layer::Activ,
-            side.rect(gate0 - SD_REACH, active, gate0 - POLY_TO_ACTIV, plan.sd_top),
-        );
-        drawing.rect(
-            Layer::Activ,
-            side.rect(gate1 + POLY_TO_ACTIV, active, gate1 + SD_REACH, plan.sd_top),
-        );
+        drawing.rect(Layer::Activ, side.rect(gate0 - SD_REACH, active, gate0 - POLY_TO_ACTIV, plan.sd_top));
+        drawing.rect(Layer::Activ, side.rect(gate1 + POLY_TO_ACTIV, active, gate1 + SD_REACH, plan.sd_top));
     }
     // The source/drain contacts start 0.14 um into the channel's Activ, so
     // their Metal1 keeps 0.18 um from the gate contact's Metal1 below.
@@ -354,10 +264,7 @@ fn draw_load(
             drawing.rect(Layer::Cont, side.rect(x, y, x + CONT, y + CONT));
             y += CONT_PITCH;
         }
-        drawing.rect(
-            Layer::Metal1,
-            side.rect(x, active + SD_CONT.0 - M1_END, x + CONT, plan.tie + 200),
-        );
+        drawing.rect(Layer::Metal1, side.rect(x, active + SD_CONT.0 - M1_END, x + CONT, plan.tie + 200));
     }
     (centre - 130, centre + 130)
 }
@@ -387,32 +294,16 @@ pub fn layout(line: &RcLine) -> Result<Library, String> {
         let right = plan.x(*columns.iter().max().unwrap()) + plan.width;
         let body = row as i32 * plan.row_pitch;
         let reach = HEAD + IMPLANT_OVER;
-        drawing.rect(
-            Layer::SalBlock,
-            Rect::new(
-                left - SALBLOCK_OVER,
-                body,
-                right + SALBLOCK_OVER,
-                body + plan.length,
-            ),
-        );
+        drawing.rect(Layer::SalBlock, Rect::new(left - SALBLOCK_OVER, body, right + SALBLOCK_OVER, body + plan.length));
         for layer in [Layer::ExtBlock, Layer::PSd] {
             drawing.rect(
                 layer,
-                Rect::new(
-                    left - SALBLOCK_OVER,
-                    body - reach,
-                    right + SALBLOCK_OVER,
-                    body + plan.length + reach,
-                ),
+                Rect::new(left - SALBLOCK_OVER, body - reach, right + SALBLOCK_OVER, body + plan.length + reach),
             );
         }
         for column in columns {
             let x = plan.x(column);
-            drawing.rect(
-                Layer::PolyRes,
-                Rect::new(x, body, x + plan.width, body + plan.length),
-            );
+            drawing.rect(Layer::PolyRes, Rect::new(x, body, x + plan.width, body + plan.length));
             draw_heads(&mut drawing, &plan, column, plan.heads(row, false));
             draw_heads(&mut drawing, &plan, column, plan.heads(row, true));
         }
@@ -432,32 +323,17 @@ pub fn layout(line: &RcLine) -> Result<Library, String> {
             column - 1
         };
         let bar = draw_load(&mut drawing, &plan, column, toward, side);
-        let pads =
-            [column, toward].map(|c| (plan.x(c) + PAD_INSET, plan.x(c) + plan.width - PAD_INSET));
-        let x0 = if same_row {
-            pads[0].0.min(pads[1].0)
-        } else {
-            pads[0].0
-        };
-        let x1 = if same_row {
-            pads[0].1.max(pads[1].1)
-        } else {
-            pads[0].1
-        };
-        drawing.rect(
-            Layer::Metal1,
-            side.rect(x0.min(bar.0), -LINE, x1.max(bar.1), 0),
-        );
+        let pads = [column, toward].map(|c| (plan.x(c) + PAD_INSET, plan.x(c) + plan.width - PAD_INSET));
+        let x0 = if same_row { pads[0].0.min(pads[1].0) } else { pads[0].0 };
+        let x1 = if same_row { pads[0].1.max(pads[1].1) } else { pads[0].1 };
+        drawing.rect(Layer::Metal1, side.rect(x0.min(bar.0), -LINE, x1.max(bar.1), 0));
 
         if next < plan.segments && !same_row {
             let (x, from) = plan.pad_centre(column, side);
             let (_, to) = plan.pad_centre(column, plan.heads(row + 1, false));
             drawing.square(Layer::Via1, x, from, VIA);
             drawing.square(Layer::Via1, x, to, VIA);
-            drawing.rect(
-                Layer::Metal2,
-                Rect::new(x - 150, from - 150, x + 150, to + 150),
-            );
+            drawing.rect(Layer::Metal2, Rect::new(x - 150, from - 150, x + 150, to + 150));
         }
     }
 
@@ -469,50 +345,24 @@ pub fn layout(line: &RcLine) -> Result<Library, String> {
     drawing.via_pad(out_x, out_y);
 
     // substrate ties under the VSS rails, and a strap on the left that joins them
-    let strap = drawing
-        .left(None)
-        .min(drawing.left(Some(Layer::Metal1)) - SPACE - STRAP);
+    let strap = drawing.left(None).min(drawing.left(Some(Layer::Metal1)) - SPACE - STRAP);
     let end = drawing.right();
     let rails: Vec<i32> = (0..=plan.rows()).map(|i| plan.rail_y(i)).collect();
     for &y in &rails {
         drawing.rect(Layer::PSd, Rect::new(strap, y - 200, end, y + 200));
-        drawing.rect(
-            Layer::Activ,
-            Rect::new(strap + 50, y - 150, end - 50, y + 150),
-        );
-        drawing.rect(
-            Layer::Metal1,
-            Rect::new(strap, y - LINE / 2, end, y + LINE / 2),
-        );
+        drawing.rect(Layer::Activ, Rect::new(strap + 50, y - 150, end - 50, y + 150));
+        drawing.rect(Layer::Metal1, Rect::new(strap, y - LINE / 2, end, y + LINE / 2));
         for x in cut_row(strap + 120, end - 120, TIE_CONT_PITCH) {
-            drawing.rect(
-                Layer::Cont,
-                Rect::new(x, y - CONT / 2, x + CONT, y + CONT / 2),
-            );
+            drawing.rect(Layer::Cont, Rect::new(x, y - CONT / 2, x + CONT, y + CONT / 2));
         }
     }
     let (bottom, top) = (rails[0], *rails.last().unwrap());
-    drawing.rect(
-        Layer::Metal1,
-        Rect::new(strap, bottom - LINE / 2, strap + STRAP, top + LINE / 2),
-    );
+    drawing.rect(Layer::Metal1, Rect::new(strap, bottom - LINE / 2, strap + STRAP, top + LINE / 2));
 
     let pin = |x: i32, y: i32| Rect::new(x - 100, y - 100, x + 100, y + 100);
-    drawing.labels.push(Label {
-        layer: Layer::Metal2,
-        text: "IN".into(),
-        rect: pin(in_x, in_y),
-    });
-    drawing.labels.push(Label {
-        layer: Layer::Metal2,
-        text: "OUT".into(),
-        rect: pin(out_x, out_y),
-    });
-    drawing.labels.push(Label {
-        layer: Layer::Metal1,
-        text: "VSS".into(),
-        rect: pin(strap + STRAP / 2, bottom),
-    });
+    drawing.labels.push(Label { layer: Layer::Metal2, text: "IN".into(), rect: pin(in_x, in_y) });
+    drawing.labels.push(Label { layer: Layer::Metal2, text: "OUT".into(), rect: pin(out_x, out_y) });
+    drawing.labels.push(Label { layer: Layer::Metal1, text: "VSS".into(), rect: pin(strap + STRAP / 2, bottom) });
 
     // origin at the lower left, outline on the 0.24 um grid
     let (dx, dy) = (-strap, -(bottom - 200));
@@ -535,8 +385,7 @@ pub fn layout(line: &RcLine) -> Result<Library, String> {
 /// plus both heads of every segment.
 pub fn hand_resistance_ohm(line: &RcLine) -> f64 {
     let width_um = line.width_nm as f64 / 1000.0;
-    let segment = RPPD_SHEET_OHM * line.length_nm as f64 / line.width_nm as f64
-        + 2.0 * RPPD_HEAD_OHM_UM / width_um;
+    let segment = RPPD_SHEET_OHM * line.length_nm as f64 / line.width_nm as f64 + 2.0 * RPPD_HEAD_OHM_UM / width_um;
     line.segments as f64 * segment
 }
 
@@ -545,42 +394,22 @@ pub fn hand_resistance_ohm(line: &RcLine) -> f64 {
 /// plus both heads.
 pub fn drawn_resistance_ohm(library: &Library, top: &str) -> Result<f64, String> {
     let flat = library.flatten(top)?;
-    let heads: Vec<Rect> = flat
-        .iter()
-        .filter(|s| s.layer == Layer::GatPoly)
-        .map(|s| s.rect)
-        .collect();
-    let bodies: Vec<Rect> = flat
-        .iter()
-        .filter(|s| s.layer == Layer::PolyRes)
-        .map(|s| s.rect)
-        .collect();
+    let heads: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::GatPoly).map(|s| s.rect).collect();
+    let bodies: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::PolyRes).map(|s| s.rect).collect();
     if bodies.is_empty() {
         return Err(format!("{top}: no PolyRes body is drawn"));
     }
     let mut total = 0.0;
     for body in bodies {
         let across = |a0: i32, a1: i32, b0: i32, b1: i32| a0.max(b0) < a1.min(b1);
-        let below = heads
-            .iter()
-            .any(|h| h.y1 == body.y0 && across(h.x0, h.x1, body.x0, body.x1));
-        let above = heads
-            .iter()
-            .any(|h| h.y0 == body.y1 && across(h.x0, h.x1, body.x0, body.x1));
-        let left = heads
-            .iter()
-            .any(|h| h.x1 == body.x0 && across(h.y0, h.y1, body.y0, body.y1));
-        let right = heads
-            .iter()
-            .any(|h| h.x0 == body.x1 && across(h.y0, h.y1, body.y0, body.y1));
+        let below = heads.iter().any(|h| h.y1 == body.y0 && across(h.x0, h.x1, body.x0, body.x1));
+        let above = heads.iter().any(|h| h.y0 == body.y1 && across(h.x0, h.x1, body.x0, body.x1));
+        let left = heads.iter().any(|h| h.x1 == body.x0 && across(h.y0, h.y1, body.y0, body.y1));
+        let right = heads.iter().any(|h| h.x0 == body.x1 && across(h.y0, h.y1, body.y0, body.y1));
         let (length, width) = match (below && above, left && right) {
             (true, false) => (body.height(), body.width()),
             (false, true) => (body.width(), body.height()),
-            _ => {
-                return Err(format!(
-                    "{top}: the PolyRes body at {body:?} has no head at each end"
-                ))
-            }
+            _ => return Err(format!("{top}: the PolyRes body at {body:?} has no head at each end")),
         };
         let width_um = width as f64 / 1000.0;
         total += RPPD_SHEET_OHM * length as f64 / width as f64 + 2.0 * RPPD_HEAD_OHM_UM / width_um;

@@ -2,9 +2,7 @@
 //! variable group at the bottom, the fixed group at the top and dummy cells
 //! between them, and a tap column on the right that carries RWL and VSS.
 
-use crate::bitcell::{
-    self, C, CELL_HEIGHT, CELL_WIDTH, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, WELL_BOTTOM, WL_Y,
-};
+use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, WELL_BOTTOM, WL_Y};
 use crate::instance::{MAX_ROWS, MIN_ROWS};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -36,19 +34,9 @@ const RWL_X: i32 = 200;
 const VSS_X: i32 = 610;
 
 // substrate tie level with the N strip, n-well tie under the VDD rail
-const P_TIE: Rect = Rect {
-    x0: VSS_X - 150,
-    y0: 480,
-    x1: VSS_X + 150,
-    y1: 930,
-};
+const P_TIE: Rect = Rect { x0: VSS_X - 150, y0: 480, x1: VSS_X + 150, y1: 930 };
 const P_TIE_Y: i32 = 705;
-const N_TIE: Rect = Rect {
-    x0: 40,
-    y0: CELL_HEIGHT - 200,
-    x1: 360,
-    y1: CELL_HEIGHT + 200,
-};
+const N_TIE: Rect = Rect { x0: 40, y0: CELL_HEIGHT - 200, x1: 360, y1: CELL_HEIGHT + 200 };
 
 /// Height of the Metal3 strap from a cell's source line to the tap's VSS
 /// line, in the cell's own coordinates.
@@ -73,19 +61,13 @@ pub fn column_name(rows: u32, fixed: u32, variable: u32) -> String {
 pub fn row_kinds(rows: u32, fixed: u32, variable: u32) -> Result<Vec<Row>, String> {
     let name = column_name(rows, fixed, variable);
     if !(MIN_ROWS..=MAX_ROWS).contains(&rows) || !rows.is_multiple_of(2) {
-        return Err(format!(
-            "{name}: a replica column holds an even number of rows from {MIN_ROWS} to {MAX_ROWS}"
-        ));
+        return Err(format!("{name}: a replica column holds an even number of rows from {MIN_ROWS} to {MAX_ROWS}"));
     }
     if fixed == 0 || variable == 0 {
-        return Err(format!(
-            "{name}: both replica groups need at least one cell"
-        ));
+        return Err(format!("{name}: both replica groups need at least one cell"));
     }
     if fixed.saturating_add(variable) > rows {
-        return Err(format!(
-            "{name}: {fixed} fixed and {variable} variable cells do not fit in {rows} rows"
-        ));
+        return Err(format!("{name}: {fixed} fixed and {variable} variable cells do not fit in {rows} rows"));
     }
     Ok((0..rows)
         .map(|row| match row {
@@ -100,16 +82,8 @@ pub fn row_kinds(rows: u32, fixed: u32, variable: u32) -> Result<Vec<Row>, Strin
 /// shared pull-down source on its own port.
 pub fn replica_netlist() -> Subckt {
     let mut cell = Subckt::new(REPLICA, &["WL", "BL", "SRC", "VDD", "VSS"]);
-    let nets = bitcell::Nets {
-        wl: "WL",
-        bl: "BL",
-        blb: "VDD",
-        q: "Q",
-        qb: "VDD",
-        vdd: "VDD",
-        source: "SRC",
-        bulk: "VSS",
-    };
+    let nets =
+        bitcell::Nets { wl: "WL", bl: "BL", blb: "VDD", q: "Q", qb: "VDD", vdd: "VDD", source: "SRC", bulk: "VSS" };
     bitcell::add_devices(&mut cell, &nets);
     cell
 }
@@ -123,16 +97,11 @@ pub fn dummy_netlist() -> Subckt {
 pub fn column_netlist(rows: u32, fixed: u32, variable: u32) -> Result<Subckt, String> {
     let kinds = row_kinds(rows, fixed, variable)?;
     let (replica, dummy) = (replica_netlist(), dummy_netlist());
-    let mut column = Subckt::new(
-        &column_name(rows, fixed, variable),
-        &["RWL", "RBL", "VSS_VAR", "VDD", "VSS"],
-    );
+    let mut column = Subckt::new(&column_name(rows, fixed, variable), &["RWL", "RBL", "VSS_VAR", "VDD", "VSS"]);
     for (row, kind) in kinds.iter().enumerate() {
         let name = row.to_string();
         match kind {
-            Row::Variable => {
-                column.instance(&name, &replica, &["RWL", "RBL", "VSS_VAR", "VDD", "VSS"])
-            }
+            Row::Variable => column.instance(&name, &replica, &["RWL", "RBL", "VSS_VAR", "VDD", "VSS"]),
             Row::Dummy => column.instance(&name, &dummy, &["RBL", "VDD", "VSS"]),
             Row::Fixed => column.instance(&name, &replica, &["RWL", "RBL", "VSS", "VDD", "VSS"]),
         }
@@ -180,19 +149,8 @@ fn replica_over(name: &str, bitcell: &Cell) -> Cell {
 
     // QB up to the VDD rail, BLB landing to QB
     let half = M1_WIDTH / 2;
-    cell.rect(
-        Layer::Metal1,
-        Rect::new(C[3] - half, STORAGE_TOP, C[3] + half, VDD_BOTTOM),
-    );
-    cell.rect(
-        Layer::Metal1,
-        Rect::new(
-            C[3] - half,
-            N_METAL_BOTTOM,
-            C[4] + 105,
-            N_METAL_BOTTOM + M1_WIDTH,
-        ),
-    );
+    cell.rect(Layer::Metal1, Rect::new(C[3] - half, STORAGE_TOP, C[3] + half, VDD_BOTTOM));
+    cell.rect(Layer::Metal1, Rect::new(C[3] - half, N_METAL_BOTTOM, C[4] + 105, N_METAL_BOTTOM + M1_WIDTH));
     cell
 }
 
@@ -205,24 +163,15 @@ pub fn replica_layout() -> Cell {
 pub fn dummy_layout() -> Cell {
     let mut cell = Cell::new(DUMMY, Rect::new(0, 0, CELL_WIDTH, CELL_HEIGHT));
     cell.place(&replica_layout(), 0, 0, false);
-    let pad = Rect::new(
-        C[2] - VIA / 2 - VIA_END,
-        DUMMY_TIE_Y - VIA / 2 - 10,
-        C[2] + VIA / 2 + VIA_END,
-        WL_Y + M1_WIDTH / 2,
-    );
+    let pad =
+        Rect::new(C[2] - VIA / 2 - VIA_END, DUMMY_TIE_Y - VIA / 2 - 10, C[2] + VIA / 2 + VIA_END, WL_Y + M1_WIDTH / 2);
     cell.rect(Layer::Metal1, pad);
     cell.rect(Layer::Via1, Rect::centered(C[2], DUMMY_TIE_Y, VIA, VIA));
     cell
 }
 
 fn flip(rect: Rect) -> Rect {
-    Rect::new(
-        rect.x0,
-        PAIR_HEIGHT - rect.y1,
-        rect.x1,
-        PAIR_HEIGHT - rect.y0,
-    )
+    Rect::new(rect.x0, PAIR_HEIGHT - rect.y1, rect.x1, PAIR_HEIGHT - rect.y0)
 }
 
 /// Tap for one mirrored pair of cells: a substrate tie beside each N strip,
@@ -238,10 +187,7 @@ pub fn tap_layout() -> Cell {
     let tie_metal = Rect::centered(VSS_X, P_TIE_Y, 300, 330);
     for (layer, rect) in [
         (Layer::Activ, P_TIE),
-        (
-            Layer::PSd,
-            Rect::new(P_TIE.x0 - 40, P_TIE.y0 - 110, P_TIE.x1 + 40, P_TIE.y1 + 110),
-        ),
+        (Layer::PSd, Rect::new(P_TIE.x0 - 40, P_TIE.y0 - 110, P_TIE.x1 + 40, P_TIE.y1 + 110)),
         (Layer::Cont, Rect::centered(VSS_X, P_TIE_Y, CONT, CONT)),
         (Layer::Metal1, tie_metal),
         (Layer::Via1, Rect::centered(VSS_X, P_TIE_Y, VIA, VIA)),
@@ -251,24 +197,15 @@ pub fn tap_layout() -> Cell {
     }
 
     // n-well tie under the VDD rail
-    tap.rect(
-        Layer::NWell,
-        Rect::new(0, WELL_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - WELL_BOTTOM),
-    );
+    tap.rect(Layer::NWell, Rect::new(0, WELL_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - WELL_BOTTOM));
     tap.rect(Layer::Activ, N_TIE);
     let (x, y) = N_TIE.center();
     tap.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
-    tap.rect(
-        Layer::Metal1,
-        Rect::new(0, VDD_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - VDD_BOTTOM),
-    );
+    tap.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - VDD_BOTTOM));
 
     // verticals
     for x in [RWL_X, VSS_X] {
-        tap.rect(
-            Layer::Metal2,
-            Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, PAIR_HEIGHT),
-        );
+        tap.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, PAIR_HEIGHT));
     }
     tap
 }
@@ -292,11 +229,7 @@ pub fn column_layout(rows: u32, fixed: u32, variable: u32) -> Result<Library, St
 
     // the last variable cell stops the source line where it meets the dummies
     let last = variable - 1;
-    let cut = if last.is_multiple_of(2) {
-        Cut::VddEnd
-    } else {
-        Cut::WlEnd
-    };
+    let cut = if last.is_multiple_of(2) { Cut::VddEnd } else { Cut::WlEnd };
     let cut_bitcell = cut_bitcell(cut)?;
     let cut_replica = replica_over(&format!("{REPLICA}_{}", cut.suffix()), &cut_bitcell);
 
@@ -306,11 +239,7 @@ pub fn column_layout(rows: u32, fixed: u32, variable: u32) -> Result<Library, St
     for (row, kind) in kinds.iter().enumerate() {
         let row = row as u32;
         let upright = row.is_multiple_of(2);
-        let y = if upright {
-            row as i32 * CELL_HEIGHT
-        } else {
-            (row as i32 + 1) * CELL_HEIGHT
-        };
+        let y = if upright { row as i32 * CELL_HEIGHT } else { (row as i32 + 1) * CELL_HEIGHT };
         let local = |cell_y: i32| if upright { y + cell_y } else { y - cell_y };
         let cell = match kind {
             Row::Dummy => &dummy,
@@ -323,14 +252,8 @@ pub fn column_layout(rows: u32, fixed: u32, variable: u32) -> Result<Library, St
         if *kind != Row::Dummy {
             let wl = local(WL_Y);
             let pad_right = CELL_WIDTH + RWL_X + VIA / 2 + VIA_END;
-            column.rect(
-                Layer::Metal1,
-                Rect::new(CELL_WIDTH, wl - VIA / 2 - 10, pad_right, wl + VIA / 2 + 10),
-            );
-            column.rect(
-                Layer::Via1,
-                Rect::centered(CELL_WIDTH + RWL_X, wl, VIA, VIA),
-            );
+            column.rect(Layer::Metal1, Rect::new(CELL_WIDTH, wl - VIA / 2 - 10, pad_right, wl + VIA / 2 + 10));
+            column.rect(Layer::Via1, Rect::centered(CELL_WIDTH + RWL_X, wl, VIA, VIA));
         }
 
         // source line to the tap's VSS line on Metal3
@@ -341,15 +264,7 @@ pub fn column_layout(rows: u32, fixed: u32, variable: u32) -> Result<Library, St
                 column.rect(Layer::Via2, Rect::centered(x, strap, VIA, VIA));
             }
             let end = VIA / 2 + VIA_END;
-            column.rect(
-                Layer::Metal3,
-                Rect::new(
-                    left - end,
-                    strap - MN_WIDTH / 2,
-                    right + end,
-                    strap + MN_WIDTH / 2,
-                ),
-            );
+            column.rect(Layer::Metal3, Rect::new(left - end, strap - MN_WIDTH / 2, right + end, strap + MN_WIDTH / 2));
         }
     }
 

@@ -9,16 +9,14 @@
 use crate::bitcell::CELL_WIDTH;
 use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
-    contact, metal, pin, poly_contact, poly_line, spread, CONT_PAD, HALF_PITCH, N_LOWEST,
-    PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, ROW_HEIGHT, STRIP, WELL_CLEARANCE,
+    contact, metal, pin, poly_contact, poly_line, spread, CONT_PAD, HALF_PITCH, N_LOWEST, PIN_HEIGHT, PIN_WIDTH,
+    P_HIGHEST, ROW_HEIGHT, STRIP, WELL_CLEARANCE,
 };
 use crate::cells::periphery::{Sizes, SENSE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
-use crate::rules::{
-    ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END,
-};
+use crate::rules::{ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END};
 
 pub const PINS: [(&str, PinKind); 7] = [
     ("SAE", PinKind::Input),
@@ -125,14 +123,8 @@ fn plan(sizes: &Sizes) -> Result<Plan, String> {
     // the end caps of the outer gates, and the TAIL bar just below the taps
     // crosses the top of the row, where the VSS columns have no contacts.
     let tail_row = (N_LOWEST, N_LOWEST + tail);
-    let low_bar = (
-        tail_row.0 - POLY_TO_ACTIV - POLY,
-        tail_row.0 - POLY_TO_ACTIV,
-    );
-    let sae_bar = (
-        tail_row.1 + POLY_TO_ACTIV,
-        tail_row.1 + POLY_TO_ACTIV + POLY,
-    );
+    let low_bar = (tail_row.0 - POLY_TO_ACTIV - POLY, tail_row.0 - POLY_TO_ACTIV);
+    let sae_bar = (tail_row.1 + POLY_TO_ACTIV, tail_row.1 + POLY_TO_ACTIV + POLY);
     let tap_to_bar = VIA / 2 + VIA_SIDE + M1_SPACE + STRIP;
     let lowest_bar = tail_row.0 + CONT_PAD + CONT / 2 + M1_END + M1_SPACE;
     let bitline_y = (tail_row.1 + ENDCAP + POLY_SPACE + POLY_PAD / 2).max(lowest_bar + tap_to_bar);
@@ -157,10 +149,7 @@ fn plan(sizes: &Sizes) -> Result<Plan, String> {
     let cross_row = (p_bottom, p_bottom + cross_p);
     let reset_bottom = cross_row.1 + 2 * ENDCAP + POLY_SPACE;
     let reset_row = (reset_bottom, reset_bottom + reset);
-    let top_bar = (
-        reset_row.1 + POLY_TO_ACTIV,
-        reset_row.1 + POLY_TO_ACTIV + POLY,
-    );
+    let top_bar = (reset_row.1 + POLY_TO_ACTIV, reset_row.1 + POLY_TO_ACTIV + POLY);
     let height = reset_row.1 + (ROW_HEIGHT - P_HIGHEST);
     let well_edge = (stack.1 + cross_row.0) / 2 / 5 * 5;
     debug_assert!(cross_row.0 - stack.1 >= 2 * WELL_CLEARANCE);
@@ -202,13 +191,7 @@ fn strip(cell: &mut Cell, x: i32, low: i32, high: i32) {
 }
 
 fn rails_and_wells(cell: &mut Cell, plan: &Plan) {
-    gate_layout::frame(
-        cell,
-        CELL_WIDTH,
-        plan.height,
-        plan.well_edge,
-        plan.well_edge,
-    );
+    gate_layout::frame(cell, CELL_WIDTH, plan.height, plan.well_edge, plan.well_edge);
 }
 
 fn tail(cell: &mut Cell, plan: &Plan) {
@@ -223,13 +206,7 @@ fn tail(cell: &mut Cell, plan: &Plan) {
         let (_, top) = column(cell, x, low, plan.vss_highest + CONT_PAD);
         strip(cell, x, 0, top);
     }
-    metal(
-        cell,
-        outer - STRIP / 2,
-        plan.tail_bar.0,
-        mirror(outer) + STRIP / 2,
-        plan.tail_bar.1,
-    );
+    metal(cell, outer - STRIP / 2, plan.tail_bar.0, mirror(outer) + STRIP / 2, plan.tail_bar.1);
 
     // gates
     let [first, inner] = TAIL_GATES;
@@ -251,29 +228,16 @@ fn tail(cell: &mut Cell, plan: &Plan) {
 
 fn bitlines(cell: &mut Cell, plan: &Plan) {
     let y = plan.bitline_y;
-    for (name, x, gate, tap) in [
-        ("BL", BL_X, INPUT, BL_TAP),
-        ("BLB", BLB_X, mirror(INPUT), mirror(BL_TAP)),
-    ] {
+    for (name, x, gate, tap) in [("BL", BL_X, INPUT, BL_TAP), ("BLB", BLB_X, mirror(INPUT), mirror(BL_TAP))] {
         poly_line(cell, gate, y, plan.stack.1 + ENDCAP);
         poly_contact(cell, tap, y);
         let (inner, outer) = (tap, x);
         let reach = CONT / 2 + M1_END;
         let edge = VIA / 2 + VIA_END;
         let pad = if inner > outer {
-            Rect::new(
-                outer - edge,
-                y - VIA / 2 - VIA_SIDE,
-                inner + reach,
-                y + VIA / 2 + VIA_SIDE,
-            )
+            Rect::new(outer - edge, y - VIA / 2 - VIA_SIDE, inner + reach, y + VIA / 2 + VIA_SIDE)
         } else {
-            Rect::new(
-                inner - reach,
-                y - VIA / 2 - VIA_SIDE,
-                outer + edge,
-                y + VIA / 2 + VIA_SIDE,
-            )
+            Rect::new(inner - reach, y - VIA / 2 - VIA_SIDE, outer + edge, y + VIA / 2 + VIA_SIDE)
         };
         cell.rect(Layer::Metal1, pad);
         cell.rect(Layer::Via1, Rect::centered(x, y, VIA, VIA));
@@ -294,10 +258,7 @@ fn sae(cell: &mut Cell, plan: &Plan) {
 fn stacks(cell: &mut Cell, plan: &Plan) {
     let (low, high) = plan.stack;
     cell.rect(Layer::Activ, Rect::new(EDGE, low, DRAIN + CONT_PAD, high));
-    cell.rect(
-        Layer::Activ,
-        Rect::new(mirror(DRAIN) - CONT_PAD, low, mirror(EDGE), high),
-    );
+    cell.rect(Layer::Activ, Rect::new(mirror(DRAIN) - CONT_PAD, low, mirror(EDGE), high));
     for x in [CROSS, mirror(CROSS)] {
         poly_line(cell, x, low - ENDCAP, plan.cross_p.1 + ENDCAP);
     }
@@ -306,13 +267,7 @@ fn stacks(cell: &mut Cell, plan: &Plan) {
     // cross above it to its gate tap
     let (bottom, _) = column(cell, DRAIN, low, high);
     strip(cell, DRAIN, bottom, plan.jog.1);
-    metal(
-        cell,
-        P_OUTER - STRIP / 2,
-        plan.jog.0,
-        DRAIN + STRIP / 2,
-        plan.jog.1,
-    );
+    metal(cell, P_OUTER - STRIP / 2, plan.jog.0, DRAIN + STRIP / 2, plan.jog.1);
     let (bottom, _) = column(cell, mirror(DRAIN), low, high);
     strip(cell, mirror(DRAIN), bottom, plan.s_link + STRIP / 2);
 }
@@ -323,33 +278,18 @@ fn cross_links(cell: &mut Cell, plan: &Plan) {
     let reach = CONT / 2 + M1_END;
 
     poly_contact(cell, GATE_TAP, plan.s_link);
-    metal(
-        cell,
-        GATE_TAP - reach,
-        plan.s_link - half,
-        mirror(P_OUTER) + half,
-        plan.s_link + half,
-    );
+    metal(cell, GATE_TAP - reach, plan.s_link - half, mirror(P_OUTER) + half, plan.s_link + half);
     let s_pad = Rect::new(
         S_TRACK - PIN_WIDTH / 2,
         plan.s_link + half - PIN_HEIGHT,
         S_TRACK + PIN_WIDTH / 2,
         plan.s_link + half,
     );
-    cell.rect(
-        Layer::Metal1,
-        Rect::new(mirror(DRAIN) - half, s_pad.y0, s_pad.x1, s_pad.y1),
-    );
+    cell.rect(Layer::Metal1, Rect::new(mirror(DRAIN) - half, s_pad.y0, s_pad.x1, s_pad.y1));
     cell.label(Layer::Metal1, "S", s_pad);
 
     poly_contact(cell, mirror(GATE_TAP), plan.sb_link);
-    metal(
-        cell,
-        P_OUTER - half,
-        plan.sb_link - half,
-        mirror(GATE_TAP) + reach,
-        plan.sb_link + half,
-    );
+    metal(cell, P_OUTER - half, plan.sb_link - half, mirror(GATE_TAP) + reach, plan.sb_link + half);
     let sb_pad = Rect::new(
         SB_TRACK - PIN_WIDTH / 2,
         plan.sb_link - half,
@@ -364,36 +304,17 @@ fn cross_links(cell: &mut Cell, plan: &Plan) {
 /// on each side, with the reset gates joined to SAE above their row.
 fn pmos(cell: &mut Cell, plan: &Plan) {
     for (low, high) in [plan.cross_p, plan.reset] {
-        cell.rect(
-            Layer::Activ,
-            Rect::new(P_OUTER - CONT_PAD, low, DRAIN + CONT_PAD, high),
-        );
-        cell.rect(
-            Layer::Activ,
-            Rect::new(
-                mirror(DRAIN) - CONT_PAD,
-                low,
-                mirror(P_OUTER) + CONT_PAD,
-                high,
-            ),
-        );
+        cell.rect(Layer::Activ, Rect::new(P_OUTER - CONT_PAD, low, DRAIN + CONT_PAD, high));
+        cell.rect(Layer::Activ, Rect::new(mirror(DRAIN) - CONT_PAD, low, mirror(P_OUTER) + CONT_PAD, high));
     }
     for x in [CROSS, mirror(CROSS)] {
         poly_line(cell, x, plan.reset.0 - ENDCAP, plan.top_bar.1);
     }
-    let bar = Rect::new(
-        CROSS - POLY / 2,
-        plan.top_bar.0,
-        mirror(CROSS) + POLY / 2,
-        plan.top_bar.1,
-    );
+    let bar = Rect::new(CROSS - POLY / 2, plan.top_bar.0, mirror(CROSS) + POLY / 2, plan.top_bar.1);
     cell.rect(Layer::GatPoly, bar);
 
     // drains, down to the cross links
-    for (x, bottom) in [
-        (P_OUTER, plan.jog.0),
-        (mirror(P_OUTER), plan.s_link - STRIP / 2),
-    ] {
+    for (x, bottom) in [(P_OUTER, plan.jog.0), (mirror(P_OUTER), plan.s_link - STRIP / 2)] {
         column(cell, x, plan.cross_p.0, plan.cross_p.1);
         let (_, top) = column(cell, x, plan.reset.0, plan.reset.1);
         strip(cell, x, bottom, top);
@@ -441,31 +362,15 @@ mod tests {
     #[test]
     fn widths_past_the_limits_fail() {
         assert!(layout(&SIZES).is_ok());
-        let narrow = Sizes {
-            sense_cross_p: SMALLEST_FINGER - 5,
-            ..SIZES
-        };
+        let narrow = Sizes { sense_cross_p: SMALLEST_FINGER - 5, ..SIZES };
         assert!(layout(&narrow).unwrap_err().contains("cross-coupled PMOS"));
-        let wide = Sizes {
-            sense_reset: LARGEST_FINGER + 5,
-            ..SIZES
-        };
+        let wide = Sizes { sense_reset: LARGEST_FINGER + 5, ..SIZES };
         assert!(layout(&wide).is_err());
-        let uneven = Sizes {
-            sense_tail: 2010,
-            ..SIZES
-        };
+        let uneven = Sizes { sense_tail: 2010, ..SIZES };
         assert!(layout(&uneven).unwrap_err().contains("four fingers"));
-        let unequal = Sizes {
-            sense_cross_n: 1200,
-            ..SIZES
-        };
+        let unequal = Sizes { sense_cross_n: 1200, ..SIZES };
         assert!(layout(&unequal).unwrap_err().contains("as wide"));
-        let off_grid = Sizes {
-            sense_input: 1002,
-            sense_cross_n: 1002,
-            ..SIZES
-        };
+        let off_grid = Sizes { sense_input: 1002, sense_cross_n: 1002, ..SIZES };
         assert!(layout(&off_grid).is_err());
     }
 }

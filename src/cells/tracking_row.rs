@@ -2,9 +2,7 @@
 //! storage nodes and bitlines are tied, so that the TWL sees the gate and
 //! wire load of a real wordline and nothing in the row ever switches.
 
-use crate::bitcell::{
-    self, C, CELL_HEIGHT, CELL_WIDTH, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, WELL_BOTTOM, WL_Y,
-};
+use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, N_METAL_BOTTOM, STORAGE_TOP, VDD_BOTTOM, WELL_BOTTOM, WL_Y};
 use crate::instance::MAX_COLUMNS;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -31,29 +29,15 @@ pub const ROW_HEIGHT: i32 = CELL_Y + VDD_BOTTOM + M1_WIDTH;
 /// n-well and every N+ Activ in the substrate lies within 20 um of a tie.
 pub const LATCH_UP_REACH: i32 = 20_000;
 
-pub const PINS: [(&str, PinKind); 3] = [
-    ("TWL", PinKind::Input),
-    ("VDD", PinKind::Power),
-    ("VSS", PinKind::Ground),
-];
+pub const PINS: [(&str, PinKind); 3] = [("TWL", PinKind::Input), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
 
 // rails and ties (row coordinates)
 const VSS_TOP: i32 = 280;
 const RAIL_VIA_Y: i32 = 175;
 const TWL_PAD_BOTTOM: i32 = CELL_Y + WL_Y - 80;
 const TWL_PAD_TOP: i32 = CELL_Y + 370;
-const P_TIE: Rect = Rect {
-    x0: 80,
-    y0: 30,
-    x1: 720,
-    y1: 330,
-};
-const N_TIE: Rect = Rect {
-    x0: 240,
-    y0: 2000,
-    x1: 560,
-    y1: 2400,
-};
+const P_TIE: Rect = Rect { x0: 80, y0: 30, x1: 720, y1: 330 };
+const N_TIE: Rect = Rect { x0: 240, y0: 2000, x1: 560, y1: 2400 };
 
 fn up(y: i32) -> i32 {
     CELL_Y + y
@@ -68,11 +52,7 @@ pub fn row_name(columns: u32) -> String {
 pub fn load_netlist() -> Subckt {
     let cell = bitcell::bitcell_netlist();
     let mut load = Subckt::new(LOAD, &["TWL", "VDD", "VSS"]);
-    load.instance(
-        "0",
-        &cell,
-        &["TWL", "VSS", "VDD", "VSS", "VDD", "VDD", "VSS"],
-    );
+    load.instance("0", &cell, &["TWL", "VSS", "VDD", "VSS", "VDD", "VDD", "VSS"]);
     load
 }
 
@@ -87,10 +67,7 @@ pub fn row_netlist(columns: u32) -> Subckt {
 
 fn rails(cell: &mut Cell, width: i32) {
     cell.rect(Layer::Metal1, Rect::new(0, 0, width, VSS_TOP));
-    cell.rect(
-        Layer::Metal1,
-        Rect::new(0, up(VDD_BOTTOM), width, ROW_HEIGHT),
-    );
+    cell.rect(Layer::Metal1, Rect::new(0, up(VDD_BOTTOM), width, ROW_HEIGHT));
 }
 
 pub fn load_layout() -> Cell {
@@ -101,21 +78,14 @@ pub fn load_layout() -> Cell {
 
     // BL and Q to VSS, QB and BLB to VDD
     let half = M1_WIDTH / 2;
-    let bar =
-        |x0: i32, x1: i32| Rect::new(x0, up(N_METAL_BOTTOM), x1, up(N_METAL_BOTTOM + M1_WIDTH));
+    let bar = |x0: i32, x1: i32| Rect::new(x0, up(N_METAL_BOTTOM), x1, up(N_METAL_BOTTOM + M1_WIDTH));
     load.rect(Layer::Metal1, bar(C[0] - 105, C[2] + 160));
     load.rect(Layer::Metal1, bar(C[3] - half, C[4] + 105));
-    load.rect(
-        Layer::Metal1,
-        Rect::new(C[3] - half, up(STORAGE_TOP), C[3] + half, up(VDD_BOTTOM)),
-    );
+    load.rect(Layer::Metal1, Rect::new(C[3] - half, up(STORAGE_TOP), C[3] + half, up(VDD_BOTTOM)));
 
     // VSS line down to the rail
     let end = VIA / 2 + VIA_END;
-    load.rect(
-        Layer::Metal2,
-        Rect::new(C[2] - end, RAIL_VIA_Y - VIA / 2 - 5, C[2] + end, CELL_Y),
-    );
+    load.rect(Layer::Metal2, Rect::new(C[2] - end, RAIL_VIA_Y - VIA / 2 - 5, C[2] + end, CELL_Y));
     load.rect(Layer::Via1, Rect::centered(C[2], RAIL_VIA_Y, VIA, VIA));
     load
 }
@@ -125,39 +95,22 @@ pub fn load_layout() -> Cell {
 pub fn tap_layout() -> Cell {
     let mut tap = Cell::new(TAP, Rect::new(0, 0, TAP_WIDTH, ROW_HEIGHT));
     rails(&mut tap, TAP_WIDTH);
-    tap.rect(
-        Layer::Metal1,
-        Rect::new(0, TWL_PAD_BOTTOM, TAP_WIDTH, TWL_PAD_TOP),
-    );
+    tap.rect(Layer::Metal1, Rect::new(0, TWL_PAD_BOTTOM, TAP_WIDTH, TWL_PAD_TOP));
 
     // substrate tie
     tap.rect(Layer::Activ, P_TIE);
-    tap.rect(
-        Layer::PSd,
-        Rect::new(P_TIE.x0 - 40, 0, P_TIE.x1 + 40, P_TIE.y1 + 30),
-    );
+    tap.rect(Layer::PSd, Rect::new(P_TIE.x0 - 40, 0, P_TIE.x1 + 40, P_TIE.y1 + 30));
     let (_, tie_y) = P_TIE.center();
     for x in [P_TIE.x0 + 150, P_TIE.x1 - 150] {
         tap.rect(Layer::Cont, Rect::centered(x, tie_y, CONT, CONT));
     }
 
     // n-well tie
-    tap.rect(
-        Layer::NWell,
-        Rect::new(0, up(WELL_BOTTOM), TAP_WIDTH, up(CELL_HEIGHT)),
-    );
+    tap.rect(Layer::NWell, Rect::new(0, up(WELL_BOTTOM), TAP_WIDTH, up(CELL_HEIGHT)));
     tap.rect(Layer::Activ, N_TIE);
     let (x, y) = N_TIE.center();
     tap.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
-    tap.rect(
-        Layer::Metal1,
-        Rect::new(
-            x - M1_WIDTH / 2,
-            y - CONT / 2 - M1_END,
-            x + M1_WIDTH / 2,
-            ROW_HEIGHT,
-        ),
-    );
+    tap.rect(Layer::Metal1, Rect::new(x - M1_WIDTH / 2, y - CONT / 2 - M1_END, x + M1_WIDTH / 2, ROW_HEIGHT));
     tap
 }
 
@@ -172,15 +125,10 @@ pub fn max_loads_between_taps() -> u32 {
 /// Loads in each group between two taps, left to right, as even as possible.
 pub fn groups(columns: u32) -> Result<Vec<u32>, String> {
     if !(1..=MAX_COLUMNS).contains(&columns) {
-        return Err(format!(
-            "{}: a tracking row holds 1 to {MAX_COLUMNS} loads",
-            row_name(columns)
-        ));
+        return Err(format!("{}: a tracking row holds 1 to {MAX_COLUMNS} loads", row_name(columns)));
     }
     let count = columns.div_ceil(max_loads_between_taps());
-    Ok((0..count)
-        .map(|group| columns / count + u32::from(group < columns % count))
-        .collect())
+    Ok((0..count).map(|group| columns / count + u32::from(group < columns % count)).collect())
 }
 
 pub fn row_width(columns: u32) -> Result<i32, String> {
@@ -214,11 +162,7 @@ pub fn row_layout(columns: u32) -> Result<Library, String> {
     let twl_y = (TWL_PAD_BOTTOM + TWL_PAD_TOP) / 2;
     row.label(Layer::Metal1, "TWL", pin(TAP_WIDTH / 2, twl_y));
     row.label(Layer::Metal1, "TWL", pin(width - TAP_WIDTH / 2, twl_y));
-    row.label(
-        Layer::Metal1,
-        "VDD",
-        pin(TAP_WIDTH / 2, (up(VDD_BOTTOM) + ROW_HEIGHT) / 2),
-    );
+    row.label(Layer::Metal1, "VDD", pin(TAP_WIDTH / 2, (up(VDD_BOTTOM) + ROW_HEIGHT) / 2));
     row.label(Layer::Metal1, "VSS", pin(TAP_WIDTH / 2, VSS_TOP / 2));
 
     let mut library = Library::default();
