@@ -219,3 +219,12 @@ pub fn write_views(out: &Path, views: &Views) -> Result<(), String> {
     }
     Ok(())
 }
+
+/// The wordline driver's netlist, layout and abstract.
+pub fn wl_driver_views(driver: &crate::cells::wl_driver::WlDriver) -> Result<Views, String> {
+    let netlist = driver.netlist()?;
+    netlist.check(&[])?;
+    let mut views = vec![spice_view(&netlist)];
+    views.extend(layout_views(&driver.layout()?, &driver.name(), &crate::cells::wl_driver::PINS)?);
+    Ok(views)
+}

@@ -7,3 +7,4 @@ pub mod rc_line;
 pub mod replica;
 pub mod sense_layout;
 pub mod tracking_row;
+pub mod wl_driver;
