@@ -51,7 +51,9 @@ mod tests {
 
     #[test]
     fn bad_names_and_sizes_fail() {
-        for name in ["sram", "sram16", "sram16x", "sramx4", "ram16x4", "sram16x4x", "sram016x4", "sram16x-4", "sram24x4"] {
+        for name in
+            ["sram", "sram16", "sram16x", "sramx4", "ram16x4", "sram16x4x", "sram016x4", "sram16x-4", "sram24x4"]
+        {
             assert!(Instance::parse(name).is_err(), "{name}");
         }
         assert!(Instance::parse("sram8x4").is_err());

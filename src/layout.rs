@@ -4,8 +4,8 @@
 use std::collections::BTreeMap;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct,
-    GdsStructRef, GdsTextElem, GdsUnits,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
 };
 
 use crate::layers::{Layer, Purpose};

@@ -102,12 +102,8 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
 
     let mut obs = Vec::new();
     for layer in layers::ALL.into_iter().filter(|l| l.is_metal()) {
-        let rects: Vec<Rect> = flat
-            .iter()
-            .zip(&used)
-            .filter(|(s, used)| s.layer == layer && !**used)
-            .map(|(s, _)| s.rect)
-            .collect();
+        let rects: Vec<Rect> =
+            flat.iter().zip(&used).filter(|(s, used)| s.layer == layer && !**used).map(|(s, _)| s.rect).collect();
         if !rects.is_empty() {
             obs.push(on_layer(layer, &rects));
         }
@@ -116,7 +112,8 @@ pub fn abstract_of(library: &Library, top: &str, pins: &[(&str, PinKind)]) -> Re
     let boundary = cell.boundary;
     let mut lef_macro = LefMacro::new(top);
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
-    lef_macro.foreign = Some(LefForeign { cell_name: top.to_string(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
+    lef_macro.foreign =
+        Some(LefForeign { cell_name: top.to_string(), pt: Some(LefPoint::new(um(0), um(0))), orient: None });
     lef_macro.origin = Some(LefPoint::new(um(-boundary.x0), um(-boundary.y0)));
     lef_macro.size = Some((um(boundary.width()), um(boundary.height())));
     lef_macro.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);

@@ -77,19 +77,12 @@ fn microns(nm: i64) -> String {
 }
 
 fn valid_name(name: &str) -> bool {
-    !name.is_empty()
-        && name
-            .chars()
-            .all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '[' | ']' | '<' | '>'))
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '_' | '[' | ']' | '<' | '>'))
 }
 
 impl Subckt {
     pub fn new(name: &str, ports: &[&str]) -> Self {
-        Subckt {
-            name: name.to_string(),
-            ports: ports.iter().map(|p| p.to_string()).collect(),
-            elements: Vec::new(),
-        }
+        Subckt { name: name.to_string(), ports: ports.iter().map(|p| p.to_string()).collect(), elements: Vec::new() }
     }
 
     #[allow(clippy::too_many_arguments)]
@@ -247,9 +240,7 @@ impl Subckt {
                     microns(r.length_nm)
                 )
                 .unwrap(),
-                Element::Instance(i) => {
-                    writeln!(out, "X{} {} {}", i.name, i.connections.join(" "), i.subckt).unwrap()
-                }
+                Element::Instance(i) => writeln!(out, "X{} {} {}", i.name, i.connections.join(" "), i.subckt).unwrap(),
             }
         }
         writeln!(out, ".ends {}", self.name).unwrap();

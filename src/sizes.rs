@@ -87,7 +87,11 @@ impl RcLine {
         if [self.width_nm, self.length_nm, self.load_width_nm, self.load_length_nm].iter().any(|v| v % 5 != 0) {
             return Err("RC line sizes must lie on the 5 nm grid".to_string());
         }
-        if self.load_width_nm < 150 || self.load_length_nm < 130 || self.load_width_nm > 10_000 || self.load_length_nm > 10_000 {
+        if self.load_width_nm < 150
+            || self.load_length_nm < 130
+            || self.load_width_nm > 10_000
+            || self.load_length_nm > 10_000
+        {
             return Err(format!(
                 "an RC line load of {} by {} nm is outside 0.15 to 10 um by 0.13 to 10 um",
                 self.load_width_nm, self.load_length_nm

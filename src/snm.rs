@@ -245,9 +245,7 @@ impl Butterfly {
     }
 
     fn smaller_lobe(&self, side: impl Fn(&Lobe) -> f64) -> f64 {
-        let largest = |q_low: bool| {
-            self.lobes.iter().filter(|lobe| lobe.q_low == q_low).map(&side).fold(0.0, f64::max)
-        };
+        let largest = |q_low: bool| self.lobes.iter().filter(|lobe| lobe.q_low == q_low).map(&side).fold(0.0, f64::max);
         largest(true).min(largest(false))
     }
 }

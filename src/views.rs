@@ -95,7 +95,10 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     let loads = |suffix: &str| {
         let mut lines = Vec::new();
         for row in 0..instance.rows {
-            lines.push(format!("Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}", timing::GATES.row_nand.name()));
+            lines.push(format!(
+                "Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}",
+                timing::GATES.row_nand.name()
+            ));
         }
         for column in 0..instance.columns {
             lines.push(format!("Xsa{column}{suffix} 0 sae{suffix} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"));

@@ -76,13 +76,7 @@ fn unwritable_folder_fails_and_writes_nothing() {
 
 #[test]
 fn unknown_option_and_missing_value_fail() {
-    for args in [
-        vec!["cells", "--frobnicate"],
-        vec!["cells", "--out"],
-        vec!["cells"],
-        vec!["--frobnicate"],
-        vec![],
-    ] {
+    for args in [vec!["cells", "--frobnicate"], vec!["cells", "--out"], vec!["cells"], vec!["--frobnicate"], vec![]] {
         let (code, stdout, stderr) = run(&args);
         one_line_error(code, &stdout, &stderr);
     }
@@ -113,7 +107,8 @@ fn a_folder_in_the_way_fails_before_anything_is_replaced() {
     let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap()]);
     one_line_error(code, &stdout, &stderr);
     assert_eq!(std::fs::read(out.join("spice/bitcell_tile.spice")).unwrap(), before);
-    let stray: Vec<PathBuf> = files_under(&out).into_iter().filter(|p| p.to_string_lossy().ends_with(".part")).collect();
+    let stray: Vec<PathBuf> =
+        files_under(&out).into_iter().filter(|p| p.to_string_lossy().ends_with(".part")).collect();
     assert!(stray.is_empty(), "{stray:?}");
     std::fs::remove_dir_all(&out).unwrap();
 }
@@ -151,7 +146,8 @@ fn bad_instance_and_size_options_fail_and_write_nothing() {
 #[test]
 fn cells_with_an_instance_writes_its_tracking_block() {
     let out = scratch("instance");
-    let (code, stdout, stderr) = run(&["cells", "--out", out.to_str().unwrap(), "--instance", "sram16x4", "--instance", "sram16x4"]);
+    let (code, stdout, stderr) =
+        run(&["cells", "--out", out.to_str().unwrap(), "--instance", "sram16x4", "--instance", "sram16x4"]);
     assert_eq!(code, 0, "{stderr}");
     for name in [
         "spice/sram16x4_tracking.spice",

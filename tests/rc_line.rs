@@ -25,9 +25,7 @@ fn count(library: &Library, top: &str, layer: Layer) -> usize {
 fn gates(library: &Library, top: &str) -> usize {
     let flat = library.flatten(top).unwrap();
     let active: Vec<Rect> = flat.iter().filter(|s| s.layer == Layer::Activ).map(|s| s.rect).collect();
-    flat.iter()
-        .filter(|s| s.layer == Layer::GatPoly && active.iter().any(|a| overlap(&s.rect, a)))
-        .count()
+    flat.iter().filter(|s| s.layer == Layer::GatPoly && active.iter().any(|a| overlap(&s.rect, a))).count()
 }
 
 #[test]
@@ -52,7 +50,9 @@ fn shorter_or_missing_body_changes_the_figure() {
     cell.shapes[body].rect.y1 -= 2500;
     let body_rect = cell.shapes[body].rect;
     for shape in cell.shapes.iter_mut().filter(|s| s.layer == Layer::GatPoly) {
-        if shape.rect.y0 == old_top && overlap(&shape.rect, &Rect::new(body_rect.x0, old_top - 5, body_rect.x1, old_top + 5)) {
+        if shape.rect.y0 == old_top
+            && overlap(&shape.rect, &Rect::new(body_rect.x0, old_top - 5, body_rect.x1, old_top + 5))
+        {
             shape.rect.y0 -= 2500;
             shape.rect.y1 -= 2500;
         }

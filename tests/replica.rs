@@ -93,16 +93,9 @@ fn every_shape_lies_inside_the_outline() {
 
 #[test]
 fn bad_groups_fail() {
-    for (rows, fixed, variable) in [
-        (14, 1, 5),
-        (258, 1, 5),
-        (17, 1, 5),
-        (16, 0, 5),
-        (16, 1, 0),
-        (16, 8, 9),
-        (16, u32::MAX, 1),
-        (u32::MAX, 1, 5),
-    ] {
+    for (rows, fixed, variable) in
+        [(14, 1, 5), (258, 1, 5), (17, 1, 5), (16, 0, 5), (16, 1, 0), (16, 8, 9), (16, u32::MAX, 1), (u32::MAX, 1, 5)]
+    {
         assert!(replica::column_netlist(rows, fixed, variable).is_err(), "{rows} {fixed} {variable}");
         let error = replica::column_layout(rows, fixed, variable).unwrap_err();
         assert!(error.contains(&replica::column_name(rows, fixed, variable)), "{error}");

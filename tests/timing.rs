@@ -28,10 +28,9 @@ fn instance_of<'a>(cell: &'a Subckt, name: &str) -> &'a [String] {
 #[test]
 fn groups_and_footer_follow_the_sizes() {
     let other = Sizes { fixed_cells: 2, variable_cells: 8, footer_nm: 4000, ..CHOICE };
-    for (sizes, column, footer) in [
-        (CHOICE, "replica_column_r16_f1_v5", "nswitch_n14000"),
-        (other, "replica_column_r16_f2_v8", "nswitch_n4000"),
-    ] {
+    for (sizes, column, footer) in
+        [(CHOICE, "replica_column_r16_f1_v5", "nswitch_n14000"), (other, "replica_column_r16_f2_v8", "nswitch_n4000")]
+    {
         let cells = netlists(Variant::Adaptive, &sizes);
         let block = cells[0].to_spice();
         assert!(block.contains(&format!("Xcolumn RWL RBL VSS_VAR VDD VSS {column}\n")), "{block}");
@@ -105,11 +104,9 @@ fn timing_gds_reads_back_with_port_labels() {
 
 #[test]
 fn bad_sizes_fail() {
-    for sizes in [
-        Sizes { fixed_cells: 0, ..CHOICE },
-        Sizes { variable_cells: 16, ..CHOICE },
-        Sizes { footer_nm: 400, ..CHOICE },
-    ] {
+    for sizes in
+        [Sizes { fixed_cells: 0, ..CHOICE }, Sizes { variable_cells: 16, ..CHOICE }, Sizes { footer_nm: 400, ..CHOICE }]
+    {
         assert!(timing::netlists(Variant::Adaptive, &sram16x4(), &sizes, &timing::GATES).is_err(), "{sizes:?}");
         assert!(timing::layout(Variant::Plain, &sram16x4(), &sizes, &timing::GATES).is_err(), "{sizes:?}");
     }

@@ -60,8 +60,16 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
     let library = GdsLibrary::from_bytes(&view(&instance, &CHOICE, "gds/sram16x4_tracking.gds")).unwrap();
     let names: BTreeSet<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
     assert_eq!(library.structs[0].name, "sram16x4_tracking");
-    let mut expected: BTreeSet<String> = tracking::used_gates(&CHOICE, &tracking::GATES).iter().map(|g| g.name()).collect();
-    for cell in ["sram16x4_tracking", "tracking_row_c4", "twl_load", "tracking_row_tap", "bitcell", "rc_line_6x5000_w500_c2000x200"] {
+    let mut expected: BTreeSet<String> =
+        tracking::used_gates(&CHOICE, &tracking::GATES).iter().map(|g| g.name()).collect();
+    for cell in [
+        "sram16x4_tracking",
+        "tracking_row_c4",
+        "twl_load",
+        "tracking_row_tap",
+        "bitcell",
+        "rc_line_6x5000_w500_c2000x200",
+    ] {
         expected.insert(cell.to_string());
     }
     assert_eq!(names, expected.iter().map(String::as_str).collect());
@@ -83,7 +91,9 @@ fn block_gds_reads_back_with_cells_layers_and_port_labels() {
             }
         }
     }
-    for layer in [Layer::PolyRes, Layer::SalBlock, Layer::ExtBlock, Layer::GatPoly, Layer::NWell, Layer::Metal3, Layer::Via2] {
+    for layer in
+        [Layer::PolyRes, Layer::SalBlock, Layer::ExtBlock, Layer::GatPoly, Layer::NWell, Layer::Metal3, Layer::Via2]
+    {
         assert!(layers.contains(&layer), "{} missing", layer.name());
     }
 
@@ -107,6 +117,7 @@ fn block_outline_holds_every_shape_and_grows_with_columns() {
         assert!(library.flatten(top).unwrap().iter().all(|s| outline.contains(&s.rect)), "{top}");
     }
     // twelve more loads of 2.67 um and one more tap of 0.8 um
-    let grow = wide.get("tracking_row_c16").unwrap().boundary.width() - narrow.get("tracking_row_c4").unwrap().boundary.width();
+    let grow = wide.get("tracking_row_c16").unwrap().boundary.width()
+        - narrow.get("tracking_row_c4").unwrap().boundary.width();
     assert_eq!(grow, 12 * 2670 + 800);
 }

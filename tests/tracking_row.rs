@@ -50,8 +50,7 @@ fn labels_sit_on_metal1_at_both_ends() {
     let name = tracking_row::row_name(16);
     library.check(&name).unwrap();
     let row = library.get(&name).unwrap();
-    let mut found: Vec<(&str, (i32, i32))> =
-        row.labels.iter().map(|l| (l.text.as_str(), l.rect.center())).collect();
+    let mut found: Vec<(&str, (i32, i32))> = row.labels.iter().map(|l| (l.text.as_str(), l.rect.center())).collect();
     found.sort();
     assert_eq!(found, vec![("TWL", (400, 565)), ("TWL", (44_720, 565)), ("VDD", (400, 2_690)), ("VSS", (400, 140))]);
     assert!(row.labels.iter().all(|l| l.layer == Layer::Metal1));

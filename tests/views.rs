@@ -50,13 +50,9 @@ fn gds_labels(library: &GdsLibrary, cell: &str) -> Vec<Label> {
     top.elems
         .iter()
         .filter_map(|e| match e {
-            GdsElement::GdsTextElem(t) => Some(Label {
-                layer: t.layer,
-                datatype: t.texttype,
-                text: t.string.clone(),
-                x: t.xy.x,
-                y: t.xy.y,
-            }),
+            GdsElement::GdsTextElem(t) => {
+                Some(Label { layer: t.layer, datatype: t.texttype, text: t.string.clone(), x: t.xy.x, y: t.xy.y })
+            }
             _ => None,
         })
         .collect()
@@ -81,7 +77,9 @@ fn gds_reads_back_with_cells_layers_and_labels() {
             }
         }
     }
-    for (layer, datatype) in [(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 0), (8, 2), (10, 2)] {
+    for (layer, datatype) in
+        [(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (31, 0), (189, 0), (8, 2), (10, 2)]
+    {
         assert!(layers.contains(&(layer, datatype)), "{layer}/{datatype} missing");
     }
 

@@ -155,7 +155,11 @@ pub fn periphery_cells() -> Result<Vec<(Library, &'static str, PinTable)>, Strin
         (periphery_layout::dout_layout()?, periphery::DOUT, &periphery_layout::DOUT_PINS),
         (sense_layout::layout(&periphery::SIZES)?, periphery::SENSE, &sense_layout::PINS),
         (periphery_layout::write_layout(&periphery::SIZES)?, periphery::WRITE, &periphery_layout::WRITE_PINS),
-        (periphery_layout::precharge_layout(&periphery::SIZES)?, periphery::PRECHARGE, &periphery_layout::PRECHARGE_PINS),
+        (
+            periphery_layout::precharge_layout(&periphery::SIZES)?,
+            periphery::PRECHARGE,
+            &periphery_layout::PRECHARGE_PINS,
+        ),
     ])
 }
 

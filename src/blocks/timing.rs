@@ -276,7 +276,10 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
 
     // the column's supply lines drop to Metal3 straps below it
     let [vdd, vss] = supplies;
-    let strap_y = [(vdd, STRAP_VDD, tracks_top + CHANNEL_MARGIN / 2), (vss, STRAP_VSS, tracks_top + CHANNEL_MARGIN / 2 + route::PITCH)];
+    let strap_y = [
+        (vdd, STRAP_VDD, tracks_top + CHANNEL_MARGIN / 2),
+        (vss, STRAP_VSS, tracks_top + CHANNEL_MARGIN / 2 + route::PITCH),
+    ];
     for (pin, strap_x, y) in strap_y {
         route::metal2_vertical(&mut block, pin.x, pin.y, y);
         route::via(&mut block, Layer::Via2, pin.x, y);
@@ -285,7 +288,10 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
     }
     let strap_top = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH + 145;
     block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, strap_top));
-    block.rect(Layer::Metal2, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_height - rail, STRAP_VDD + STRAP_WIDTH / 2, strap_top));
+    block.rect(
+        Layer::Metal2,
+        Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_height - rail, STRAP_VDD + STRAP_WIDTH / 2, strap_top),
+    );
     block.label(Layer::Metal2, "VSS", Rect::centered(STRAP_VSS, row_height / 2, 100, 100));
     block.label(Layer::Metal2, "VDD", Rect::centered(STRAP_VDD, row_height + CHANNEL_MARGIN, 100, 100));
 

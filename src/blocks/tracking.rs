@@ -4,13 +4,13 @@
 //! itself with a threshold-drop stage, so X can fall before the replica
 //! wordline rises at ff_hot. X is the NOR of TWL_GD and TWL_RC.
 
-use crate::cells::gate_layout;
-use crate::cells::gates::Gate;
-use crate::cells::{rc_line, tracking_row};
 use crate::blocks::route::{self, Pin};
 use crate::blocks::{
     distinct_gates, gate_row, label_centres, GateRow, Stage, CHANNEL_MARGIN, FIRST_X, STRAP_VDD, STRAP_VSS, STRAP_WIDTH,
 };
+use crate::cells::gate_layout;
+use crate::cells::gates::Gate;
+use crate::cells::{rc_line, tracking_row};
 use crate::instance::Instance;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -81,10 +81,8 @@ pub fn chain(sizes: &Sizes, gates: &Gates) -> Vec<(Gate, String)> {
 /// The netlist and the layout both come from this list.
 pub fn stages(sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
     let stage = Stage::new;
-    let mut order = vec![
-        stage(gates.driver_in, "drv0", &["CLK", "TWLB"]),
-        stage(gates.driver_out, "drv1", &["TWLB", "TWL"]),
-    ];
+    let mut order =
+        vec![stage(gates.driver_in, "drv0", &["CLK", "TWLB"]), stage(gates.driver_out, "drv1", &["TWLB", "TWL"])];
     let mut input = "CLK".to_string();
     for (index, (gate, output)) in chain(sizes, gates).into_iter().enumerate() {
         order.push(stage(gate, &format!("gd{index}"), &[&input, &output]));
@@ -191,16 +189,27 @@ pub fn layout(instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Libra
     let row_vdd = upper_y + row_cell.boundary.height();
     block.rect(Layer::Metal1, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, row_vdd - 160, row_x, row_vdd));
     block.rect(Layer::Metal1, Rect::centered(STRAP_VDD, row_vdd - 145, STRAP_WIDTH, 290));
-    for (x, y) in [(STRAP_VSS, rail / 2), (STRAP_VSS, upper_y + 140), (STRAP_VDD, gate_height - rail / 2), (STRAP_VDD, row_vdd - 145)] {
+    for (x, y) in [
+        (STRAP_VSS, rail / 2),
+        (STRAP_VSS, upper_y + 140),
+        (STRAP_VDD, gate_height - rail / 2),
+        (STRAP_VDD, row_vdd - 145),
+    ] {
         route::via(&mut block, Layer::Via1, x, y);
     }
     block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, upper_y + 280));
-    block.rect(Layer::Metal2, Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, STRAP_VDD + STRAP_WIDTH / 2, row_vdd));
+    block.rect(
+        Layer::Metal2,
+        Rect::new(STRAP_VDD - STRAP_WIDTH / 2, gate_height - rail, STRAP_VDD + STRAP_WIDTH / 2, row_vdd),
+    );
     block.label(Layer::Metal2, "VSS", Rect::centered(STRAP_VSS, upper_y / 2, 100, 100));
     block.label(Layer::Metal2, "VDD", Rect::centered(STRAP_VDD, upper_y / 2, 100, 100));
 
     // the RC line's ground joins the row's ground rail
-    block.rect(Layer::Metal1, Rect::new(row_x + row_cell.boundary.width() - 400, upper_y + 50, line_x + 300, upper_y + 280));
+    block.rect(
+        Layer::Metal1,
+        Rect::new(row_x + row_cell.boundary.width() - 400, upper_y + 50, line_x + 300, upper_y + 280),
+    );
 
     library.add(block);
     library.check(&top)?;

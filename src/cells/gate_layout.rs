@@ -496,7 +496,13 @@ pub(crate) fn inverter(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, 
     Ok(())
 }
 
-pub(crate) fn threshold_drop(cell: &mut Cell, frame: &Frame, plan: &Plan, n: &Region, p: &Region) -> Result<(), String> {
+pub(crate) fn threshold_drop(
+    cell: &mut Cell,
+    frame: &Frame,
+    plan: &Plan,
+    n: &Region,
+    p: &Region,
+) -> Result<(), String> {
     let fingers = plan.n.len() as i32;
     let pass = plan.pass.len() as i32;
     let roles = alternating(plan.n.len());

@@ -7,8 +7,8 @@ use crate::bitcell::{C, CELL_WIDTH};
 use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
     contact, island, metal, pin, poly_contact, poly_line, Frame, Island, Region, Role, Side, CONT_PAD,
-    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT,
-    WELL_CLEARANCE, WELL_EDGE, WELL_TIE, WIDE_SPACE,
+    HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, WELL_CLEARANCE,
+    WELL_EDGE, WELL_TIE, WIDE_SPACE,
 };
 use crate::cells::periphery::{Sizes, DIN_INVERTER, DOUT, LATCH_NAND, PRECHARGE, WRITE};
 use crate::layers::Layer;

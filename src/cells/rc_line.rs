@@ -27,7 +27,16 @@ pub fn netlist(line: &RcLine) -> Subckt {
     for segment in 0..line.segments {
         let (from, to) = (node(segment), node(segment + 1));
         cell.rppd(&format!("R{segment}"), &from, &to, "VSS", line.width_nm, line.length_nm);
-        cell.mos(&format!("C{segment}"), MosKind::Nmos, "VSS", &to, "VSS", "VSS", line.load_width_nm, line.load_length_nm);
+        cell.mos(
+            &format!("C{segment}"),
+            MosKind::Nmos,
+            "VSS",
+            &to,
+            "VSS",
+            "VSS",
+            line.load_width_nm,
+            line.load_length_nm,
+        );
     }
     cell
 }

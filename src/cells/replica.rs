@@ -82,7 +82,8 @@ pub fn row_kinds(rows: u32, fixed: u32, variable: u32) -> Result<Vec<Row>, Strin
 /// shared pull-down source on its own port.
 pub fn replica_netlist() -> Subckt {
     let mut cell = Subckt::new(REPLICA, &["WL", "BL", "SRC", "VDD", "VSS"]);
-    let nets = bitcell::Nets { wl: "WL", bl: "BL", blb: "VDD", q: "Q", qb: "VDD", vdd: "VDD", source: "SRC", bulk: "VSS" };
+    let nets =
+        bitcell::Nets { wl: "WL", bl: "BL", blb: "VDD", q: "Q", qb: "VDD", vdd: "VDD", source: "SRC", bulk: "VSS" };
     bitcell::add_devices(&mut cell, &nets);
     cell
 }
@@ -162,7 +163,8 @@ pub fn replica_layout() -> Cell {
 pub fn dummy_layout() -> Cell {
     let mut cell = Cell::new(DUMMY, Rect::new(0, 0, CELL_WIDTH, CELL_HEIGHT));
     cell.place(&replica_layout(), 0, 0, false);
-    let pad = Rect::new(C[2] - VIA / 2 - VIA_END, DUMMY_TIE_Y - VIA / 2 - 10, C[2] + VIA / 2 + VIA_END, WL_Y + M1_WIDTH / 2);
+    let pad =
+        Rect::new(C[2] - VIA / 2 - VIA_END, DUMMY_TIE_Y - VIA / 2 - 10, C[2] + VIA / 2 + VIA_END, WL_Y + M1_WIDTH / 2);
     cell.rect(Layer::Metal1, pad);
     cell.rect(Layer::Via1, Rect::centered(C[2], DUMMY_TIE_Y, VIA, VIA));
     cell

@@ -10,7 +10,8 @@ use crate::bitcell::CELL_WIDTH;
 use crate::cells::gate_layout;
 use crate::cells::gate_layout::{
     contact, metal, pin, poly_contact, poly_line, spread, CONT_PAD, HALF_PITCH, N_LOWEST, PIN_HEIGHT, PIN_WIDTH,
-    P_HIGHEST, ROW_HEIGHT, STRIP, WELL_CLEARANCE, };
+    P_HIGHEST, ROW_HEIGHT, STRIP, WELL_CLEARANCE,
+};
 use crate::cells::periphery::{Sizes, SENSE};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
