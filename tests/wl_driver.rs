@@ -15,20 +15,28 @@ const SKEWED: [WlDriver; 2] = [
     WlDriver { nand_n_nm: 1400, nand_p_nm: 2500, inv_n_nm: 600, inv_p_nm: 900 },
 ];
 
+/// The sizes of the first drawn driver, whose netlist is a case file.
+const FIRST: WlDriver = WlDriver { nand_n_nm: 1000, nand_p_nm: 1000, inv_n_nm: 1000, inv_p_nm: 2000 };
+
 fn drivers() -> Vec<WlDriver> {
-    let mut all = vec![DEFAULT];
+    let mut all = vec![DEFAULT, FIRST];
     all.extend(SKEWED);
     all
 }
 
 #[test]
 fn default_is_the_timing_blocks_row_nand_and_driver() {
-    assert_eq!(DEFAULT.name(), "wl_driver_n1000_p1000_n1000_p2000");
+    let gates = abbtrack::blocks::timing::GATES;
+    let expected = format!(
+        "wl_driver_n{}_p{}_n{}_p{}",
+        gates.row_nand.n_nm, gates.row_nand.p_nm, gates.row_driver.n_nm, gates.row_driver.p_nm
+    );
+    assert_eq!(DEFAULT.name(), expected);
 }
 
 #[test]
 fn netlists_match_expected_subcircuits() {
-    for driver in [DEFAULT, SKEWED[0]] {
+    for driver in [FIRST, SKEWED[0]] {
         let name = driver.name();
         let expected = std::fs::read_to_string(format!("tests/cases/{name}.spice")).unwrap();
         let expected = expected.replace("0.1.0", env!("CARGO_PKG_VERSION"));
@@ -40,8 +48,8 @@ fn netlists_match_expected_subcircuits() {
 
 #[test]
 fn column_netlist_repeats_the_driver() {
-    let column = wl_driver::column_netlist(&DEFAULT, 16).unwrap();
-    column.check(&[&DEFAULT.netlist().unwrap()]).unwrap();
+    let column = wl_driver::column_netlist(&FIRST, 16).unwrap();
+    column.check(&[&FIRST.netlist().unwrap()]).unwrap();
     let text = column.to_spice();
     assert_eq!(text.matches(" wl_driver_n1000_p1000_n1000_p2000\n").count(), 16);
     assert!(text.contains("X15 SEL15 WLEN WL15 VDD VSS wl_driver_n1000_p1000_n1000_p2000\n"));
@@ -132,8 +140,8 @@ fn outline_is_the_row_pitch() {
         let flat = library.flatten(&name).unwrap();
         assert!(flat.iter().all(|s| cell.boundary.contains(&s.rect)), "{name}");
     }
-    let cell = DEFAULT.layout().unwrap();
-    assert_eq!(cell.get(&DEFAULT.name()).unwrap().boundary.width(), 6_075);
+    let cell = FIRST.layout().unwrap();
+    assert_eq!(cell.get(&FIRST.name()).unwrap().boundary.width(), 6_075);
 }
 
 fn label<'a>(library: &'a Library, top: &str, text: &str) -> &'a abbtrack::layout::Label {
@@ -302,9 +310,9 @@ fn garbled_widths_and_rows_fail() {
 
 #[test]
 fn views_are_one_cell_per_file() {
-    let written = views::wl_driver_views(&DEFAULT).unwrap();
+    let written = views::wl_driver_views(&FIRST).unwrap();
     let paths: Vec<PathBuf> = written.iter().map(|(path, _)| path.clone()).collect();
-    let name = DEFAULT.name();
+    let name = FIRST.name();
     let expected: Vec<PathBuf> =
         ["spice", "gds", "lef"].iter().map(|folder| PathBuf::from(folder).join(format!("{name}.{folder}"))).collect();
     assert_eq!(paths, expected);
