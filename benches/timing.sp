@@ -10,7 +10,7 @@ Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
 %loads%
 
 .control
-tran 1p 4n
+tran 1p 2.5n
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran clkm_rise when v(clkm)=$&half rise=1

@@ -15,7 +15,7 @@ Xplain clkmp clk we wlenp saep donep rblp rwlp vdd 0 %instance%_timing_plain
 %plain_loads%
 
 .control
-tran 1p 4n
+tran 1p 2.5n
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran sae_adaptive when v(sae)=$&half rise=1

@@ -10,10 +10,11 @@ Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
 * the loads of the timing bench
 %loads%
 
-* CLK stays high for 3 ns, well past the fall of X at ss_cold, and a run in
-* which X has not fallen or the RBL has not reached 10% fails its measure.
+* CLK stays high for 3 ns and the run ends at 2.5 ns, well past the fall of X
+* at ss_cold (about 1.4 ns). A run in which X has not fallen or the RBL has
+* not reached 10% fails its measure.
 .control
-tran 1p 4n
+tran 1p 2.5n
 let half = @vdd[dc] / 2
 let tenth = @vdd[dc] / 10
 meas tran rbl_low when v(rbl)=$&tenth fall=1

@@ -354,3 +354,205 @@ needs tap cells, for the reason given in R4. The drc and lvs checks of
 replica column are cells of both sign-off configurations, on their own and
 inside their blocks, and pass both. The column block places a tap cell beside
 every pair of bitcells and passes both as well.
+
+Findings R18 to R24
+===================
+
+One reviewer took the signed-off tracking, timing and column blocks and ran
+their benches on the extracted netlists with added loads, probes and corners.
+A schematic run of the same compare bench was made for R24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 28 28 26 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R18: the compare bench times DONE, while the rows time SAE
+     - high
+     - The penalty and push-out rows run from CLK to SAE, but the timing
+       compare bench reported DONE. On SAE the penalty at ss_cold is 11.9 ps
+       against 8.6 ps on DONE, and the push-out at ff_hot 63.5 ps against
+       51.8 ps, because the slower adaptive RBL gives DONE a slower edge.
+     - Every compare bench reports CLK at VDD/2 to SAE at VDD/2, and the
+       footer is traded again on SAE figures.
+     - The timing compare bench on both timing blocks, and the compare bench
+       on both instances. Pending row ``review:R18``.
+     - partly built. ``timing_compare`` prints ``sae_pushout_ps`` and
+       ``sae_penalty_ps``, timed from the clock source, and the
+       ``timing_pushout`` and ``timing_penalty`` rows read them. The DONE
+       figure is printed beside them. The footer was chosen again on SAE
+       figures (note Timing block, section Operating point). The instance
+       compare bench does not exist yet.
+   * - R19: the tracking block loads the clock of the adaptive variant only
+     - high
+     - With both timing blocks behind the same two-inverter clock buffer, the
+       adaptive block's CLK carried about 10 um of gate against 4.5 um in the
+       plain block. At ss_cold its clock arrived 11.8 ps later and the SAE
+       penalty became 37.0 ps.
+     - The TWL driver and the GD chain take their clock from a branch of
+       their own off the CLK pin, and the timing benches drive the main clock
+       through a model of the instance's clock buffer.
+     - The timing compare bench with the buffer model, and the instance
+       compare bench. Pending row ``review:R19``.
+     - partly built. The tracking block's clock is TCLK, and the timing
+       blocks have CLK (the main buffer's output) and TCLK. In both variants
+       CLK drives the same three gates, and a unit test checks it. The
+       benches drive TCLK from the source and CLK through the buffer model
+       with the instance's latch loads. The instance compare bench does not
+       exist yet.
+   * - R20: CLK to SAE at ss_cold exceeds 1.0 ns with the instance's loads
+     - high
+     - With 16 real sense amplifiers and DOUT latches on SAE, CLK to SAE of
+       ``sram16x16`` at ss_cold went from 934 ps to 1048 ps, and to 1287 ps
+       behind the clock buffer.
+     - The SAE driver is tapered for C sense amplifiers, the SAE load in the
+       benches is C real sense amplifiers, and the path is sized with the
+       clock buffer inside the 1.0 ns.
+     - The timing bench's SAE row, and the instance's ``sae_delay`` row.
+       Pending row ``review:R20``.
+     - partly built. The timing benches load SAE with C ``column_sense`` and
+       ``column_dout`` cells and the SAE wiring of C extracted columns, and
+       ``timing_sae`` runs from the clock source through the buffer model.
+       The SAE driver grows with C, and the clock buffer, the one-shot, the
+       DONE stage and the RWL driver were resized. The stage budget is in the
+       note Timing block, section CLK to SAE budget. The instance row does
+       not exist yet.
+   * - R21: only a read of 1 is simulated, and a read of 0 is slower
+     - medium
+     - At ss_cold a read of 0 took 382 ps from SAE to DOUT against 250 ps for
+       a 1, so the precharge returned 82 ps before DOUT had settled. BL
+       carried 15.9 fF of wiring against 9.5 fF on BLB.
+     - The column and instance benches read both values and report the
+       worse. The DOUT latch takes the same number of stages for either
+       value, or the precharge follows the resolved sense amplifier. BL and
+       BLB wiring is balanced.
+     - The column bench and the instance read bench, with reads of 0 and 1.
+       Pending row ``review:R21``.
+     - COLUMN_STATUS
+   * - R22: the RBL is routed beside the RWL
+     - medium
+     - Extraction gave 3.07 fF from RBL to RWL, which lifted the RBL to
+       1.262 V at ss_cold and 1.468 V at ff_hot when the RWL rose.
+     - The RBL is kept away from the RWL, or shielded by a supply track, and
+       the compare figures are taken again.
+     - The RBL peak above VDD, printed by the timing bench as a stretch row,
+       and the compare figures.
+     - RBL_STATUS
+   * - R23: a fast and cold crossing halves the push-out
+     - medium
+     - At fast devices, 1.32 V and -40 C the timing blocks gave 34.2 ps of
+       push-out against the specification's 50 ps.
+     - This corner joins the crossings study, and is mended and kept as a
+       row, or listed.
+     - The crossings study on both instances. Pending rows ``review:R23``
+       and ``crossings:*``.
+     - CROSS_STATUS
+   * - R24: the push-out rests on parasitics
+     - high
+     - The schematic compare gave 5.1 ps of push-out at ff_hot and 1.2 ps of
+       penalty at ss_cold, against 51.8 ps and 8.7 ps extracted.
+     - The mechanism is traced on the extracted block, the penalty floor is
+       found, and the operating point is chosen again on extracted SAE
+       figures.
+     - The trace in the timing note, and the compare bench on both
+       instances. Pending row ``review:R24``.
+     - TRACE_STATUS
+
+Findings R25 to R30
+===================
+
+One reviewer read the plan after R18 to R24 had been taken into it and
+worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 28 28 26 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R25: the push-out is tuned on a layout that the instance does not use
+     - high
+     - About 47 ps of the extracted push-out came from wires of the timing
+       block's own outline, which the instance places much closer together,
+       so the instance's push-out could land anywhere from about 5 ps to
+       52 ps.
+     - A delay that the push-out needs becomes a drawn and sized element,
+       the schematic and extracted push-out agree within 10 ps, the timing
+       blocks are placed as the instance places their parts, and the footer
+       is confirmed on the instance's compare bench.
+     - The timing compare bench with ``--schematic`` beside the extracted
+       run, and the instance compare bench. Pending row ``review:R25``.
+     - R25_STATUS
+   * - R26: more replica cells cannot close the SAE gap, and they cost
+       push-out
+     - high
+     - At ss_cold the RBL discharge is only about 60 ps of the path, so
+       doubling both groups saves 18 to 30 ps and halves the push-out.
+     - The push-out and penalty rows set the groups and the footer, and the
+       time comes out of the gates. The timing note keeps a stage-by-stage
+       CLK to SAE budget at ss_cold.
+     - The timing bench's SAE row, and the instance's ``sae_delay`` row.
+       Pending row ``review:R26``.
+     - partly built. The groups stay at one fixed and five variable cells,
+       and the time came out of the clock buffer, the one-shot, the RWL
+       driver, the DONE stage and the SAE driver (note Timing block, section
+       CLK to SAE budget). The instance row does not exist yet.
+   * - R27: the timing block has one clock input, and the instance has two
+       branches
+     - high
+     - Hung after the buffer model, the tracking branch brings back R19.
+       Behind the model's delay, it makes X fall 74 to 137 ps earlier
+       relative to the RWL at ss_cold in the instance than in the block.
+     - The tracking and timing blocks, adaptive and plain, have a clock port
+       for the tracking branch and one for the main buffer's output, and
+       the sizing model takes the skew between them.
+     - The timing benches with both ports, and a netlist test that neither
+       branch is on the other's net.
+     - built for the blocks. The benches drive TCLK from the source and CLK
+       through the buffer model, print the skew (``clock_skew_ps``) and time
+       every figure from the source. The unit tests
+       ``clock_branches_are_separate_nets`` and
+       ``tracking_block_runs_on_its_own_branch`` check the netlists. The
+       tracking block has only the tracking branch, because none of its
+       gates runs on the main clock. The sizing model does not exist yet
+       (``review:R29``).
+   * - R28: reading both values doubles the instance's read runs past the CI
+       budget
+     - high
+     - Reads of 0 and 1 in separate transients take the instance's read runs
+       from 33 to 126, about 64 minutes before any layout check.
+     - Both values are read in one transient, in two columns, and one
+       extracted ``sram16x16`` read is timed before more benches land.
+     - The budget table and the stage times of ``.ci/run``. Pending row
+       ``review:R28``.
+     - not built. The instance read bench and the budget table do not exist
+       yet. The column bench reads both values in one transient
+       (R21).
+   * - R29: the sizing step left out the fast and cold crossing
+     - medium
+     - With the fast and cold case only in the crossings study, a sizing run
+       chooses its point on ff_hot alone.
+     - The sizing step's crossed corners include fast devices at 1.32 V and
+       -40 C.
+     - The sizing unit tests and the crossings study. Pending row
+       ``review:R29``.
+     - not built. The sizing step does not exist yet. The fast and cold
+       compare run on the timing blocks is in the timing note (R23).
+   * - R30: the "c" against "rc" check at ss_cold cannot see the push-out
+     - medium
+     - Agreement within 2 ps at ss_cold can hide about 12 ps of push-out at
+       ff_hot.
+     - "c" and "rc" are compared at every corner where an instance row is
+       measured, within a tolerance below each row's present margin.
+     - The comparison table in the budget note. Pending row ``review:R30``.
+     - not built. The instances and the budget note do not exist yet. The
+       timing blocks stay on "rc".

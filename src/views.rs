@@ -91,7 +91,7 @@ pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, Strin
 }
 
 /// The timing benches, filled for an instance: the clock buffer model with
-/// its latch loads, WLEN on one row NAND2 for each row, none selected, and
+/// its latch loads, WLEN on the wordline driver of each row, none selected, and
 /// SAE on the sense amplifiers and DOUT latches of every column.
 pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     let gates = timing::gates(instance);
@@ -113,8 +113,9 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     };
     let loads = |suffix: &str| {
         let mut lines = Vec::new();
+        let driver = timing::row_driver(&gates).name();
         for row in 0..instance.rows {
-            lines.push(format!("Xrow{row}{suffix} wlen{suffix} 0 row{row}{suffix} vdd 0 {}", gates.row_nand.name()));
+            lines.push(format!("Xrow{row}{suffix} 0 wlen{suffix} wl{row}{suffix} vdd 0 {driver}"));
         }
         for column in 0..instance.columns {
             let (s, sb, dout) =
@@ -156,6 +157,7 @@ pub fn timing_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String>
         let block = timing::layout(variant, instance, sizes, gates)?;
         views.extend(layout_views(&block, &variant.name(instance), &variant.pins())?);
     }
+    merge(&mut views, wl_driver_views(&timing::row_driver(gates))?)?;
     for gate in timing::CLOCK_BUFFER.iter().chain([&timing::LATCH_CLOCK]) {
         merge(&mut views, vec![spice_view(&gate.netlist())])?;
         merge(&mut views, layout_views(&gate.layout()?, &gate.name(), &gate.pins())?)?;

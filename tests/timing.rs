@@ -70,12 +70,12 @@ fn plain_block_has_no_footer_nor_or_taps() {
         assert!(!text.contains(net), "{net} in {text}");
     }
 
-    // the RWL of both blocks comes from the same row NAND2 and inverter
+    // the RWL of both blocks comes from the same wordline driver cell
     let adaptive = netlists(Variant::Adaptive, &CHOICE);
-    for label in ["rwl0", "rwl1", "wlen0", "wlen1"] {
+    for label in ["rwl", "wlen0", "wlen1"] {
         assert_eq!(instance_of(block, label), instance_of(&adaptive[0], label), "{label}");
     }
-    assert_eq!(instance_of(block, "rwl0"), ["WLEN", "VDD", "RWLB", "VDD", "VSS"]);
+    assert_eq!(instance_of(block, "rwl"), ["VDD", "WLEN", "RWL", "VDD", "VSS"]);
 }
 
 #[test]
@@ -90,7 +90,8 @@ fn timing_gds_reads_back_with_port_labels() {
         let mut labels = BTreeSet::new();
         for elem in &gds.structs[0].elems {
             if let GdsElement::GdsTextElem(t) = elem {
-                let metal = if matches!(t.string.as_str(), "VDD" | "VSS") { Layer::Metal2 } else { Layer::Metal3 };
+                let metal =
+                    if matches!(t.string.as_str(), "VDD" | "VSS" | "RWL") { Layer::Metal2 } else { Layer::Metal3 };
                 assert_eq!(Some((t.layer, t.texttype)), metal.gds(Purpose::Text), "{}", t.string);
                 labels.insert(t.string.clone());
             }

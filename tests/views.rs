@@ -224,3 +224,17 @@ fn clock_model_carries_every_latch() {
         assert!(text.contains("Xdut clkm clk "), "{instance}");
     }
 }
+
+#[test]
+fn sense_amplifier_views_are_the_same_for_both_instances() {
+    // the sense amplifier's offset row runs in one configuration only
+    let written = |name: &str| {
+        let instance = abbtrack::instance::Instance::parse(name).unwrap();
+        views::column_views(&instance).unwrap()
+    };
+    let (small, large) = (written("sram16x4"), written("sram16x16"));
+    for file in ["spice/column_sense.spice", "gds/column_sense.gds", "lef/column_sense.lef"] {
+        let find = |views: &views::Views| views.iter().find(|(path, _)| path.ends_with(file)).unwrap().1.clone();
+        assert_eq!(find(&small), find(&large), "{file}");
+    }
+}

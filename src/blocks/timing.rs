@@ -1,10 +1,13 @@
-//! The timing block closes the self-timing loop. CLK fires WLEN through a
-//! NAND2 with the lockout latch, WLEN drives the replica wordline through
-//! the same NAND2 and inverter that a row uses, the replica column pulls
-//! the RBL down, and the sense inverter gives DONE, which resets WLEN and,
-//! in a read, fires SAE. The latch holds WLEN off until CLK falls. In the
-//! adaptive block the tracking block's X gates the footer of the variable
-//! group, and the plain block ties the variable group to VSS.
+//! The timing block closes the self-timing loop. The main clock (CLK, the
+//! main clock buffer's output) fires WLEN through a NAND2 with the lockout
+//! latch, WLEN drives the replica wordline through the wordline driver cell
+//! that every row uses, the replica column pulls the RBL down, and the
+//! sense inverter gives DONE, which resets WLEN and, in a read, fires SAE.
+//! The latch holds WLEN off until CLK falls. In the adaptive block the
+//! tracking block runs on its own clock branch (TCLK, off the CLK pin) and
+//! its X gates the footer of the variable group. The plain block ties the
+//! variable group to VSS and leaves TCLK unloaded, so the main clock sees
+//! the same gates in both.
 
 use crate::blocks::route::{self, Pin};
 use crate::blocks::tracking;
@@ -14,6 +17,7 @@ use crate::blocks::{
 use crate::cells::gate_layout;
 use crate::cells::gates::Gate;
 use crate::cells::replica;
+use crate::cells::wl_driver::WlDriver;
 use crate::instance::Instance;
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
@@ -123,27 +127,32 @@ impl Variant {
     }
 }
 
-/// The control gates in the order they are placed, with their nets.
+/// The control gates in the order they are placed, with their nets. The
+/// footer comes first, next to the foot of the replica column, so the
+/// VSS_VAR line is short.
 pub fn stages(variant: Variant, sizes: &Sizes, gates: &Gates) -> Vec<Stage> {
     let stage = Stage::new;
-    let mut order = vec![
+    let mut order = Vec::new();
+    if variant == Variant::Adaptive {
+        order.push(footer_stage(sizes));
+    }
+    order.extend([
         stage(gates.clock, "ck", &["CLK", "CKB"]),
         stage(gates.latch, "lock0", &["CKB", "LOCKB", "LOCK"]),
         stage(gates.latch, "lock1", &["DONE", "LOCK", "LOCKB"]),
         stage(gates.wlen, "wlen0", &["CLK", "LOCKB", "WLENB"]),
         stage(gates.wlen_buffer, "wlen1", &["WLENB", "WLEN"]),
-        stage(gates.row_nand, "rwl0", &["WLEN", "VDD", "RWLB"]),
-        stage(gates.row_driver, "rwl1", &["RWLB", "RWL"]),
         stage(gates.precharge, "pre", &["CLK", "RBL"]),
         stage(gates.sense, "sense", &["RBL", "DONE"]),
         stage(gates.read, "read", &["WE", "CKB", "READ"]),
         stage(gates.sae_nand, "sae0", &["DONE", "READ", "SAEB"]),
         stage(gates.sae_driver, "sae1", &["SAEB", "SAE"]),
-    ];
-    if variant == Variant::Adaptive {
-        order.push(stage(Gate::nswitch(sizes.footer_nm), "footer", &["X", "VSS_VAR"]));
-    }
+    ]);
     order
+}
+
+fn footer_stage(sizes: &Sizes) -> Stage {
+    Stage::new(Gate::nswitch(sizes.footer_nm), "footer", &["X", "VSS_VAR"])
 }
 
 /// Every subcircuit of the block, the block first, each once. The adaptive
@@ -160,8 +169,10 @@ pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Ga
         block.instance(&stage.label, &stage.gate.netlist(), &nets);
     }
     block.instance("column", &column, &["RWL", "RBL", variant.variable_source(), "VDD", "VSS"]);
+    let driver = row_driver(gates).netlist()?;
+    block.instance("rwl", &driver, &["VDD", "WLEN", "RWL", "VDD", "VSS"]);
 
-    let mut all = vec![block, column, replica::replica_netlist(), replica::dummy_netlist()];
+    let mut all = vec![block, column, replica::replica_netlist(), replica::dummy_netlist(), driver];
     if variant == Variant::Adaptive {
         let parts = tracking::netlists(instance, sizes, &tracking::GATES)?;
         all[0].instance("tracking", &parts[0], &["TCLK", "X", "TWL_GD", "TWL_RC", "VDD", "VSS"]);
@@ -184,6 +195,17 @@ pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Ga
     Ok(all)
 }
 
+/// The wordline driver cell of the rows, which drives the RWL with its
+/// select tied to VDD.
+pub fn row_driver(gates: &Gates) -> WlDriver {
+    WlDriver {
+        nand_n_nm: gates.row_nand.n_nm,
+        nand_p_nm: gates.row_nand.p_nm,
+        inv_n_nm: gates.row_driver.n_nm,
+        inv_p_nm: gates.row_driver.p_nm,
+    }
+}
+
 /// Space between the control row and the tracking block.
 const BLOCK_GAP: i32 = 1440;
 /// Metal2 stubs that carry a supply down from the column end this far
@@ -196,25 +218,43 @@ fn label_centre(library: &Library, cell: &str, text: &str) -> Result<(i32, i32, 
 
 /// The block's layout, top first: the control gates in one row at the
 /// bottom with a channel of Metal3 tracks above them, the replica column on
-/// top of the channel and, in the adaptive block, the tracking block to
-/// the right. The tracking block's CLK and X tracks continue into the
-/// channel at their own height.
+/// top of the channel with the RWL driver abutting its bottom row on the
+/// left and, in the adaptive block, the tracking block to the right. The
+/// tracking block's TCLK and X tracks continue into the channel at their
+/// own height.
 pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gates) -> Result<Library, String> {
     sizes.check()?;
     let top = variant.name(instance);
     let mut library = Library::default();
     let mut pins: Vec<Pin> = Vec::new();
 
-    // control row, right of the replica column's place
+    // the RWL driver abuts the replica column's bottom row on the left, as
+    // the row drivers abut the array, and the control row starts right of
+    // the column
+    let driver = row_driver(gates);
+    let driver_library = driver.layout()?;
+    let driver_name = driver.name();
+    let driver_cell = driver_library.get(&driver_name)?.clone();
+    let driver_x = FIRST_X;
+    let column_x = driver_x + driver_cell.boundary.width();
     let order = stages(variant, sizes, gates);
-    let column_x = FIRST_X;
+    // the plain block leaves the footer's place empty, so every other gate
+    // sits where it does in the adaptive block
+    let mut row_x = column_x + replica::COLUMN_WIDTH + route::PITCH;
+    if variant == Variant::Plain {
+        let footer = footer_stage(sizes).gate;
+        row_x += footer.layout()?.get(&footer.name())?.boundary.width();
+    }
     let GateRow { mut placements, pins: row_pins, end: row_end, height: row_height } =
-        gate_row(&mut library, &order, column_x + replica::COLUMN_WIDTH + route::PITCH)?;
-    pins.extend(row_pins);
+        gate_row(&mut library, &order, row_x)?;
+    // The router hands out tracks in pin order. The footer's pins go last,
+    // so every common net gets the same track in both blocks.
+    let (footer_pins, common_pins): (Vec<Pin>, Vec<Pin>) =
+        row_pins.into_iter().partition(|p| matches!(p.net.as_str(), "X" | "VSS_VAR"));
+    pins.extend(common_pins);
+    pins.extend(footer_pins);
     let y0 = row_height + CHANNEL_MARGIN;
 
-    // the NAND2 of the replica wordline takes VDD from the strap
-    pins.push(Pin::new("VDD", STRAP_VDD, y0, Layer::Metal2));
     if variant == Variant::Plain {
         pins.push(Pin::new("VSS", STRAP_VSS, y0, Layer::Metal2));
     }
@@ -246,23 +286,43 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
         placements.push((cell, tracking_x));
     }
 
+    // The RBL runs on a track of its own between two VSS shields, clear of
+    // the tracking block's tracks, so no switching net runs beside it.
+    let near_given = |y: i32| given.iter().any(|(_, g)| (g - y).abs() < route::PITCH);
+    let mut rbl_y = y0 + route::PITCH;
+    while [rbl_y - route::PITCH, rbl_y, rbl_y + route::PITCH].into_iter().any(near_given) {
+        rbl_y += route::PITCH;
+    }
+    let shields = [rbl_y - route::PITCH, rbl_y + route::PITCH];
+    given.push(("RBL", rbl_y));
+    given.extend(shields.iter().map(|y| ("SHIELD", *y)));
+
     // replica column above the channel
     let column = replica::column_layout(instance.rows, sizes.fixed_cells, sizes.variable_cells)?;
     let column_name = replica::column_name(instance.rows, sizes.fixed_cells, sizes.variable_cells);
     let column_cell = column.get(&column_name)?.clone();
     let mut nets: Vec<&str> = pins.iter().map(|p| p.net.as_str()).collect();
-    nets.extend(["RWL", "RBL", variant.variable_source()]);
+    nets.extend(["WLEN", "RBL", variant.variable_source()]);
     nets.extend(given.iter().map(|(net, _)| *net));
     nets.sort();
     nets.dedup();
     let highest_given = given.iter().map(|(_, y)| *y).max().unwrap_or(y0);
-    let tracks_top = (y0 + nets.len() as i32 * route::PITCH).max(highest_given + route::PITCH);
+    let tracks_top = (y0 + (nets.len() + shields.len()) as i32 * route::PITCH).max(highest_given + route::PITCH);
     let column_y = tracks_top + CHANNEL_MARGIN + SUPPLY_DROP;
     let at = |net: &str, text: &str| -> Result<Pin, String> {
         let (px, py, layer) = label_centre(&column, &column_name, text)?;
         Ok(Pin::new(net, column_x + px, column_y + py, layer))
     };
-    pins.extend([at("RWL", "RWL")?, at("RBL", "RBL")?, at(variant.variable_source(), "VSS_VAR")?]);
+    pins.extend([at("RBL", "RBL")?, at(variant.variable_source(), "VSS_VAR")?]);
+    let driver_pin = |text: &str| -> Result<(i32, i32, Layer), String> {
+        let (px, py, layer) = label_centre(&driver_library, &driver_name, text)?;
+        Ok((driver_x + px, column_y + py, layer))
+    };
+    let (wlen_x, wlen_y, wlen_layer) = driver_pin("WLEN")?;
+    let (sel_x, sel_y, _) = driver_pin("SEL")?;
+    let (driver_vss_x, driver_vss_y, _) = driver_pin("VSS")?;
+    pins.push(Pin::new("WLEN", wlen_x, wlen_y, wlen_layer));
+    let rwl = at("RWL", "RWL")?;
     let supplies = [at("VDD", "VDD")?, at("VSS", "VSS")?];
     // The column draws its own lines at 0.41 um, Metal2 width and space,
     // and the supply stubs end above every track, so that is what they need.
@@ -278,12 +338,21 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
         block.place(cell, *x, 0, false);
     }
     block.place(&column_cell, column_x, column_y, false);
-    for cell in column.cells.values() {
+    block.place(&driver_cell, driver_x, column_y, false);
+    for cell in column.cells.values().chain(driver_library.cells.values()) {
         library.add(cell.clone());
     }
 
     // signal routing, with the tracking block's tracks joined
     let tracks = route::channel_with(&mut block, &pins, y0, &given)?;
+    if let Some((net, _)) = tracks.iter().find(|(_, y)| *y >= tracks_top) {
+        return Err(format!("{top}: the track of {net} lies above the channel"));
+    }
+    let rbl_end = pins.iter().filter(|p| p.net == "RBL").map(|p| p.x).max().unwrap_or(STRAP_VSS);
+    for y in shields {
+        route::metal3_horizontal(&mut block, y, STRAP_VSS, rbl_end);
+        route::via(&mut block, Layer::Via2, STRAP_VSS, y);
+    }
     for (net, y, to_x) in joins.iter().filter(|_| variant == Variant::Adaptive) {
         let from = pins.iter().filter(|p| p.net == *net).map(|p| p.x).max().unwrap_or(*to_x);
         route::metal3_horizontal(&mut block, *y, from, *to_x);
@@ -301,7 +370,7 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
     block.label(Layer::Metal3, "TCLK", Rect::centered(tclk_x - stub, tclk_y, 100, 100));
 
     for (net, _) in &PINS {
-        if matches!(*net, "VDD" | "VSS" | "TCLK") || (variant == Variant::Plain && *net == "X") {
+        if matches!(*net, "VDD" | "VSS" | "TCLK" | "RWL") || (variant == Variant::Plain && *net == "X") {
             continue;
         }
         let (_, y) = tracks.iter().find(|(n, _)| n == net).ok_or_else(|| format!("{top}: port {net} has no track"))?;
@@ -330,6 +399,25 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
         route::metal3_horizontal(&mut block, y, strap_x, pin.x);
         route::via(&mut block, Layer::Via2, strap_x, y);
     }
+
+    // The driver's VSS line drops onto the VSS strap, which passes under
+    // it. Its VDD rail meets the replica cell's, and its WL is the cell's.
+    let vss_strap_y = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH;
+    route::metal2_vertical(&mut block, driver_vss_x, driver_vss_y, vss_strap_y);
+    route::via(&mut block, Layer::Via2, driver_vss_x, vss_strap_y);
+
+    // the driver's select rises on Metal1 to its VDD rail
+    let half = crate::rules::M1_WIDTH / 2;
+    block.rect(Layer::Metal1, Rect::new(sel_x - half, sel_y, sel_x + half, column_y + driver_cell.boundary.height()));
+
+    // The driver's rail and the replica pair's shared rail differ in height
+    // by a grid step where they meet, so a patch squares the joint (M1.a).
+    let rail_top = column_y + driver_cell.boundary.height();
+    block.rect(Layer::Metal1, Rect::new(column_x - 400, rail_top - 160, column_x + 400, rail_top + 150));
+
+    // the RWL port is the column's RWL line
+    block.rect(Layer::Metal2, Rect::centered(rwl.x, rwl.y, crate::rules::MN_WIDTH, 400));
+    block.label(Layer::Metal2, "RWL", Rect::centered(rwl.x, rwl.y, 100, 100));
     let strap_top = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH + 145;
     block.rect(Layer::Metal2, Rect::new(STRAP_VSS - STRAP_WIDTH / 2, 0, STRAP_VSS + STRAP_WIDTH / 2, strap_top));
     block.rect(

@@ -2,7 +2,7 @@
 
 abbtrack generates small single-port SRAM instances on IHP SG13G2 whose sense and wordline timing comes from an adaptive replica bitline. At the fast corner a tracking wordline cuts part of the replica load early, so the sense enable moves out and the bitline differential grows, while at the slow corner the replica path behaves like a plain one and adds no delay. The first instances are `sram16x4` and `sram16x16`.
 
-This release builds the 6T bitcell and its tile with ties, and for each instance the tracking block that turns the CLK edge into node X (with its gates, tracking row and RC line) the timing blocks that close the self-timing loop around it, adaptive and plain (with the replica column, the footer and the control gates), and the column block of one bit (a bitcell in every row with the precharge, write driver, sense amplifier and DOUT latch below). Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
+This release builds the 6T bitcell and its tile with ties and the wordline driver cell. For each instance it builds the tracking block, which turns the clock edge of its own branch off the CLK pin into node X (with its gates, tracking row and RC line). It builds the timing blocks that close the self-timing loop around it, adaptive and plain, with the replica column, the RWL driver, the footer and the control gates, and with a second clock port for the main clock buffer's output. It also builds the column block of one bit, which has a bitcell in every row with the precharge, write driver, sense amplifier and DOUT latch below. Each comes as SPICE, GDS and LEF, with the benches that sign-off runs on them. The rest of the instances is not built yet, and `signoff/pending` lists every row that is still open.
 
 ## Building and testing
 
@@ -25,9 +25,9 @@ The views are written as follows:
 | `build/cells/lef/bitcell_tile.lef` | abstract of the tile |
 | `build/cells/spice/NAME_tracking.spice` | the tracking block of instance NAME, which includes the netlists of its gates (`inv_*`, `nor2_*`, `tdinv_*`), its tracking row (`tracking_row_cC`, `twl_load`) and its RC line (`rc_line_*`), one subcircuit to a file |
 | `build/cells/gds/CELL.gds`, `build/cells/lef/CELL.lef` | layout and abstract of the tracking block and of each gate, tracking row and RC line it places |
-| `build/cells/spice/NAME_timing.spice`, `build/cells/spice/NAME_timing_plain.spice` | the adaptive and the plain timing block of instance NAME, which include the replica column (`replica_column_r*`, `replica_cell`, `dummy_cell`) and their control gates, and in the adaptive block the tracking block and the footer (`nswitch_*`) |
+| `build/cells/spice/NAME_timing.spice`, `build/cells/spice/NAME_timing_plain.spice` | the adaptive and the plain timing block of instance NAME, which include the replica column (`replica_column_r*`, `replica_cell`, `dummy_cell`), the wordline driver cell that drives the RWL (`wl_driver_*`) and their control gates, and in the adaptive block the tracking block and the footer (`nswitch_*`) |
 | `build/cells/benches/NAME/tracking.sp` | the tracking bench filled for instance NAME |
-| `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME |
+| `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME, with the model of its main clock buffer and its latch loads, a wordline driver for each row on WLEN and a sense amplifier and DOUT latch for each column on SAE |
 | `build/cells/spice/NAME_column.spice` | the column block of instance NAME, which includes the bitcell and the periphery cells (`column_precharge`, `column_write`, `column_sense`, `column_dout` and their gates) |
 | `build/cells/benches/NAME/column.sp` | the column bench filled for instance NAME |
 
