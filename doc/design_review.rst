@@ -442,7 +442,14 @@ A schematic run of the same compare bench was made for R24.
        the compare figures are taken again.
      - The RBL peak above VDD, printed by the timing bench as a stretch row,
        and the compare figures.
-     - RBL_STATUS
+     - partly met, and the stretch row missed. The RWL driver now abuts the
+       column, so the RWL leaves the channel, and the RBL runs on its own
+       track between two VSS shields. Its coupling to switching nets fell
+       from about 5.6 fF to 2.7 fF, and the RBL peak at ss_cold from 178 mV
+       to 91 mV, against the 50 mV of ``timing_rbl_peak``. The schematics
+       alone give 121 mV, so the rest comes from the six replica pass gates
+       and the precharge device, not from wiring (note Timing block, section
+       RBL kick). Pending row ``review:R22``.
    * - R23: a fast and cold crossing halves the push-out
      - medium
      - At fast devices, 1.32 V and -40 C the timing blocks gave 34.2 ps of
@@ -451,7 +458,11 @@ A schematic run of the same compare bench was made for R24.
        row, or listed.
      - The crossings study on both instances. Pending rows ``review:R23``
        and ``crossings:*``.
-     - CROSS_STATUS
+     - partly built. At fast devices, 1.32 V and -40 C the compare bench
+       gives 53.0 ps (``sram16x4``) and 60.3 ps (``sram16x16``) of push-out
+       on SAE on the present timing blocks (note Timing block, section Fast
+       devices at 1.32 V and -40 C). The crossings study on the instances
+       does not exist yet.
    * - R24: the push-out rests on parasitics
      - high
      - The schematic compare gave 5.1 ps of push-out at ff_hot and 1.2 ps of
@@ -461,7 +472,13 @@ A schematic run of the same compare bench was made for R24.
        figures.
      - The trace in the timing note, and the compare bench on both
        instances. Pending row ``review:R24``.
-     - TRACE_STATUS
+     - partly built. The trace on the extracted ``sram16x4`` block is in
+       the note Timing block, section Trace of the push-out and the penalty
+       floor. The push-out rests on the RBL, DONE and RWL wiring, and the
+       penalty floor on the VSS_VAR route to a footer at the far end of the
+       row. The footer now sits at the column foot, and the penalty on SAE
+       is 7.3 ps and 7.1 ps with 63.4 ps and 65.0 ps of push-out. The
+       instance compare bench does not exist yet.
 
 Findings R25 to R30
 ===================
@@ -491,7 +508,12 @@ worked cases through it by hand.
        is confirmed on the instance's compare bench.
      - The timing compare bench with ``--schematic`` beside the extracted
        run, and the instance compare bench. Pending row ``review:R25``.
-     - R25_STATUS
+     - partly built. The timing blocks place the RWL driver against the
+       replica column as the instance will, and the footer at the column
+       foot. The schematic and extracted push-out still differ by about
+       55 ps, because the push-out rests on wiring that no drawn element
+       stands for (note Timing block, section Schematic against extracted),
+       and the penalty agrees within 6 ps.
    * - R26: more replica cells cannot close the SAE gap, and they cost
        push-out
      - high
