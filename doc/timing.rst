@@ -250,9 +250,9 @@ Against the rows, the push-out at ff_hot clears 50 ps by 13.4 ps
 (``sram16x4``) and 15.0 ps (``sram16x16``), the penalty at ss_cold stays
 2.7 ps and 2.9 ps inside 10 ps, and CLK to SAE at ss_cold is 152.6 ps and
 62.3 ps under 1.0 ns. The RBL peak misses its 50 mV stretch bound at every
-corner (section RBL kick). The X lag at ss_cold with mismatch comes from
-``signoff run`` and is given in the closing figures of our configurations'
-runs.
+corner (section RBL kick). The X lag at ss_cold, mean minus 3 sigma of 10
+mismatch samples, is 292 ps (``sram16x4``) and 378 ps (``sram16x16``), from
+``signoff run signoff/NAME.toml`` on commit ``5a7ded0``.
 
 .. figure:: timing_ff_hot.png
 
@@ -902,7 +902,9 @@ Budget
 ======
 
 ``signoff run`` on commit ``5a7ded0`` with ``-j 2``, while other runs shared
-the machine, took CPU_TIMES. The timing benches were shortened from 4 ns to
+the machine, spent 1256 s (``sram16x4``) and 1012 s (``sram16x16``) on its
+benches. Before the changes of this note the two configurations took about
+16 minutes each in CI on two cores. The timing benches were shortened from 4 ns to
 2.5 ns before that run, because the SAE loads made each of them several times
 larger, and the sense amplifier's offset row now runs in the ``sram16x4``
 configuration only, as the plan allows for a cell that is the same in both
