@@ -433,7 +433,11 @@ A schematic run of the same compare bench was made for R24.
        BLB wiring is balanced.
      - The column bench and the instance read bench, with reads of 0 and 1.
        Pending row ``review:R21``.
-     - COLUMN_STATUS
+     - not built. The column bench still reads only a 1, the DOUT latch
+       still takes two NAND2 stages for a 0, and BL still carries more
+       wiring than BLB. The reads of 0 and 1 in one transient, the
+       worse-of-two figures with their ngspice tests and the balanced
+       bitlines were started but are not in this release.
    * - R22: the RBL is routed beside the RWL
      - medium
      - Extraction gave 3.07 fF from RBL to RWL, which lifted the RBL to
