@@ -3,9 +3,8 @@ use std::path::PathBuf;
 
 use abbtrack::bitcell::{self, CELL_HEIGHT, WL_Y};
 use abbtrack::cells::wl_driver::{self, WlDriver, DEFAULT};
-use abbtrack::cells::{column_tap, replica};
 use abbtrack::layers::Layer;
-use abbtrack::layout::{Cell, Library, Rect, Shape};
+use abbtrack::layout::{Library, Rect, Shape};
 use abbtrack::lef::{self, PinKind};
 use abbtrack::netlist::{Element, MosKind};
 use abbtrack::views;
@@ -321,72 +320,4 @@ fn views_are_one_cell_per_file() {
     let lef = String::from_utf8(written[2].1.clone()).unwrap();
     assert_eq!(lef.matches("MACRO ").count(), 1);
     assert!(lef.contains(&format!("SIZE 6.075 BY {}", bitcell::CELL_HEIGHT as f64 / 1000.0)), "{lef}");
-}
-
-/// Extreme and skewed sizes for a sign-off run beside the default.
-const SPREAD: [WlDriver; 4] = [
-    WlDriver { nand_n_nm: 300, nand_p_nm: 300, inv_n_nm: 300, inv_p_nm: 300 },
-    WlDriver { nand_n_nm: 6000, nand_p_nm: 300, inv_n_nm: 300, inv_p_nm: 6000 },
-    SKEWED[0],
-    SKEWED[1],
-];
-
-/// Writes the driver, a 16-row column and the column beside its neighbours
-/// into the folder named by WL_DRIVER_SCRATCH, for a sign-off run of them.
-#[test]
-#[ignore]
-fn write_scratch_views() {
-    let out = PathBuf::from(std::env::var("WL_DRIVER_SCRATCH").expect("WL_DRIVER_SCRATCH names a folder"));
-    let mut written = views::wl_driver_views(&DEFAULT).unwrap();
-    for driver in SPREAD {
-        written.extend(views::wl_driver_views(&driver).unwrap());
-    }
-    let column = wl_driver::column_netlist(&DEFAULT, 16).unwrap();
-    let name = column.name.clone();
-    written.push((PathBuf::from("spice").join(format!("{name}.spice")), column.to_spice().into_bytes()));
-    let library = wl_driver::column_layout(&DEFAULT, 16).unwrap();
-    let mut gds = Vec::new();
-    library.to_gds(&name).unwrap().write(&mut gds).unwrap();
-    written.push((PathBuf::from("gds").join(format!("{name}.gds")), gds));
-    let pins = wl_driver::column_pins(16);
-    let table: Vec<(&str, PinKind)> = pins.iter().map(|(n, k)| (n.as_str(), *k)).collect();
-    let abstract_view = lef::to_text(&lef::abstract_of(&library, &name, &table).unwrap()).unwrap();
-    written.push((PathBuf::from("lef").join(format!("{name}.lef")), abstract_view.into_bytes()));
-
-    // the column beside the replica column and beside an array column, for DRC at the shared edge
-    let driver_width = library.get(&name).unwrap().boundary.width();
-    let height = 16 * CELL_HEIGHT;
-    let replica = replica::column_layout(16, 1, 5).unwrap();
-    let replica_name = replica::column_name(16, 1, 5);
-    let mut beside_replica =
-        Cell::new(&format!("{name}_by_replica"), Rect::new(0, 0, driver_width + replica::COLUMN_WIDTH, height));
-    beside_replica.place(library.get(&name).unwrap(), 0, 0, false);
-    beside_replica.place(replica.get(&replica_name).unwrap(), driver_width, 0, false);
-
-    let (tap, cell) = (column_tap::tap_layout(), bitcell::bitcell_layout());
-    let mut beside_array = Cell::new(
-        &format!("{name}_by_array"),
-        Rect::new(0, 0, driver_width + column_tap::TAP_WIDTH + bitcell::CELL_WIDTH, height),
-    );
-    beside_array.place(library.get(&name).unwrap(), 0, 0, false);
-    for pair in 0..8 {
-        let y = pair * column_tap::PAIR_HEIGHT;
-        beside_array.place(&tap, driver_width, y, false);
-        beside_array.place(&cell, driver_width + column_tap::TAP_WIDTH, y, false);
-        beside_array.place(&cell, driver_width + column_tap::TAP_WIDTH, y + column_tap::PAIR_HEIGHT, true);
-    }
-    let mut both = library.clone();
-    for (_, part) in replica.cells {
-        both.add(part);
-    }
-    both.add(tap);
-    both.add(cell);
-    for top in [beside_replica, beside_array] {
-        let top_name = top.name.clone();
-        both.add(top);
-        let mut gds = Vec::new();
-        both.to_gds(&top_name).unwrap().write(&mut gds).unwrap();
-        written.push((PathBuf::from("gds").join(format!("{top_name}.gds")), gds));
-    }
-    views::write_views(&out, &written).unwrap();
 }
