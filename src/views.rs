@@ -169,24 +169,29 @@ pub fn timing_views(instance: &Instance, sizes: &Sizes) -> Result<Views, String>
     Ok(views)
 }
 
-/// The column bench templates, filled with an instance's name and rows.
+/// The column bench template, filled with an instance's name and rows.
+/// The bench holds two copies of the block, whose other rows start at 0
+/// in `Xone` and at 1 in `Xzero`.
 pub fn column_benches(instance: &Instance) -> Views {
-    let wordlines: Vec<String> = (0..instance.rows - 1).map(|row| column::wordline(row).to_lowercase()).collect();
-    let idle: Vec<String> = (0..instance.rows - 1).map(|row| format!("Vwl{row} wl{row} 0 0")).collect();
-    let others: Vec<String> = (0..instance.rows - 1)
-        .map(|row| {
-            let (q, qb) = column::storage(instance, row);
-            format!(".ic v(xdut.{}) = 0 v(xdut.{}) = {{vdd}}", q.to_lowercase(), qb.to_lowercase())
-        })
-        .collect();
-    let fill = |text: &str| {
-        text.replace("%instance%", &instance.name())
-            .replace("%wordlines_but_top%", &wordlines.join(" "))
-            .replace("%idle%", &idle.join("\n"))
-            .replace("%others%", &others.join("\n"))
-    };
+    let others = instance.rows - 1;
+    let wordlines: Vec<String> = (0..others).map(|row| column::wordline(row).to_lowercase()).collect();
+    let idle: Vec<String> = (0..others).map(|row| format!("Vwl{row} wl{row} 0 0")).collect();
+    let mut held = Vec::new();
+    for (copy, q, qb) in [("xone", "0", "{vdd}"), ("xzero", "{vdd}", "0")] {
+        for row in 0..others {
+            let (q_net, qb_net) = column::storage(instance, row);
+            let (q_net, qb_net) = (q_net.to_lowercase(), qb_net.to_lowercase());
+            held.push(format!(".ic v({copy}.{q_net}) = {q} v({copy}.{qb_net}) = {qb}"));
+        }
+    }
+    let text = include_str!("../benches/column.sp")
+        .replace("%instance%", &instance.name())
+        .replace("%wordlines_but_top%", &wordlines.join(" "))
+        .replace("%idle%", &idle.join("\n"))
+        .replace("%others%", &held.join("\n"))
+        .replace("%measure%", column::measurements().trim_end());
     let folder = PathBuf::from("benches").join(instance.name());
-    vec![(folder.join("column.sp"), fill(include_str!("../benches/column.sp")).into_bytes())]
+    vec![(folder.join("column.sp"), text.into_bytes())]
 }
 
 /// Every view of an instance's column block: netlists, the layout and

@@ -9,6 +9,18 @@ use abbtrack::layers::{Layer, Purpose};
 use abbtrack::views;
 use gds21::{GdsElement, GdsLibrary};
 
+/// The periphery from the bottom up
+const PERIPHERY: [&str; 8] = [
+    periphery::DOUT,
+    periphery::SENSE,
+    periphery::HOLD,
+    periphery::HOLD_INV,
+    periphery::RETURN,
+    periphery::RETURN_INV,
+    periphery::PRECHARGE,
+    periphery::WRITE,
+];
+
 fn instance(name: &str) -> Instance {
     Instance::parse(name).unwrap()
 }
@@ -20,7 +32,8 @@ fn pitch_is_the_bitcell_width() {
         let top = column::name(&instance);
         let library = column::layout(&instance).unwrap();
         let block = library.get(&top).unwrap();
-        assert_eq!(block.boundary.width(), TAP_WIDTH + CELL_WIDTH, "{name}");
+        assert_eq!(block.boundary.width(), column::WIDTH, "{name}");
+        assert_eq!(column::WIDTH, TAP_WIDTH + CELL_WIDTH + column::MARGIN, "{name}");
 
         let mut counts: BTreeMap<&str, usize> = BTreeMap::new();
         for place in &block.placements {
@@ -35,7 +48,7 @@ fn pitch_is_the_bitcell_width() {
         }
         assert_eq!(counts[bitcell::BITCELL], 16);
         assert_eq!(counts[column_tap::TAP], 8);
-        for cell in [periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
+        for cell in PERIPHERY {
             assert_eq!(counts[cell], 1, "{cell}");
         }
     }
@@ -52,7 +65,7 @@ fn periphery_is_stacked_below_the_bitcells_in_order() {
         let y = if place.mirror_y { place.dy - height } else { place.dy };
         (y, y + height, place.mirror_y)
     };
-    let order = [periphery::DOUT, periphery::SENSE, periphery::WRITE, periphery::PRECHARGE];
+    let order = PERIPHERY;
     let mut y = 0;
     for (index, name) in order.iter().enumerate() {
         let (low, high, mirrored) = bottom(name);
@@ -127,7 +140,7 @@ fn gds_reads_back_with_every_port_and_storage_label() {
     for probe in column::probes(&instance) {
         expected.push((probe, Layer::Metal1));
     }
-    assert_eq!(expected.len(), 16 + 11 + 30);
+    assert_eq!(expected.len(), 16 + 11 + 31);
     for (text, layer) in &expected {
         assert_eq!(layer_of(text), vec![*layer], "{text}");
     }
@@ -142,7 +155,7 @@ fn views_hold_the_block_and_every_periphery_cell() {
     let instance = instance("sram16x4");
     let written: Vec<String> =
         views::column_views(&instance).unwrap().iter().map(|(path, _)| path.display().to_string()).collect();
-    for cell in ["sram16x4_column", periphery::PRECHARGE, periphery::WRITE, periphery::SENSE, periphery::DOUT] {
+    for cell in std::iter::once("sram16x4_column").chain(PERIPHERY) {
         for view in [format!("gds/{cell}.gds"), format!("lef/{cell}.lef"), format!("spice/{cell}.spice")] {
             assert!(written.contains(&view), "{view}");
         }
@@ -155,4 +168,27 @@ fn views_hold_the_block_and_every_periphery_cell() {
         .unwrap();
     assert!(lef.contains("PIN WL15"), "{lef}");
     assert!(!lef.contains("PIN Q0"), "{lef}");
+}
+
+#[test]
+fn supply_lines_stand_as_far_from_blb_as_from_bl() {
+    let bl = TAP_WIDTH + bitcell::C[0];
+    let blb = TAP_WIDTH + bitcell::C[4];
+    assert_eq!(bl - column_tap::VSS_X, column::VDD_X - blb);
+    assert!(column::VDD_X + 100 + 105 <= column::WIDTH);
+
+    // both lines run from the bottom edge, VDD over the whole block
+    let instance = instance("sram16x4");
+    let library = column::layout(&instance).unwrap();
+    let top = column::name(&instance);
+    let flat = library.flatten(&top).unwrap();
+    let height = library.get(&top).unwrap().boundary.height();
+    let line = |x: i32| {
+        flat.iter()
+            .filter(|s| s.layer == Layer::Metal2 && s.rect.x0 == x - 100 && s.rect.x1 == x + 100)
+            .map(|s| s.rect)
+            .collect::<Vec<_>>()
+    };
+    assert!(line(column::VDD_X).iter().any(|r| r.y0 == 0 && r.y1 == height));
+    assert!(line(column_tap::VSS_X).iter().any(|r| r.y0 == 0));
 }

@@ -15,6 +15,10 @@ fn periphery_netlists_match_expected_subcircuits() {
         periphery::write_netlist(&SIZES),
         periphery::sense_netlist(&SIZES),
         periphery::dout_netlist(),
+        periphery::hold_netlist(&SIZES),
+        periphery::hold_inv_netlist(&SIZES),
+        periphery::return_netlist(&SIZES),
+        periphery::return_inv_netlist(&SIZES),
     ];
     for cell in cells {
         assert_eq!(cell.to_spice(), expected(&cell.name), "{}", cell.name);
@@ -35,4 +39,6 @@ fn column_netlist_holds_every_subcircuit_it_uses() {
     assert!(spice.contains("Xrow15 WL15 BL BLB Q QB VDD VSS bitcell"), "{spice}");
     assert!(spice.contains("Xrow0 WL0 BL BLB Q0 QB0 VDD VSS bitcell"), "{spice}");
     assert_eq!(all[0].ports.len(), 16 + 11);
+    assert!(spice.contains("Xprecharge PREG BL BLB VDD VSS column_precharge"), "{spice}");
+    assert!(spice.contains("Xreturn_inv PREG_B PREG VDD VSS column_return_inv"), "{spice}");
 }

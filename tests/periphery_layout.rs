@@ -36,6 +36,30 @@ fn cases() -> Vec<Case> {
             pins: &layout::DOUT_PINS,
             bitlines: false,
         },
+        Case {
+            library: layout::hold_layout(&SIZES).unwrap(),
+            netlist: periphery::hold_netlist(&SIZES),
+            pins: &layout::HOLD_PINS,
+            bitlines: false,
+        },
+        Case {
+            library: layout::hold_inv_layout(&SIZES).unwrap(),
+            netlist: periphery::hold_inv_netlist(&SIZES),
+            pins: &layout::HOLD_INV_PINS,
+            bitlines: false,
+        },
+        Case {
+            library: layout::return_layout(&SIZES).unwrap(),
+            netlist: periphery::return_netlist(&SIZES),
+            pins: &layout::RETURN_PINS,
+            bitlines: false,
+        },
+        Case {
+            library: layout::return_inv_layout(&SIZES).unwrap(),
+            netlist: periphery::return_inv_netlist(&SIZES),
+            pins: &layout::RETURN_INV_PINS,
+            bitlines: false,
+        },
     ]
 }
 
@@ -125,10 +149,12 @@ fn signal_pads_sit_on_the_tracks() {
             assert!(pad.width() >= PIN_WIDTH && pad.height() >= PIN_HEIGHT, "{name}: {pad:?}");
             assert!(flat.iter().any(|s| s.layer == Layer::Metal1 && s.rect.contains(pad)), "{name}: {pad:?}");
         }
+        // Two pads on one track keep both vias' Metal2 ends and the Metal2
+        // space between them, one route arriving and the other leaving.
         for (index, first) in pads.iter().enumerate() {
             for second in &pads[index + 1..] {
                 if first.center().0 == second.center().0 {
-                    assert!((first.center().1 - second.center().1).abs() >= 1000, "{name}: {first:?} {second:?}");
+                    assert!((first.center().1 - second.center().1).abs() >= 500, "{name}: {first:?} {second:?}");
                 }
             }
         }
@@ -159,5 +185,29 @@ fn garbled_widths_fail() {
         let sizes = Sizes { precharge: garbled, equalizer: garbled, write_stack: garbled, ..SIZES };
         assert!(layout::precharge_layout(&sizes).is_err(), "{garbled}");
         assert!(layout::write_layout(&sizes).is_err(), "{garbled}");
+    }
+}
+
+#[test]
+fn hold_and_return_widths_at_the_limits() {
+    let hold = |hold_n, hold_p| Sizes { hold_n, hold_p, ..SIZES };
+    let inverter = |hold_inverter_n, hold_inverter_p| Sizes { hold_inverter_n, hold_inverter_p, ..SIZES };
+    let nor = |return_n, return_p| Sizes { return_n, return_p, ..SIZES };
+    let driver = |driver_n, driver_p| Sizes { driver_n, driver_p, ..SIZES };
+    for (n, p) in [(300, 300), (2000, 300), (300, 2000)] {
+        assert!(layout::hold_layout(&hold(n, p)).is_ok(), "{n} {p}");
+        assert!(layout::hold_inv_layout(&inverter(n, p)).is_ok(), "{n} {p}");
+        assert!(layout::return_layout(&nor(n, p)).is_ok(), "{n} {p}");
+        assert!(layout::return_inv_layout(&driver(n, p)).is_ok(), "{n} {p}");
+    }
+    for (n, p) in [(295, 500), (500, 295), (5005, 500), (500, 5005)] {
+        assert!(layout::hold_layout(&hold(n, p)).is_err(), "{n} {p}");
+        assert!(layout::hold_inv_layout(&inverter(n, p)).is_err(), "{n} {p}");
+        assert!(layout::return_layout(&nor(n, p)).is_err(), "{n} {p}");
+        assert!(layout::return_inv_layout(&driver(n, p)).is_err(), "{n} {p}");
+    }
+    for garbled in [-1000, 0, 1002] {
+        assert!(layout::hold_layout(&hold(garbled, 500)).is_err(), "{garbled}");
+        assert!(layout::return_inv_layout(&driver(500, garbled)).is_err(), "{garbled}");
     }
 }

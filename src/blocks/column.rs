@@ -1,7 +1,7 @@
 //! The column block: one bitline pair with a bitcell in every row and the
 //! periphery below it.
 
-use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, WL_Y};
+use crate::bitcell::{self, C, CELL_HEIGHT, CELL_WIDTH, VDD_BOTTOM, WELL_BOTTOM, WL_Y};
 use crate::blocks::route;
 use crate::cells::column_tap::{self, PAIR_HEIGHT, TAP_WIDTH};
 use crate::cells::gate_layout::RAIL_WIDTH;
@@ -48,14 +48,27 @@ pub fn storage(instance: &Instance, row: u32) -> (String, String) {
     }
 }
 
-/// The storage nodes below the top row, labelled for the benches only.
+/// The storage nodes below the top row and the precharge gate, labelled
+/// for the benches only.
 pub fn probes(instance: &Instance) -> Vec<String> {
-    (0..instance.rows.saturating_sub(1))
+    let mut nets: Vec<String> = (0..instance.rows.saturating_sub(1))
         .flat_map(|row| {
             let (q, qb) = storage(instance, row);
             [q, qb]
         })
-        .collect()
+        .collect();
+    nets.push("PREG".to_string());
+    nets
+}
+
+/// The net whose fall returns the precharge, inside a block instance.
+pub const PRECHARGE_PROBE: &str = "preg";
+
+/// The measurement lines of the column bench, which run after its
+/// transient. They read the bench's nets by name, so a test can run them on
+/// made-up waveforms.
+pub fn measurements() -> String {
+    include_str!("../../benches/column_measure.sp").replace("%precharge%", PRECHARGE_PROBE)
 }
 
 pub fn pins(instance: &Instance) -> Vec<(String, PinKind)> {
@@ -71,6 +84,10 @@ pub fn netlists(instance: &Instance, sizes: &Sizes) -> Vec<Subckt> {
     let write = periphery::write_netlist(sizes);
     let sense = periphery::sense_netlist(sizes);
     let dout = periphery::dout_netlist();
+    let hold = periphery::hold_netlist(sizes);
+    let hold_inv = periphery::hold_inv_netlist(sizes);
+    let release = periphery::return_netlist(sizes);
+    let release_inv = periphery::return_inv_netlist(sizes);
 
     let names: Vec<String> = pins(instance).into_iter().map(|(name, _)| name).collect();
     let ports: Vec<&str> = names.iter().map(String::as_str).collect();
@@ -80,19 +97,40 @@ pub fn netlists(instance: &Instance, sizes: &Sizes) -> Vec<Subckt> {
         let wl = wordline(row);
         block.instance(&format!("row{row}"), &bitcell, &[&wl, "BL", "BLB", &q, &qb, "VDD", "VSS"]);
     }
-    block.instance("precharge", &precharge, &["PRE", "BL", "BLB", "VDD", "VSS"]);
+    block.instance("precharge", &precharge, &["PREG", "BL", "BLB", "VDD", "VSS"]);
+    block.instance("hold", &hold, &["SAE", "S", "SB", "HOLD_B", "VDD", "VSS"]);
+    block.instance("hold_inv", &hold_inv, &["HOLD_B", "HOLD", "VDD", "VSS"]);
+    block.instance("return", &release, &["PRE", "HOLD", "PREG_B", "VDD", "VSS"]);
+    block.instance("return_inv", &release_inv, &["PREG_B", "PREG", "VDD", "VSS"]);
     block.instance("write", &write, &["WE", "DIN", "BL", "BLB", "VDD", "VSS"]);
     block.instance("sense", &sense, &["SAE", "BL", "BLB", "S", "SB", "VDD", "VSS"]);
     block.instance("dout", &dout, &["S", "SB", "DOUT", "VDD", "VSS"]);
 
-    vec![block, bitcell, precharge, write, DIN_INVERTER.netlist(), sense, dout, LATCH_NAND.netlist()]
+    vec![
+        block,
+        bitcell,
+        precharge,
+        write,
+        DIN_INVERTER.netlist(),
+        sense,
+        dout,
+        LATCH_NAND.netlist(),
+        hold,
+        hold_inv,
+        release,
+        release_inv,
+    ]
 }
 
 /// Space between the periphery and the bitcells. The precharge cell's
 /// rail is wider than 0.3 um, so it keeps 0.22 um from the bottom
 /// wordline, which lies 160 nm inside the bitcell (M1.e).
 pub const GAP: i32 = 60;
-pub const WIDTH: i32 = TAP_WIDTH + CELL_WIDTH;
+/// The margin right of the cells, as wide as the tap on the left
+pub const MARGIN: i32 = TAP_WIDTH;
+pub const WIDTH: i32 = TAP_WIDTH + CELL_WIDTH + MARGIN;
+/// The VDD line lies as far right of BLB as the tap's VSS line lies left of BL.
+pub const VDD_X: i32 = 2 * TAP_WIDTH + C[0] + C[4] - column_tap::VSS_X;
 
 /// Metal2 and Metal3 space (SG13G2 Layout Rules, section 5.17, Mn.b)
 const METAL_SPACE: i32 = 210;
@@ -116,8 +154,9 @@ enum Reach {
 
 /// DIN leaves to the left. The DOUT latch has a pin on every track and
 /// takes S and SB from above and DOUT out below, which leaves no track for
-/// DIN to pass it.
-const NETS: [(&str, Reach); 7] = [
+/// DIN to pass it. A bus lies at its lowest pin, and a net with more pins
+/// runs along the tracks from each to the next.
+const NETS: [(&str, Reach); 11] = [
     ("PRE", Reach::Bus),
     ("WE", Reach::Bus),
     ("SAE", Reach::Bus),
@@ -125,6 +164,10 @@ const NETS: [(&str, Reach); 7] = [
     ("S", Reach::Between),
     ("SB", Reach::Between),
     ("DOUT", Reach::Bottom),
+    ("HOLD_B", Reach::Between),
+    ("HOLD", Reach::Between),
+    ("PREG_B", Reach::Between),
+    ("PREG", Reach::Between),
 ];
 
 /// A periphery cell as placed in the block.
@@ -134,6 +177,16 @@ struct Row {
     y: i32,
     height: i32,
     mirrored: bool,
+}
+
+/// The block's net on a cell's pin. The precharge cell's gate pin PRE
+/// carries PREG, which the return cell drives.
+fn block_net(cell: &str, pin: &str) -> String {
+    if cell == periphery::PRECHARGE && pin == "PRE" {
+        "PREG".to_string()
+    } else {
+        pin.to_string()
+    }
 }
 
 impl Row {
@@ -149,17 +202,20 @@ impl Row {
 type PinTable = &'static [(&'static str, PinKind)];
 
 /// The periphery cells from the bottom up, each with its top cell's name
-/// and its pins.
+/// and its pins. The hold and return cells sit between the sense amplifier
+/// and the precharge, because they take S, SB and SAE from the amplifier's
+/// pins and hand PREG to the precharge, one net on each track.
 pub fn periphery_cells() -> Result<Vec<(Library, &'static str, PinTable)>, String> {
+    let sizes = &periphery::SIZES;
     Ok(vec![
         (periphery_layout::dout_layout()?, periphery::DOUT, &periphery_layout::DOUT_PINS),
-        (sense_layout::layout(&periphery::SIZES)?, periphery::SENSE, &sense_layout::PINS),
-        (periphery_layout::write_layout(&periphery::SIZES)?, periphery::WRITE, &periphery_layout::WRITE_PINS),
-        (
-            periphery_layout::precharge_layout(&periphery::SIZES)?,
-            periphery::PRECHARGE,
-            &periphery_layout::PRECHARGE_PINS,
-        ),
+        (sense_layout::layout(sizes)?, periphery::SENSE, &sense_layout::PINS),
+        (periphery_layout::hold_layout(sizes)?, periphery::HOLD, &periphery_layout::HOLD_PINS),
+        (periphery_layout::hold_inv_layout(sizes)?, periphery::HOLD_INV, &periphery_layout::HOLD_INV_PINS),
+        (periphery_layout::return_layout(sizes)?, periphery::RETURN, &periphery_layout::RETURN_PINS),
+        (periphery_layout::return_inv_layout(sizes)?, periphery::RETURN_INV, &periphery_layout::RETURN_INV_PINS),
+        (periphery_layout::precharge_layout(sizes)?, periphery::PRECHARGE, &periphery_layout::PRECHARGE_PINS),
+        (periphery_layout::write_layout(sizes)?, periphery::WRITE, &periphery_layout::WRITE_PINS),
     ])
 }
 
@@ -403,13 +459,21 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         block.place(&bitcell, TAP_WIDTH, y, false);
         block.place(&bitcell, TAP_WIDTH, y + PAIR_HEIGHT, true);
 
-        // the cells' VSS line joins the tap's on Metal3
+        // The cells' VSS line joins the tap's on Metal3. The strap runs on
+        // over BLB as far as it reaches past BL, so that it crosses both alike.
         let strap_y = y + CELL_HEIGHT;
         let (left, right) = (column_tap::VSS_X, TAP_WIDTH + C[2]);
         for x in [left, right] {
             route::via(&mut block, Layer::Via2, x, strap_y);
         }
-        block.rect(Layer::Metal3, Rect::new(left - END, strap_y - MN_WIDTH / 2, right + END, strap_y + MN_WIDTH / 2));
+        let strap = Rect::new(left - END, strap_y - MN_WIDTH / 2, 2 * right - left + END, strap_y + MN_WIDTH / 2);
+        block.rect(Layer::Metal3, strap);
+
+        // the pair's VDD rail reaches the VDD line across the margin, in the pair's n-well
+        let band = Rect::new(TAP_WIDTH + CELL_WIDTH, y + VDD_BOTTOM, WIDTH, y + PAIR_HEIGHT - VDD_BOTTOM);
+        block.rect(Layer::Metal1, band);
+        block.rect(Layer::NWell, Rect::new(band.x0, y + WELL_BOTTOM, WIDTH, y + PAIR_HEIGHT - WELL_BOTTOM));
+        route::via(&mut block, Layer::Via1, VDD_X, strap_y);
     }
     let cell_y = |row: u32, y: i32| {
         if row.is_multiple_of(2) {
@@ -428,21 +492,27 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         }
     }
 
-    // bitlines across the gap
+    // bitlines from the sense amplifier over the hold and return cells and across the gap
+    let sense = rows.iter().find(|r| r.name == periphery::SENSE).ok_or("no sense amplifier row")?;
     for x in [C[0], C[4]] {
         let x = TAP_WIDTH + x;
-        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, periphery_top - MN_WIDTH, x + MN_WIDTH / 2, array_y));
+        block.rect(
+            Layer::Metal2,
+            Rect::new(x - MN_WIDTH / 2, sense.y + sense.height - MN_WIDTH, x + MN_WIDTH / 2, array_y),
+        );
     }
 
-    // supplies: the tap lines run down past the periphery, and every rail
-    // reaches them
-    for x in [column_tap::VDD_X, column_tap::VSS_X] {
-        block.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, array_y));
-    }
+    // supplies: the VSS line runs down past the periphery from the taps and
+    // the VDD line over the whole height, and every rail reaches both sides
+    block
+        .rect(Layer::Metal2, Rect::new(column_tap::VSS_X - MN_WIDTH / 2, 0, column_tap::VSS_X + MN_WIDTH / 2, array_y));
+    block.rect(Layer::Metal2, Rect::new(VDD_X - MN_WIDTH / 2, 0, VDD_X + MN_WIDTH / 2, height));
     for row in &rows {
-        for (cell_y, x) in [(RAIL_WIDTH / 2, column_tap::VSS_X), (row.height - RAIL_WIDTH / 2, column_tap::VDD_X)] {
+        for (cell_y, x) in [(RAIL_WIDTH / 2, column_tap::VSS_X), (row.height - RAIL_WIDTH / 2, VDD_X)] {
             let y = row.y(cell_y);
-            block.rect(Layer::Metal1, Rect::new(0, y - RAIL_WIDTH / 2, TAP_WIDTH, y + RAIL_WIDTH / 2));
+            for (x0, x1) in [(0, TAP_WIDTH), (TAP_WIDTH + CELL_WIDTH, WIDTH)] {
+                block.rect(Layer::Metal1, Rect::new(x0, y - RAIL_WIDTH / 2, x1, y + RAIL_WIDTH / 2));
+            }
             route::via(&mut block, Layer::Via1, x, y);
         }
     }
@@ -456,7 +526,7 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
                 if !PIN_TRACKS.contains(&x) {
                     return Err(format!("{}: pin {} is off the tracks at x = {x}", row.name, label.text));
                 }
-                pads.push((label.text.clone(), TAP_WIDTH + x, row.y(y)));
+                pads.push((block_net(row.name, &label.text), TAP_WIDTH + x, row.y(y)));
             }
         }
     }
@@ -466,31 +536,43 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         }
     }
 
-    // every pad keeps room for its via, and the cells' VSS line ends above the precharge cell
+    // Every pad keeps room for its via, and the cells' VSS line ends above
+    // the periphery. A pad keeps only its via's enclosure, since the route
+    // that reaches it is long enough for the metal area rule.
     let mut wiring = Wiring::default();
     let vss_end = TAP_WIDTH + C[2];
     wiring.add("VSS", &[Rect::new(vss_end - MN_WIDTH / 2, array_y, vss_end + MN_WIDTH / 2, height)], &[]);
     for (net, x, y) in &pads {
-        wiring.add(net, &[vertical(*x, *y, *y)], &[]);
+        wiring.add(net, &[Rect::new(x - MN_WIDTH / 2, y - END, x + MN_WIDTH / 2, y + END)], &[]);
         route::via(&mut block, Layer::Via1, *x, *y);
     }
-    let on_net = |net: &str| -> Vec<(i32, i32)> { pads.iter().filter(|p| p.0 == net).map(|p| (p.1, p.2)).collect() };
+    let on_net = |net: &str| -> Vec<(i32, i32)> {
+        let mut pins: Vec<(i32, i32)> = pads.iter().filter(|p| p.0 == net).map(|p| (p.1, p.2)).collect();
+        pins.sort_by_key(|p| (p.1, p.0));
+        pins
+    };
 
-    // Metal3 at the pins
+    // Metal3 at the pins, a bus at its lowest
     for (net, reach) in NETS {
         let right = match reach {
             Reach::Bus => WIDTH,
             Reach::Left => 0,
             Reach::Bottom | Reach::Between => continue,
         };
-        let &[(x, y)] = on_net(net).as_slice() else {
-            return Err(format!("{top}: {net} needs exactly one periphery pin"));
+        let pins = on_net(net);
+        let Some(&(x, y)) = pins.first() else {
+            return Err(format!("{top}: {net} has no periphery pin"));
         };
+        if reach == Reach::Left && pins.len() > 1 {
+            return Err(format!("{top}: {net} needs exactly one periphery pin"));
+        }
+        // the via stack's Metal2 is as long as the metal area rule asks
+        let metal2 = [vertical(x, y, y)];
         let metal3 = [Rect::new(0, y - MN_WIDTH / 2, right.max(x + END), y + MN_WIDTH / 2)];
-        if !wiring.fits(net, &[], &metal3) {
+        if !wiring.fits(net, &metal2, &metal3) {
             return Err(format!("{top}: the {net} line at y = {y} comes too close to another net"));
         }
-        wiring.add(net, &[], &metal3);
+        wiring.add(net, &metal2, &metal3);
         route::via(&mut block, Layer::Via2, x, y);
         block.label(Layer::Metal3, net, Rect::new(0, y - PIN / 2, PIN, y + PIN / 2));
     }
@@ -500,13 +582,16 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
     let mut routed: Vec<(&str, (i32, i32), Target)> = Vec::new();
     for (net, reach) in NETS {
         let pins = on_net(net);
-        match (reach, pins.as_slice()) {
-            (Reach::Bottom, &[start]) => routed.push((net, start, Target::Edge)),
-            (Reach::Between, &[start, (x, y)]) => routed.push((net, start, Target::Pad(x, y))),
-            (Reach::Bottom | Reach::Between, _) => {
-                return Err(format!("{top}: {net} has {} periphery pins", pins.len()));
-            }
+        match (reach, pins.first()) {
+            (Reach::Bottom, Some(&start)) => routed.push((net, start, Target::Edge)),
+            (Reach::Bottom | Reach::Between, None) => return Err(format!("{top}: {net} has no periphery pin")),
             _ => {}
+        }
+        if reach == Reach::Between && pins.len() < 2 {
+            return Err(format!("{top}: {net} has {} periphery pins", pins.len()));
+        }
+        for pair in pins.windows(2) {
+            routed.push((net, pair[0], Target::Pad(pair[1].0, pair[1].1)));
         }
     }
     let mut failed = String::new();
@@ -559,11 +644,17 @@ pub fn layout(instance: &Instance) -> Result<Library, String> {
         block.label(Layer::Metal1, &q, Rect::centered(TAP_WIDTH + C[1], y, PIN, PIN));
         block.label(Layer::Metal1, &qb, Rect::centered(TAP_WIDTH + C[3], y, PIN, PIN));
     }
-    let sense = rows.iter().find(|r| r.name == periphery::SENSE).ok_or("no sense amplifier row")?;
     let sense_y = sense.y + sense.height / 2;
     block.label(Layer::Metal2, "BL", Rect::centered(TAP_WIDTH + C[0], sense_y, PIN, PIN));
     block.label(Layer::Metal2, "BLB", Rect::centered(TAP_WIDTH + C[4], sense_y, PIN, PIN));
-    block.label(Layer::Metal2, "VDD", Rect::new(column_tap::VDD_X - PIN / 2, 0, column_tap::VDD_X + PIN / 2, PIN));
+    let precharge = rows.iter().find(|r| r.name == periphery::PRECHARGE).ok_or("no precharge row")?;
+    for label in &precharge.library.get(precharge.name)?.labels {
+        if label.layer == Layer::Metal1 && label.text == "PRE" {
+            let (x, y) = label.rect.center();
+            block.label(Layer::Metal1, "PREG", Rect::centered(TAP_WIDTH + x, precharge.y(y), PIN, PIN));
+        }
+    }
+    block.label(Layer::Metal2, "VDD", Rect::new(VDD_X - PIN / 2, 0, VDD_X + PIN / 2, PIN));
     block.label(Layer::Metal2, "VSS", Rect::new(column_tap::VSS_X - PIN / 2, 0, column_tap::VSS_X + PIN / 2, PIN));
 
     library.add(block);

@@ -1,7 +1,8 @@
 //! Tap for a mirrored pair of array bitcells, placed on the left of the
 //! pair. It ties the substrate and the pair's n-well, passes both
-//! wordlines through on Metal1 and carries VDD and VSS down the column on
-//! Metal2.
+//! wordlines through on Metal1 and carries VSS down the column on Metal2.
+//! VDD runs down the other side of the column, as far from BLB as VSS is
+//! from BL.
 
 use crate::bitcell::{CELL_HEIGHT, VDD_BOTTOM, WELL_BOTTOM, WL_Y};
 use crate::layers::Layer;
@@ -9,18 +10,18 @@ use crate::layout::{Cell, Rect};
 use crate::rules::{CONT, M1_WIDTH, MN_WIDTH, VIA};
 
 pub const TAP: &str = "column_tap";
-pub const TAP_WIDTH: i32 = 900;
+/// The n-well tie keeps 0.24 um inside the well's left edge (NW.e) and
+/// 0.03 um from the bitcell's pSD (pSD.d1).
+pub const TAP_WIDTH: i32 = 570;
 pub const PAIR_HEIGHT: i32 = 2 * CELL_HEIGHT;
 
-/// Supply lines on Metal2, in tap coordinates.
-pub const VDD_X: i32 = 200;
-pub const VSS_X: i32 = 610;
+/// The VSS line on Metal2, in tap coordinates, 0.42 um from BL
+pub const VSS_X: i32 = 205;
 
-// Substrate tie level with the bitcell's N strip, n-well tie under the VDD
-// rail. The n-well tie keeps 0.24 um inside the well's left edge (NW.e)
-// and meets the Activ area rule (Act.d).
+// Substrate tie level with the bitcell's N strip, under the VSS line; n-well
+// tie under the VDD rail. Both meet the Activ area rule (Act.d).
 const P_TIE: Rect = Rect { x0: VSS_X - 150, y0: 480, x1: VSS_X + 150, y1: 930 };
-const N_TIE: Rect = Rect { x0: 240, y0: CELL_HEIGHT - 200, x1: 560, y1: CELL_HEIGHT + 200 };
+const N_TIE: Rect = Rect { x0: 240, y0: CELL_HEIGHT - 210, x1: 540, y1: CELL_HEIGHT + 210 };
 
 fn flip(rect: Rect) -> Rect {
     Rect::new(rect.x0, PAIR_HEIGHT - rect.y1, rect.x1, PAIR_HEIGHT - rect.y0)
@@ -54,10 +55,6 @@ pub fn tap_layout() -> Cell {
     let (x, y) = N_TIE.center();
     tap.rect(Layer::Cont, Rect::centered(x, y, CONT, CONT));
     tap.rect(Layer::Metal1, Rect::new(0, VDD_BOTTOM, TAP_WIDTH, PAIR_HEIGHT - VDD_BOTTOM));
-    tap.rect(Layer::Via1, Rect::centered(VDD_X, CELL_HEIGHT, VIA, VIA));
-
-    for x in [VDD_X, VSS_X] {
-        tap.rect(Layer::Metal2, Rect::new(x - MN_WIDTH / 2, 0, x + MN_WIDTH / 2, PAIR_HEIGHT));
-    }
+    tap.rect(Layer::Metal2, Rect::new(VSS_X - MN_WIDTH / 2, 0, VSS_X + MN_WIDTH / 2, PAIR_HEIGHT));
     tap
 }

@@ -10,12 +10,14 @@ use crate::cells::gate_layout::{
     HALF_PITCH_PADDED, NARROW, N_LOWEST, PIN_HEIGHT, PIN_WIDTH, P_HIGHEST, RAIL_WIDTH, ROW_HEIGHT, WELL_CLEARANCE,
     WELL_EDGE, WELL_TIE, WIDE_SPACE,
 };
-use crate::cells::periphery::{Sizes, DIN_INVERTER, DOUT, LATCH_NAND, PRECHARGE, WRITE};
+use crate::cells::periphery::{
+    Sizes, DIN_INVERTER, DOUT, HOLD, HOLD_INV, LATCH_NAND, PRECHARGE, RETURN, RETURN_INV, WRITE,
+};
 use crate::layers::Layer;
 use crate::layout::{Cell, Library, Rect};
 use crate::lef::PinKind;
 use crate::rules::{
-    ACTIV_OVER_CONT, CONT, ENDCAP, M1_END, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END,
+    ACTIV_OVER_CONT, CONT, CONT_PITCH, ENDCAP, M1_END, M1_WIDTH, MN_WIDTH, POLY, POLY_PAD, POLY_TO_ACTIV, VIA, VIA_END,
 };
 
 /// Centres of the Metal1 pads of the signal pins.
@@ -45,6 +47,29 @@ pub const DOUT_PINS: [(&str, PinKind); 5] = [
     ("VDD", PinKind::Power),
     ("VSS", PinKind::Ground),
 ];
+
+pub const HOLD_PINS: [(&str, PinKind); 6] = [
+    ("SAE", PinKind::Input),
+    ("S", PinKind::Input),
+    ("SB", PinKind::Input),
+    ("HOLD_B", PinKind::Output),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
+pub const HOLD_INV_PINS: [(&str, PinKind); 4] =
+    [("HOLD_B", PinKind::Input), ("HOLD", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
+
+pub const RETURN_PINS: [(&str, PinKind); 5] = [
+    ("PRE", PinKind::Input),
+    ("HOLD", PinKind::Input),
+    ("PREG_B", PinKind::Output),
+    ("VDD", PinKind::Power),
+    ("VSS", PinKind::Ground),
+];
+
+pub const RETURN_INV_PINS: [(&str, PinKind); 4] =
+    [("PREG_B", PinKind::Input), ("PREG", PinKind::Output), ("VDD", PinKind::Power), ("VSS", PinKind::Ground)];
 
 /// Widest device the cells take, in nm.
 pub const MAX_WIDTH: i64 = 5000;
@@ -416,4 +441,298 @@ pub fn dout_layout() -> Result<Library, String> {
     let mut library = Library::default();
     library.add(cell);
     Ok(library)
+}
+
+/// One strip of fingers on explicit contact columns, `gates[i]` lying
+/// between `columns[i]` and `columns[i + 1]`. N fingers hang down from
+/// `front`, P fingers stand up from it. Contacts are packed from the front,
+/// rail columns run to their rail, and every other column's Metal1 covers
+/// its contacts only.
+struct Strip<'a> {
+    side: Side,
+    front: i32,
+    columns: &'a [i32],
+    gates: &'a [i32],
+    widths: &'a [i32],
+    roles: &'a [Role],
+}
+
+impl Strip<'_> {
+    /// y of a point `d` from the front into the fingers
+    fn y(&self, d: i32) -> i32 {
+        match self.side {
+            Side::N => self.front - d,
+            Side::P => self.front + d,
+        }
+    }
+
+    fn rect(&self, x0: i32, d0: i32, x1: i32, d1: i32) -> Rect {
+        Rect::new(x0, self.y(d0), x1, self.y(d1))
+    }
+
+    fn draw(&self, cell: &mut Cell, height: i32) -> Result<(), String> {
+        for (x, width) in self.gates.iter().zip(self.widths) {
+            let reach = POLY / 2 + gate_layout::SOURCE_DRAIN;
+            cell.rect(Layer::Activ, self.rect(x - reach, 0, x + reach, *width));
+        }
+        for (index, (x, role)) in self.columns.iter().zip(self.roles).enumerate() {
+            if *role == Role::Bare {
+                continue;
+            }
+            let left = if index > 0 { self.widths[index - 1] } else { 0 };
+            let right = self.widths.get(index).copied().unwrap_or(0);
+            let shorter = if left == 0 || right == 0 { left.max(right) } else { left.min(right) };
+            let pad = if shorter < NARROW { NARROW.max(left).max(right) } else { shorter };
+            cell.rect(Layer::Activ, self.rect(x - CONT_PAD, 0, x + CONT_PAD, pad));
+
+            let mut d = ACTIV_OVER_CONT;
+            let mut last = d;
+            while d + CONT + ACTIV_OVER_CONT <= pad {
+                cell.rect(Layer::Cont, self.rect(x - CONT / 2, d, x + CONT / 2, d + CONT));
+                last = d;
+                d += CONT_PITCH;
+            }
+            let (front, back) = (ACTIV_OVER_CONT - M1_END, last + CONT + M1_END);
+            let strip = self.rect(x - M1_WIDTH / 2, front, x + M1_WIDTH / 2, back);
+            let strip = match (role, self.side) {
+                (Role::Rail, Side::N) => Rect::new(strip.x0, 0, strip.x1, strip.y1),
+                (Role::Rail, Side::P) => Rect::new(strip.x0, strip.y0, strip.x1, height),
+                _ => strip,
+            };
+            cell.rect(Layer::Metal1, strip);
+        }
+        Ok(())
+    }
+
+    /// How far column Metal1 reaches toward the channel
+    fn metal_front(&self) -> i32 {
+        self.y(ACTIV_OVER_CONT - M1_END)
+    }
+
+    fn finger_end(&self, index: usize) -> i32 {
+        self.y(self.widths[index])
+    }
+}
+
+/// Gate polys through both strips, each with its end caps.
+fn gates(cell: &mut Cell, n: &Strip, p: &Strip) {
+    for (index, x) in n.gates.iter().enumerate() {
+        poly_line(cell, *x, n.finger_end(index) - ENDCAP, p.finger_end(index) + ENDCAP);
+    }
+}
+
+/// A contact on a gate poly with its Metal1 reaching a pin pad on a track.
+fn gate_pin(cell: &mut Cell, name: &str, gate_x: i32, pin_x: i32, y: i32) {
+    poly_contact(cell, gate_x, y);
+    let pad = Rect::centered(pin_x, y, PIN_WIDTH, PIN_HEIGHT);
+    let reach = CONT / 2 + M1_END;
+    cell.rect(Layer::Metal1, Rect::new(pad.x0.min(gate_x - reach), pad.y0, pad.x1.max(gate_x + reach), pad.y1));
+    cell.label(Layer::Metal1, name, pad);
+}
+
+fn pad(cell: &mut Cell, name: &str, x: i32, y: i32) {
+    let rect = Rect::centered(x, y, PIN_WIDTH, PIN_HEIGHT);
+    cell.rect(Layer::Metal1, rect);
+    cell.label(Layer::Metal1, name, rect);
+}
+
+/// A column's Metal1 across the channel, from the N contacts to the P contacts.
+fn strap(cell: &mut Cell, x: i32, n: &Strip, p: &Strip) {
+    metal(cell, x - M1_WIDTH / 2, n.front - ACTIV_OVER_CONT - CONT, x + M1_WIDTH / 2, p.front + ACTIV_OVER_CONT + CONT);
+}
+
+/// A contacted gate keeps this far from Metal1 that crosses the channel
+/// beside it, so that the contact's Metal1 keeps the Metal1 space.
+const BESIDE_STRAP: i32 = M1_WIDTH / 2 + M1_SPACE + CONT / 2 + M1_END;
+
+fn finished(cell: Cell) -> Result<Library, String> {
+    let name = cell.name.clone();
+    let mut library = Library::default();
+    library.add(cell);
+    library.check(&name)?;
+    Ok(library)
+}
+
+/// The NAND3 of SB, SAE and S to HOLD_B. The gates stand under the three
+/// input tracks, and the pads lie in one row. The NMOS stack ends in HOLD_B
+/// on the left, whose column climbs outside the SB pad to the HOLD_B bar
+/// along the top of the channel, and the bar takes the two HOLD_B columns
+/// of the PMOS strip and the output pad on the middle track.
+pub fn hold_layout(sizes: &Sizes) -> Result<Library, String> {
+    let nand_n = width_nm(HOLD, "NAND3 NMOS", sizes.hold_n)?;
+    let nand_p = width_nm(HOLD, "NAND3 PMOS", sizes.hold_p)?;
+    let [sb_x, sae_x, s_x] = PIN_TRACKS;
+    let half = M1_WIDTH / 2;
+    let pitch = gate_layout::HALF_PITCH;
+
+    // x plan: the HOLD_B column keeps the Metal1 space from the SB pad, and
+    // the S gate stands far enough right that its contact keeps the space
+    // from the SAE pad
+    let outer = sb_x - PIN_WIDTH / 2 - M1_SPACE - half;
+    let first = outer + BESIDE_STRAP;
+    let s_gate = sae_x + PIN_WIDTH / 2 + M1_SPACE + CONT / 2 + M1_END;
+    let gates_x = [first, first + 2 * pitch, s_gate.max(first + 4 * pitch)];
+    let inner = [first - pitch, first + pitch, first + 3 * pitch, gates_x[2] + pitch];
+
+    // vertical plan, bottom up
+    let n_top = N_LOWEST + nand_n;
+    let inputs =
+        (n_top + POLY_CONT_TO_ACTIV + CONT / 2).max(n_top - ACTIV_OVER_CONT + M1_END + M1_SPACE + PIN_HEIGHT / 2);
+    let bar_y = inputs + PIN_HEIGHT + M1_SPACE;
+    let p_bottom = (bar_y + PIN_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT).max(n_top + 2 * WELL_CLEARANCE);
+    let height = p_bottom + nand_p + TOP_ACTIV;
+    let well_edge = (n_top + p_bottom) / 2 / 5 * 5;
+
+    let mut cell = Cell::new(HOLD, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, well_edge);
+    let n_columns = [outer, inner[1], inner[2], inner[3]];
+    let n = Strip {
+        side: Side::N,
+        front: n_top,
+        columns: &n_columns,
+        gates: &gates_x,
+        widths: &[nand_n; 3],
+        roles: &[Role::Net, Role::Bare, Role::Bare, Role::Rail],
+    };
+    let p = Strip {
+        side: Side::P,
+        front: p_bottom,
+        columns: &inner,
+        gates: &gates_x,
+        widths: &[nand_p; 3],
+        roles: &[Role::Net, Role::Rail, Role::Net, Role::Rail],
+    };
+    n.draw(&mut cell, height)?;
+    p.draw(&mut cell, height)?;
+    gates(&mut cell, &n, &p);
+
+    gate_pin(&mut cell, "SB", gates_x[0], sb_x, inputs);
+    gate_pin(&mut cell, "SAE", gates_x[1], sae_x, inputs);
+    gate_pin(&mut cell, "S", gates_x[2], s_x, inputs);
+
+    // HOLD_B
+    metal(&mut cell, outer - half, n.metal_front() - M1_END, outer + half, bar_y + half);
+    metal(&mut cell, outer - half, bar_y - half, inner[2] + half, bar_y + half);
+    for x in [inner[0], inner[2]] {
+        metal(&mut cell, x - half, bar_y - half, x + half, p.metal_front() + M1_END);
+    }
+    pad(&mut cell, "HOLD_B", sae_x, bar_y);
+    finished(cell)
+}
+
+/// An inverter whose output column lies on track `output`, where it crosses
+/// the channel and carries its pad among the NMOS contacts, and whose
+/// input pad sits on the next track to the right.
+fn inverter_layout(
+    name: &str,
+    input: &str,
+    output: &str,
+    n_nm: i64,
+    p_nm: i64,
+    track: usize,
+) -> Result<Library, String> {
+    let n_width = width_nm(name, "NMOS", n_nm)?;
+    let p_width = width_nm(name, "PMOS", p_nm)?;
+    let (out_x, in_x) = (PIN_TRACKS[track], PIN_TRACKS[track + 1]);
+    let gate = out_x + BESIDE_STRAP;
+    let columns = [out_x, gate + gate_layout::HALF_PITCH];
+
+    // vertical plan, bottom up
+    let n_top = N_LOWEST + n_width;
+    let input_y =
+        (n_top + POLY_CONT_TO_ACTIV + CONT / 2).max(n_top - ACTIV_OVER_CONT + M1_END + M1_SPACE + PIN_HEIGHT / 2);
+    let p_bottom = (input_y + PIN_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT)
+        .max(input_y + POLY_PAD / 2 + POLY_TO_ACTIV)
+        .max(n_top + 2 * WELL_CLEARANCE);
+    let height = p_bottom + p_width + TOP_ACTIV;
+    let well_edge = (n_top + p_bottom) / 2 / 5 * 5;
+    let output_y = ((N_LOWEST + n_top) / 2).max(RAIL_WIDTH + M1_SPACE + PIN_HEIGHT / 2);
+
+    let mut cell = Cell::new(name, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, well_edge);
+    let n = Strip {
+        side: Side::N,
+        front: n_top,
+        columns: &columns,
+        gates: &[gate],
+        widths: &[n_width],
+        roles: &[Role::Net, Role::Rail],
+    };
+    let p = Strip { side: Side::P, front: p_bottom, widths: &[p_width], ..n };
+    n.draw(&mut cell, height)?;
+    p.draw(&mut cell, height)?;
+    gates(&mut cell, &n, &p);
+
+    gate_pin(&mut cell, input, gate, in_x, input_y);
+    strap(&mut cell, out_x, &n, &p);
+    pad(&mut cell, output, out_x, output_y);
+    finished(cell)
+}
+
+/// The inverter from HOLD_B to HOLD.
+pub fn hold_inv_layout(sizes: &Sizes) -> Result<Library, String> {
+    inverter_layout(HOLD_INV, "HOLD_B", "HOLD", sizes.hold_inverter_n, sizes.hold_inverter_p, 0)
+}
+
+/// The inverter from PREG_B to PREG, which drives the precharge gates.
+pub fn return_inv_layout(sizes: &Sizes) -> Result<Library, String> {
+    inverter_layout(RETURN_INV, "PREG_B", "PREG", sizes.driver_n, sizes.driver_p, 1)
+}
+
+/// The NOR2 of HOLD and PRE to PREG_B. The NMOS strip runs PREG_B, VSS,
+/// PREG_B, joined by a bar along the channel, and the PMOS strip VDD, the
+/// series pair, PREG_B. The right-hand column lies on the PREG_B track and
+/// crosses the channel with the output pad on its PMOS part. HOLD and PRE
+/// take one pad row each.
+pub fn return_layout(sizes: &Sizes) -> Result<Library, String> {
+    let nor_n = width_nm(RETURN, "NOR2 NMOS", sizes.return_n)?;
+    let nor_p = width_nm(RETURN, "NOR2 PMOS", sizes.return_p)?;
+    let [hold_x, pre_x, out_x] = PIN_TRACKS;
+    let half = M1_WIDTH / 2;
+    let pitch = gate_layout::HALF_PITCH;
+
+    // x plan from the output column leftward
+    let pre_gate = out_x - BESIDE_STRAP;
+    let hold_gate = pre_gate - 2 * pitch;
+    let columns = [hold_gate - pitch, hold_gate + pitch, out_x];
+    let gates_x = [hold_gate, pre_gate];
+
+    // vertical plan, bottom up
+    let n_top = N_LOWEST + nor_n;
+    let bar_y = (n_top + POLY_CONT_TO_ACTIV + CONT / 2).max(n_top - ACTIV_OVER_CONT + M1_END + M1_SPACE + half);
+    let hold_y = bar_y + half + M1_SPACE + PIN_HEIGHT / 2;
+    let pre_y = hold_y + PIN_HEIGHT + M1_SPACE;
+    let p_bottom = (pre_y + POLY_PAD / 2 + POLY_TO_ACTIV)
+        .max(hold_y + PIN_HEIGHT / 2 + M1_SPACE + M1_END - ACTIV_OVER_CONT)
+        .max(n_top + 2 * WELL_CLEARANCE);
+    let height = p_bottom + nor_p + TOP_ACTIV;
+    let well_edge = (n_top + p_bottom) / 2 / 5 * 5;
+
+    let mut cell = Cell::new(RETURN, Rect::new(0, 0, CELL_WIDTH, height));
+    frame(&mut cell, height, well_edge, well_edge);
+    let n = Strip {
+        side: Side::N,
+        front: n_top,
+        columns: &columns,
+        gates: &gates_x,
+        widths: &[nor_n; 2],
+        roles: &[Role::Net, Role::Rail, Role::Net],
+    };
+    let p =
+        Strip { side: Side::P, front: p_bottom, widths: &[nor_p; 2], roles: &[Role::Rail, Role::Bare, Role::Net], ..n };
+    n.draw(&mut cell, height)?;
+    p.draw(&mut cell, height)?;
+    gates(&mut cell, &n, &p);
+
+    // PREG_B: the NMOS bar, the output column across, the pad on the PMOS part
+    for x in [columns[0], columns[2]] {
+        metal(&mut cell, x - half, n.metal_front() - M1_END, x + half, bar_y + half);
+    }
+    metal(&mut cell, columns[0] - half, bar_y - half, columns[2] + half, bar_y + half);
+    strap(&mut cell, out_x, &n, &p);
+    pad(&mut cell, "PREG_B", out_x, p_bottom + nor_p / 2);
+
+    gate_pin(&mut cell, "HOLD", hold_gate, hold_x, hold_y);
+    gate_pin(&mut cell, "PRE", pre_gate, pre_x, pre_y);
+    finished(cell)
 }
