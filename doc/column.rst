@@ -360,18 +360,43 @@ transient runs) took 7.9 s on one core at tt on the extracted cell, and 30
 samples at one corner about 100 s on two cores. In ``signoff run`` the column
 bench runs 33 times and the sense bench 90 times for each configuration.
 
+Reads of 0 and 1
+================
+
+The column bench now reads both values in one transient (R21). Two copies of
+the block run side by side. One starts with every cell at 0 and writes its
+top cell to 1, the other starts at 1 and writes its top cell to 0, so each
+read has the other 15 cells holding the opposite value. Each figure is the
+worse of the two reads: ``bl_diff_mv`` the smaller differential in the
+direction of the stored value, ``sae_to_dout_ps`` the larger and
+``dout_to_pre_ps`` the smaller. A read whose DOUT never moves, or moves
+before SAE, fails the run. The measurement lines are in
+``benches/column_measure.sp``, and ``tests/column_bench.rs`` runs them in
+ngspice on made-up waveforms, with each read the worse in turn and with
+missing edges, which must fail.
+
+The precharge no longer returns at a fixed time after SAE. A NAND3 of SAE,
+S and SB (``column_hold``) holds it off until the sense amplifier has
+resolved, whichever value it reads. The column tap's VDD line now runs beside
+BLB as far from it as the VSS line runs from BL. ``signoff extract
+signoff/sram16x4.toml sram16x4_column`` on commit ``4ccbda6`` gives 18.60 fF
+on BL and 18.34 fF on BLB, summed over every capacitor of each net, against
+15.9 fF and 9.5 fF before.
+
+``.ci/run`` on a clean clone of commit ``4ccbda6`` gave, at mean minus
+3 sigma of 10 samples, a smallest differential of 165.4 mV at ss_cold for
+``column_bl_diff``, and at least 94.6 ps from DOUT to the precharge
+returning for ``column_pre_after_dout`` over all 30 samples. ``write_ok``
+and ``dout_ok`` are 1 in every sample. The nominal figures of section Figures
+are from the bench that read only a 1, and were not taken again.
+
 Open points
 ===========
 
-- The bench reads a 1 only. A read of 0 discharges BL, which carries 6.4 fF
-  more than BLB in this block.
 - The bitlines rise up to 0.15 V above VDD in the schematic runs when PRE
   turns the precharge off within 30 ps, through the gate overlap of the 2.5 um
   of precharge PMOS. In the extracted runs BL is still 34 mV above VDD at SAE
   (tt). The instance's PRE driver sets the real edge.
-- The timing benches load SAE with one 1 um NMOS gate for each column. A
-  ``column_sense`` presents a 2 um tail and 1 um of reset PMOS, so the SAE
-  times of the timing block read low.
 - The offset gap between the schematic and the extracted 4 um design is not
   traced.
 - Antenna and density rules were not run on the block.

@@ -433,11 +433,11 @@ A schematic run of the same compare bench was made for R24.
        BLB wiring is balanced.
      - The column bench and the instance read bench, with reads of 0 and 1.
        Pending row ``review:R21``.
-     - not built. The column bench still reads only a 1, the DOUT latch
-       still takes two NAND2 stages for a 0, and BL still carries more
-       wiring than BLB. The reads of 0 and 1 in one transient, the
-       worse-of-two figures with their ngspice tests and the balanced
-       bitlines were started but are not in this release.
+     - partly built. The column bench reads a 1 and a 0 in one transient and
+       prints the worse of the two, the precharge waits for the resolved
+       sense amplifier, and BL and BLB carry 18.60 fF and 18.34 fF (note
+       Column block, section Reads of 0 and 1). The instance read bench does
+       not exist yet.
    * - R22: the RBL is routed beside the RWL
      - medium
      - Extraction gave 3.07 fF from RBL to RWL, which lifted the RBL to
