@@ -3,18 +3,19 @@ Column block
 ============
 
 The column block is the datapath of one bit: a bitline pair with a bitcell in
-every row, and below it the precharge, the write driver, the sense amplifier
-and the DOUT latch. Every periphery cell is exactly as wide as the bitcell
-(2.67 um), so the columns of an instance abut at the bitcell pitch. Each
-instance has its own block, ``sram16x4_column`` and ``sram16x16_column``. Both
-have 16 rows and differ only in their names.
+every row, and below it the precharge, the write driver, the sense amplifier,
+the DOUT latch and the gates that decide when the precharge returns after a
+read. Every periphery cell is exactly as wide as the bitcell (2.67 um), so the
+columns of an instance abut at the bitcell pitch. Each instance has its own
+block, ``sram16x4_column`` and ``sram16x16_column``. Both have 16 rows and
+differ only in their names.
 
 Circuit
 =======
 
-The precharge (``column_precharge``) is three PMOS with PRE on their gates.
-Two pull BL and BLB to VDD and the third joins them, so the pair is precharged
-and equalized while PRE is low. The write driver (``column_write``) pulls one
+The precharge (``column_precharge``) is three PMOS on one gate, PREG. Two pull
+BL and BLB to VDD and the third joins them, so the pair is precharged and
+equalized while PREG is low. The write driver (``column_write``) pulls one
 bitline low while WE is high, through two NMOS in series with WE on the one at
 VSS. DIN high pulls BLB low, which writes Q = 1, and DIN low pulls BL low
 through the inverted DIN.
@@ -30,7 +31,46 @@ them, and the bitlines see only its gate capacitance.
 The DOUT latch (``column_dout``) is a set-reset latch of two NAND2. Because
 both outputs of the sense amplifier sit at VDD between reads, the latch holds
 DOUT through writes, cycles without a read and the precharge. SB low sets DOUT
-high, S low resets it.
+high in one stage. S low sets DOUTB high first, and DOUTB then pulls DOUT low,
+so a read of 0 takes two stages.
+
+The precharge return
+--------------------
+
+The latch cannot take the same number of stages for both values. S and SB
+both fall, DOUT must rise for a 1 and fall for a 0, and every CMOS gate
+inverts, so the path from SB to DOUT has an odd number of stages and the path
+from S to DOUT an even number. We therefore let the block hold the precharge
+off during a read until the sense amplifier has resolved, with enough delay
+behind that to cover the latch's second stage. Four small cells do this:
+
+- ``column_hold``: HOLD_B, a NAND3 of SAE, S and SB, falls when SAE rises and
+  rises again as soon as S or SB falls.
+- ``column_hold_inv``: HOLD is HOLD_B inverted. Its NMOS is 0.3 um, so HOLD
+  falls slowly.
+- ``column_return``: PREG_B is the NOR2 of PRE and HOLD.
+- ``column_return_inv``: PREG, the precharge gate, is PREG_B inverted.
+
+So PREG is PRE or HOLD. In a write and between cycles SAE is low, HOLD is low
+and the precharge follows PRE through two stages (100 ps at ss_cold, 48 ps at
+ff_hot, in the extracted block). In a read the precharge stays off while SAE
+is high and the amplifier has not resolved, whatever PRE does, and it returns
+four stages after S or SB falls (NAND3, inverter, NOR2, inverter), against two
+stages from S to DOUT in the latch. A read in which the amplifier never
+resolves releases the precharge when SAE falls.
+
+HOLD takes time to come up. In the read of 0 at ss_cold it reaches VDD/2 137
+ps after SAE. In the read of 1 SB falls 95 ps after SAE and HOLD peaks at
+0.49 V, below VDD/2, so there the return is set by PRE, which the bench drops
+200 ps after SAE, slowed by the partly raised HOLD: the precharge returns 449
+ps after SAE, 211 ps after DOUT. The instance must therefore drop PRE no
+earlier than the bench does. SAE may fall at any time after the latch has
+settled.
+
+The gates of the hold cell load S and SB with 1 um of NMOS and 0.3 um of PMOS
+each. The NMOS stack asserts HOLD_B against the three PMOS, which turn on as S
+and SB both dip at the start of the amplifier's decision, so the stack is
+wide and the PMOS narrow.
 
 .. list-table::
    :header-rows: 1
@@ -55,18 +95,30 @@ high, S low resets it.
      - 2.0
    * - input pair NMOS
      - ``column_sense``
-     - 1.0 each
+     - 4.0 each
    * - cross-coupled NMOS
      - ``column_sense``
-     - 1.0 each
+     - 4.0 each
    * - cross-coupled PMOS, reset PMOS
      - ``column_sense``
      - 0.5 each
    * - DOUT latch NAND2 (two)
      - ``column_dout``
      - 1.0 / 1.0
+   * - NAND3 of SAE, S and SB
+     - ``column_hold``
+     - 1.0 / 0.3
+   * - HOLD inverter
+     - ``column_hold_inv``
+     - 0.3 / 1.0
+   * - NOR2 of PRE and HOLD
+     - ``column_return``
+     - 0.5 / 1.0
+   * - PREG driver
+     - ``column_return_inv``
+     - 0.5 / 1.0
 
-Every device has the kit's shortest length, 0.13 um.
+Every device has the kit's shortest length, 0.13 um. Widths are NMOS / PMOS.
 
 Ports
 =====
@@ -82,7 +134,8 @@ Ports
      - one wordline for each row, WL0 at the bottom
    * - PRE
      - input
-     - precharge and equalize while low
+     - precharge and equalize while low, held off by the block during a read
+       until the sense amplifier has resolved
    * - SAE
      - input
      - sense enable, fires the sense amplifier on the rising edge
@@ -108,26 +161,43 @@ Ports
 Layout
 ======
 
-The block is 3.57 um wide and 63.96 um tall. The bitcells sit in a column at x
-= 0.9 um, every pair mirrored on a shared VDD rail as in the replica column.
-Left of every pair a tap cell (``column_tap``, 0.9 um wide) holds the
-substrate and n-well ties and carries the VSS and VDD lines on Metal2, and each
-pair's own VSS line is strapped to the tap's on Metal3. The tap passes both
-wordlines through, so each row keeps its own wordline.
+The block is 3.81 um wide and 79.90 um tall. The bitcells sit in a column at x
+= 0.57 um, every pair mirrored on a shared VDD rail as in the replica column.
+Left of every pair a tap cell (``column_tap``, 0.57 um wide) holds the
+substrate and n-well ties and carries the VSS line on Metal2, 0.42 um left of
+BL. Each pair's own VSS line joins the tap's on a Metal3 strap, which runs on
+over BLB as far as it reaches past BL. Right of the bitcells a 0.57 um margin
+carries the VDD line on Metal2, 0.42 um right of BLB, and each pair's VDD rail
+reaches it on Metal1 inside a strip of n-well. The tap passes both wordlines
+through, so each row keeps its own wordline. The n-well tie sets the tap's
+width: it keeps 0.24 um inside the well's edge (NW.e) and 0.03 um from the
+bitcell's pSD (pSD.d1).
 
 Below the bitcells the periphery is stacked from the bottom up as DOUT latch
-(6.46 um), sense amplifier (9.48 um), write driver (5.66 um) and precharge
-(2.94 um), alternately upright and mirrored, so that neighbouring rails and
-wells merge. The precharge cell turns its VSS rail to the bitcells, 60 nm
+(6.46 um), sense amplifier (9.48 um), hold (4.08 um), hold inverter (3.57
+um), return (4.515 um), return inverter (3.77 um), precharge (2.94 um) and write
+driver (5.66 um), alternately upright and mirrored, so that neighbouring rails
+and wells merge. The write driver turns its VSS rail to the bitcells, 60 nm
 below the first wordline (the wide rail keeps 0.22 um from WL0). BL and BLB
 run straight down on Metal2 from the bitcells into the sense amplifier. Every
 periphery cell uses Metal1 only, apart from the bitlines, and puts its pins on
 three vertical tracks (x = 0.735, 1.335 and 1.935 um in cell coordinates), so
-that the block can route S, SB and DOUT over the cells on Metal2 with Metal3
-jogs. PRE, WE and SAE are Metal3 buses across the whole width, so the columns
-of an array join them by abutment. DIN leaves on Metal3 at the left edge,
-because the DOUT latch takes all three tracks at the bottom, and DOUT leaves on
-Metal2 at the bottom edge.
+that the block can route S, SB, DOUT and the hold chain over the cells on
+Metal2 with Metal3 jogs. A net with more than two pins runs from each pin to
+the next. PRE, WE and SAE are Metal3 buses across the whole width, so the
+columns of an array join them by abutment, and each lies at its net's lowest
+pin. DIN leaves on Metal3 at the left edge, because the DOUT latch takes all
+three tracks at the bottom, and DOUT leaves on Metal2 at the bottom edge.
+
+The order follows the tracks. S, SB and SAE leave the sense amplifier upward
+on the three tracks, so the NAND3 sits right above it, and each cell of the
+hold chain hands one net to the next. Each of these cells has one NMOS and one
+PMOS strip on shared gates. A PMOS strip keeps 0.31 um of n-well on each side
+(NW.c), which leaves room for three contacted gates in the 2.67 um width, and
+a column that carries its net across the channel must either lie on a track,
+as the output's own pad, or keep 0.39 um from a contacted gate beside it. The
+NAND3 and an inverter do not fit in one such row, hence four cells. Their
+number also keeps the rails alternating up to the write driver.
 
 The sense amplifier holds, from the VSS rail up, the tail device in four
 fingers, the input and cross-coupled NMOS as two series stacks with the
@@ -139,21 +209,72 @@ symmetrically, and they leave 1.19 fF of wiring on S against 1.25 fF on SB
 (extracted with the 1 um devices).
 
 The storage nodes of every row are labelled in the top cell (Q0 to Q14 and
-QB0 to QB14, and Q and QB for the top row), so that a bench can set them with
-``.ic`` on the extracted netlist.
+QB0 to QB14, and Q and QB for the top row), and so is PREG, so that a bench
+can set the nodes with ``.ic`` and time the precharge on the extracted
+netlist.
+
+Bitline wiring
+--------------
+
+``signoff extract signoff/sram16x4.toml sram16x4_column`` at commit
+``4ccbda6`` gives, summed over the capacitors of the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+     - To VSS
+     - To VDD
+     - To SB or S
+   * - BL
+     - 18.60
+     - 11.51
+     - 1.03
+     - 2.00
+   * - BLB
+     - 18.34
+     - 3.53
+     - 8.76
+     - 2.00
+
+The two differ by 1.4 %. Before, the tap was 0.9 um wide with both supply
+lines in it and nothing right of BLB, and BL carried 15.9 fF against 9.5 fF on
+BLB (commit ``241e9ca``). Each bitline now has one supply line beside it at the
+same distance, so both carry about what BL carried before. In an array of
+these blocks each bitline keeps its own line, and the next column's lines lie
+further off. S and SB carry 6.26 fF and 6.36 fF, more than before
+because they now also run up to the hold cell.
 
 Benches
 =======
 
 The column bench (``benches/column.sp``, filled for each instance) drives the
-block from its own sources. Every cell starts with Q = 0, set by ``.ic`` on the
-labelled storage nodes, and DOUT starts low. The bench writes 1 into the
-top-row cell through the write driver (a 0.4 ns wordline pulse with WE and DIN
-high), precharges, and then reads the cell with SAE 150 ps after its wordline
-starts to rise. The wordline falls with SAE, as DONE does both in the
-instance. The precharge returns 300 ps after SAE and SAE falls 0.75 ns after
-it rises, so ``dout_ok`` also shows that DOUT holds after both. The other 15
-cells hold the opposite value, so their pass gates leak against the read.
+block from its own sources. It holds two copies of the block in one transient.
+In ``Xone`` every cell starts at 0, set by ``.ic`` on the labelled storage
+nodes, and DOUT starts low. In ``Xzero`` every cell starts at 1 and DOUT high.
+Both copies share the wordlines, PRE, WE and SAE, and each has its own DIN.
+Each writes the opposite value into its top-row cell through the write driver
+(a 0.4 ns wordline pulse with WE high), precharges, and then reads the cell
+with SAE 150 ps after its wordline starts to rise. So ``Xone`` reads a 1 and
+``Xzero`` a 0, each against 15 cells holding the opposite value, and both
+reads flip DOUT. The wordline falls with SAE, as DONE does both in the
+instance. PRE falls 200 ps after SAE and SAE falls 0.75 ns after it rises, so
+the block sets the return of the precharge at every corner, and ``dout_ok``
+also shows that DOUT holds after SAE and the precharge.
+
+One copy cannot give both reads with ``.ic`` alone, because the other 15 rows
+keep their starting value through the transient unless they are written. We
+tried writing them together through the block's own write driver between two
+reads of one copy. It did not work: at ss_cold BL floated down to 0 V through
+the 15 cells holding 0, BLB stopped at 0.32 V, and no cell flipped. Writing
+them one at a time would take 15 more cycles. The two copies cost about twice
+the devices of one. With a 5 ps time step, which moves the figures by less
+than 1 mV and 1 ps against a 1 ps step, the bench takes about a quarter of the
+time it took with two copies at 1 ps.
+
+The measurement lines are kept in ``benches/column_measure.sp``, which the
+bench includes. Each figure is the worse of the two reads:
 
 .. list-table::
    :header-rows: 1
@@ -161,17 +282,33 @@ cells hold the opposite value, so their pass gates leak against the read.
    * - Figure
      - Meaning
    * - ``write_ok``
-     - 1 when Q is above and QB below VDD/2 after the write
+     - 1 when both top cells hold their written value as SAE rises (Q above
+       and QB below VDD/2 for the 1, the reverse for the 0)
    * - ``bl_diff_mv``
-     - BL minus BLB when SAE crosses VDD/2
+     - the differential toward the stored value when SAE crosses VDD/2 (BL
+       minus BLB for the 1, BLB minus BL for the 0), the smaller of the two;
+       a read that goes the wrong way is negative
    * - ``dout_ok``
-     - 1 when DOUT and Q are both high at the end of the run
+     - 1 when at the end of the run DOUT and Q are high in ``Xone`` and low
+       in ``Xzero``
    * - ``sae_to_dout_ps``
-     - SAE rise to DOUT rise, both at VDD/2
+     - SAE rise to the first DOUT edge after it (rise for the 1, fall for the
+       0), both at VDD/2, the larger of the two
    * - ``sae_to_pre_ps``
-     - SAE rise to the return of the precharge (PRE falling through VDD/2)
+     - SAE rise to the first fall of PREG through VDD/2 after it, the larger
    * - ``dout_to_pre_ps``
-     - the return of the precharge minus the DOUT rise, the margin of R5
+     - the return of the precharge minus the DOUT edge, the smaller of the two
+
+The bench also prints each figure for each read (``bl_diff_one_mv``,
+``bl_diff_zero_mv``, ``sae_to_dout_one_ps`` and so on). A DOUT or PREG edge
+that does not come after SAE leaves its measurement undefined, and every
+figure that uses it, which voids the run. The unit tests in
+``tests/column_bench.rs`` run these lines in ngspice on made-up waveforms: a
+read of 0 worse than a read of 1 in every figure, the other way round, worst
+figures from different reads, a precharge that returns 2 ps before DOUT and a
+read that goes the wrong way (both negative), and runs in which DOUT never
+moves for either read, moves before SAE, or PREG or SAE never move, none of
+which may print the figures.
 
 The sense bench (``benches/sense.sp``) finds the input offset of
 ``column_sense`` in one mismatch sample. BL and BLB are sources at 50 mV
@@ -188,10 +325,12 @@ the flip voids the run.
 Figures
 =======
 
-Nominal figures on the extracted ``sram16x4_column`` come from ``signoff sim
-signoff/sram16x4.toml column --corner CORNER --samples 0`` at commit
-``241e9ca`` (ss_cold from the same command on ``sram16x16``, whose block is
-the same).
+Nominal figures on the extracted blocks come from ``signoff sim
+signoff/sram16x4.toml column --corner CORNER --samples 0 -j 2`` at commit
+``4ccbda6`` (ss_cold also from the same command on ``sram16x16``, whose block
+is the same). Figures with mismatch come from ``signoff run
+signoff/sram16x4.toml -j 2`` at the same commit, 10 samples at each corner;
+mean minus 3 sigma uses the sample standard deviation, as the stretch rows do.
 
 .. list-table::
    :header-rows: 1
@@ -200,60 +339,88 @@ the same).
      - tt
      - ff_hot
      - ss_cold
-   * - ``write_ok``
-     - 1
-     - 1
-     - 1
-   * - ``bl_diff_mv``
-     - 513
-     - 684
-     - 274
-   * - ``dout_ok``
-     - 1
-     - 1
-     - 1
-   * - ``sae_to_dout_ps``
-     - 134
-     - 93
-     - 250
-   * - ``sae_to_pre_ps``
-     - 300
-     - 300
-     - 300
-   * - ``dout_to_pre_ps``
-     - 166
-     - 207
-     - 50
+   * - ``bl_diff_mv``, read of 1 (mV)
+     - 371
+     - 510
+     - 205
+   * - ``bl_diff_mv``, read of 0 (mV)
+     - 346
+     - 483
+     - 186
+   * - ``bl_diff_mv`` mean minus 3 sigma, read of 1 (mV)
+     - 324
+     - 463
+     - 170
+   * - ``bl_diff_mv`` mean minus 3 sigma, read of 0 (mV)
+     - 324
+     - 463
+     - 167
+   * - ``bl_diff_mv`` mean minus 3 sigma, the worse read in each sample (mV)
+     - 317
+     - 456
+     - 165
+   * - ``sae_to_dout_ps``, read of 1 (ps)
+     - 137
+     - 99
+     - 238
+   * - ``sae_to_dout_ps``, read of 0 (ps)
+     - 216
+     - 150
+     - 408
+   * - ``sae_to_dout_ps``, largest of 10 samples, read of 1 / read of 0 (ps)
+     - 142 / 220
+     - 102 / 152
+     - 249 / 441
+   * - ``dout_to_pre_ps``, read of 1 (ps)
+     - 159
+     - 167
+     - 211
+   * - ``dout_to_pre_ps``, read of 0 (ps)
+     - 106
+     - 116
+     - 171
+   * - ``dout_to_pre_ps``, smallest of 10 samples, read of 1 / read of 0 (ps)
+     - 154 / 95
+     - 163 / 113
+     - 175 / 135
+   * - ``sae_to_pre_ps`` (ps)
+     - 321
+     - 266
+     - 578
+   * - ``write_ok``, ``dout_ok``
+     - 1, 1
+     - 1, 1
+     - 1, 1
 
-With mismatch, ``signoff run`` on both configurations at commit ``059c1d2`` ran
-10 samples at each corner. Every sample wrote the cell and read it into DOUT
-(stretch rows ``column_write_ok`` and ``column_dout_ok`` met), the
-differential at SAE had a mean minus 3 sigma of at least 214 mV (ss_cold,
-stretch row ``column_bl_diff``, at least 100 mV), and the
-precharge returned at least 37.7 ps after DOUT had latched (ss_cold, stretch
-row ``column_pre_after_dout``). The 300 ps from SAE to the precharge is the
-bench's own choice. The instance must give its delayed SAE at least the 250 ps
-that DOUT takes at ss_cold, plus its own spread (R5).
+Every sample of both configurations wrote both cells and read them into DOUT
+(stretch rows ``column_write_ok`` and ``column_dout_ok`` met), and the stretch
+rows ``column_bl_diff`` (at least 100 mV at mean minus 3 sigma) and
+``column_pre_after_dout`` (at least 0 ps in every sample) were met at every
+corner. The smallest margin of the precharge behind DOUT
+was 94.6 ps (tt, read of 0), and ``column_bl_diff`` was 165.4 mV at ss_cold.
+``signoff run signoff/sram16x16.toml -j 2`` at the same commit gave the same
+figures for its block. ``.ci/run`` on a clean clone of commit ``4ccbda6`` gave the same
+row figures.
+
+A read of 0 still takes about 170 ps longer from SAE to DOUT than a read of 1
+at ss_cold, and about 80 ps at tt, because of the latch's second stage. The
+precharge returns 0.57 ns after SAE at ss_cold, so the instance's CLK high
+time must leave room for that before the next cycle's precharge has to be
+complete. The remaining gap between the two differentials at ss_cold (10 mV
+in the mean) is not wiring, which now differs by 0.26 fF.
 
 Differential against a hand calculation
 ---------------------------------------
 
 At tt the bench reads the cell for 150 ps (wordline and SAE both at VDD/2) with
-the 73.9 uA read current of the cell bench. The discharged bitline is BLB. The
-extraction gives it 9.5 fF of wiring, and to that we add about 3 fF for the 16
-pass-gate drains, 5 fF for the 4 um input gate of the sense amplifier and
-1.5 fF for the precharge and write drains, about 19 fF in all. The hand
-calculation gives 73.9 uA times 150 ps over 19 fF, or 0.58 V. The bench shows
-BLB 0.48 V below VDD and a differential of 513 mV. The hand figure is higher
-because the cell current falls as BLB drops and the wordline's edges take part
-of the window.
-
-BL carries 15.9 fF of wiring against the 9.5 fF of BLB, almost all of the
-difference to VSS. The tap's VSS line runs beside BL, 0.35 um away, over the
-whole column, and nothing runs beside BLB in a lone block. In an array the
-next column's BL runs beside BLB. A read of 0, which discharges BL, is
-therefore slower in this block than the read of 1 that the bench runs. The
-bench does not run it.
+the 73.9 uA read current of the cell bench. The extraction gives each bitline
+about 18.5 fF of wiring, and to that we add about 3 fF for the 16 pass-gate
+drains, 5 fF for the 4 um input gate of the sense amplifier and 1.5 fF for the
+precharge and write drains, about 28 fF in all. The hand calculation gives
+73.9 uA times 150 ps over 28 fF, or 0.40 V. The bench shows a differential of
+371 mV for a 1 and 346 mV for a 0. The hand figure is higher because the cell
+current falls as the bitline drops and the wordline's edges take part of the
+window.
 
 Sense amplifier offset
 ======================
@@ -353,50 +520,66 @@ cell height (the sense amplifier grew from 6.48 um to 9.48 um).
 Budget
 ======
 
-On two cores (``taskset -c 0,1``) at commit ``241e9ca``, ``signoff sim
-signoff/sram16x16.toml column --corner ss_cold --samples 0 -j 2`` took 23 s,
-with the extraction of every listed cell. One sample of the sense bench (28
-transient runs) took 7.9 s on one core at tt on the extracted cell, and 30
-samples at one corner about 100 s on two cores. In ``signoff run`` the column
-bench runs 33 times and the sense bench 90 times for each configuration.
+On the shared machine at commit ``4ccbda6``, ``signoff sim
+signoff/sram16x4.toml column --corner CORNER --samples 0 -j 2`` took 22 to 24
+s at each corner, and the same on ``sram16x16`` at ss_cold 27 s, each with the
+extraction of every listed cell (23 s at commit ``241e9ca`` for the bench with
+one copy and a 1 ps step). The whole ``signoff run`` took 1460 s for
+``sram16x4`` and 1197 s for ``sram16x16`` on two cores. One sample of the
+sense bench (28 transient runs) took 7.9 s on one core at tt on the extracted
+cell at commit ``241e9ca``. In ``signoff run`` the column bench runs 33 times
+for each configuration and the sense bench 90 times, in ``sram16x4`` only.
 
-Reads of 0 and 1
-================
+Attempts
+========
 
-The column bench now reads both values in one transient (R21). Two copies of
-the block run side by side. One starts with every cell at 0 and writes its
-top cell to 1, the other starts at 1 and writes its top cell to 0, so each
-read has the other 15 cells holding the opposite value. Each figure is the
-worse of the two reads: ``bl_diff_mv`` the smaller differential in the
-direction of the stored value, ``sae_to_dout_ps`` the larger and
-``dout_to_pre_ps`` the smaller. A read whose DOUT never moves, or moves
-before SAE, fails the run. The measurement lines are in
-``benches/column_measure.sp``, and ``tests/column_bench.rs`` runs them in
-ngspice on made-up waveforms, with each read the worse in turn and with
-missing edges, which must fail.
+Before the design above we tried, on working copies that were not committed:
 
-The precharge no longer returns at a fixed time after SAE. A NAND3 of SAE,
-S and SB (``column_hold``) holds it off until the sense amplifier has
-resolved, whichever value it reads. The column tap's VDD line now runs beside
-BLB as far from it as the VSS line runs from BL. ``signoff extract
-signoff/sram16x4.toml sram16x4_column`` on commit ``4ccbda6`` gives 18.60 fF
-on BL and 18.34 fF on BLB, summed over every capacitor of each net, against
-15.9 fF and 9.5 fF before.
-
-``.ci/run`` on a clean clone of commit ``4ccbda6`` gave, at mean minus
-3 sigma of 10 samples, a smallest differential of 165.4 mV at ss_cold for
-``column_bl_diff``, and at least 94.6 ps from DOUT to the precharge
-returning for ``column_pre_after_dout`` over all 30 samples. ``write_ok``
-and ``dout_ok`` are 1 in every sample. The nominal figures of section Figures
-are from the bench that read only a 1, and were not taken again.
+- Writing the other 15 rows together between two reads of one copy (see
+  Benches). No cell flipped at ss_cold.
+- A DONE signal from the DOUT latch (DONE high once S and DOUT, or SB and
+  DOUTB, are both low), so that the precharge would follow the settled latch
+  and not a delay. In the schematic it worked, but the latch sits below the
+  sense amplifier, and DONE, S, SB and SAE would all have to cross the
+  amplifier's three tracks, which only S, SB and one more net can. We found no
+  place for it.
+- The NAND3 in one cell and a PRE inverter with a NAND2 in another, two
+  stages after S, with the release edges made slow by narrow devices (0.3 um)
+  or long ones (0.26 um and 0.39 um). In schematic runs at ss_cold the
+  precharge returned 28 to 61 ps before DOUT, because S and SB both dip
+  before the amplifier resolves and the NAND3 turns over early.
+- The NAND3 of the hold cell with 0.7 um NMOS and 0.5 um PMOS, on the
+  extracted block: at ss_cold HOLD_B fell only to 0.46 V and HOLD never rose,
+  so the precharge followed PRE and returned 91 ps before DOUT. On that
+  extracted netlist with the widths edited, 1.4 um NMOS held the precharge
+  back, but the load on S and SB took SAE to DOUT for a 0 from 430 ps (1 um
+  NMOS, 0.3 um PMOS, the choice) to 482 ps.
+- For the wiring, the tap's VSS line off Metal2: straps to the cells' VSS line
+  in the array and a Metal3 line 0.65 um from BL in the periphery, dropping to
+  Metal2 under the buses. BL then carried 17.37 fF against 12.66 fF, now
+  largely to the tap's VDD line 0.75 um away, so moving lines away from BL
+  could not reach 10 %.
 
 Open points
 ===========
 
-- The bitlines rise up to 0.15 V above VDD in the schematic runs when PRE
-  turns the precharge off within 30 ps, through the gate overlap of the 2.5 um
-  of precharge PMOS. In the extracted runs BL is still 34 mV above VDD at SAE
-  (tt). The instance's PRE driver sets the real edge.
+- The instance read bench with reads of 0 and 1 in one transient (R21, R28)
+  does not exist yet.
+- The timing benches load SAE with a ``column_sense`` and a ``column_dout``
+  for each column. The hold cell adds 1 um of NMOS and 0.3 um of PMOS gate on
+  SAE in every column, which they do not include yet.
+- The sense bench drives a DOUT latch from S and SB but not the hold cell's
+  gates or the routes up to it. In the block S and SB carry 6.26 fF and
+  6.36 fF of wiring, within 0.1 fF of each other.
+- The hold cells are placed in the block and pass DRC and LVS inside it and
+  on their own (``signoff run`` on a working configuration listing them), but
+  the sign-off configurations do not list ``column_hold``,
+  ``column_hold_inv``, ``column_return`` and ``column_return_inv`` as cells.
+- The bitlines rise up to 0.15 V above VDD in the schematic runs when the
+  precharge turns off within 30 ps, through the gate overlap of the 2.5 um
+  of precharge PMOS. PREG now comes from the block's own driver, two stages
+  after PRE (100 ps at ss_cold), and the bench raises PRE 200 ps before the
+  wordline for that reason.
 - The offset gap between the schematic and the extracted 4 um design is not
   traced.
 - Antenna and density rules were not run on the block.

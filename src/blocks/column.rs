@@ -122,7 +122,7 @@ pub fn netlists(instance: &Instance, sizes: &Sizes) -> Vec<Subckt> {
     ]
 }
 
-/// Space between the periphery and the bitcells. The precharge cell's
+/// Space between the periphery and the bitcells. The write driver's
 /// rail is wider than 0.3 um, so it keeps 0.22 um from the bottom
 /// wordline, which lies 160 nm inside the bitcell (M1.e).
 pub const GAP: i32 = 60;
@@ -435,9 +435,9 @@ fn route_net(wiring: &Wiring, net: &str, start: (i32, i32), target: Target, top:
     wiring.fits(net, &found.metal2, &found.metal3).then_some(found)
 }
 
-/// The block's layout: the bitcell column with its taps on the left, and
-/// the periphery stacked below it at the bitcells' x, the precharge cell
-/// on top.
+/// The block's layout: the bitcell column with its taps on the left and the
+/// VDD line on the right, and the periphery stacked below it at the
+/// bitcells' x, the write driver on top.
 pub fn layout(instance: &Instance) -> Result<Library, String> {
     let top = name(instance);
     if !(MIN_ROWS..=MAX_ROWS).contains(&instance.rows) || !instance.rows.is_multiple_of(2) {
