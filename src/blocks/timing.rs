@@ -197,7 +197,7 @@ pub fn netlists(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Ga
 
 /// The wordline driver cell of the rows, which drives the RWL with its
 /// select tied to VDD.
-pub fn row_driver(gates: &Gates) -> WlDriver {
+pub const fn row_driver(gates: &Gates) -> WlDriver {
     WlDriver {
         nand_n_nm: gates.row_nand.n_nm,
         nand_p_nm: gates.row_nand.p_nm,
@@ -389,10 +389,8 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
 
     // the column's supply lines drop to Metal3 straps below it
     let [vdd, vss] = supplies;
-    let strap_y = [
-        (vdd, STRAP_VDD, tracks_top + CHANNEL_MARGIN / 2),
-        (vss, STRAP_VSS, tracks_top + CHANNEL_MARGIN / 2 + route::PITCH),
-    ];
+    let vss_strap_y = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH;
+    let strap_y = [(vdd, STRAP_VDD, tracks_top + CHANNEL_MARGIN / 2), (vss, STRAP_VSS, vss_strap_y)];
     for (pin, strap_x, y) in strap_y {
         route::metal2_vertical(&mut block, pin.x, pin.y, y);
         route::via(&mut block, Layer::Via2, pin.x, y);
@@ -402,7 +400,6 @@ pub fn layout(variant: Variant, instance: &Instance, sizes: &Sizes, gates: &Gate
 
     // The driver's VSS line drops onto the VSS strap, which passes under
     // it. Its VDD rail meets the replica cell's, and its WL is the cell's.
-    let vss_strap_y = tracks_top + CHANNEL_MARGIN / 2 + route::PITCH;
     route::metal2_vertical(&mut block, driver_vss_x, driver_vss_y, vss_strap_y);
     route::via(&mut block, Layer::Via2, driver_vss_x, vss_strap_y);
 

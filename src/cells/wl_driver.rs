@@ -35,12 +35,7 @@ pub struct WlDriver {
 }
 
 /// The row NAND2 and row driver that the timing block uses.
-pub const DEFAULT: WlDriver = WlDriver {
-    nand_n_nm: timing::GATES.row_nand.n_nm,
-    nand_p_nm: timing::GATES.row_nand.p_nm,
-    inv_n_nm: timing::GATES.row_driver.n_nm,
-    inv_p_nm: timing::GATES.row_driver.p_nm,
-};
+pub const DEFAULT: WlDriver = timing::row_driver(&timing::GATES);
 
 pub const HEIGHT: i32 = CELL_HEIGHT;
 
