@@ -28,9 +28,9 @@ Cdout_zero dout_zero 0 5f
 %others%
 
 .control
-* A 5 ps step moves the figures by less than 1 mV and 1 ps against a
-* 1 ps step and runs four times faster.
-tran 5p 3.5n
+* Step limit from the agreement table of the budget note. A 10 ps step
+* moved the differential by 1.5 mV.
+tran 5p 3.5n 0 5p
 %measure%
 .endc
 .end

@@ -17,7 +17,8 @@ Xl2 y l2 vdd 0 inv_n500_p1000
 Xl3 y l3 vdd 0 inv_n500_p1000
 
 .control
-tran 1p 3.5n
+* step limit from the agreement table of the budget note
+tran 1p 3.5n 0 10p
 let half = @vdd[dc] / 2
 meas tran a_rise when v(a)=$&half rise=1
 meas tran y_fall when v(y)=$&half fall=1

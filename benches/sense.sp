@@ -29,6 +29,7 @@ Xlatch s sb dout vdd 0 column_dout
 * at d = +span and S at d = -span, for a span of 100 mV or else 300 mV, and
 * then halves the bracket 12 times. offset_mv is the mean of the two flip
 * points and latch_shift_mv half their distance.
+* every tran takes the step limit of the budget note's agreement table
 .control
 set failed = 0
 foreach held 0 1
@@ -38,13 +39,13 @@ foreach held 0 1
     if $found eq 0
       alterparam d = $span
       reset
-      tran 2p 1.2n
+      tran 2p 1.2n 0 20p
       let last = length(v(s)) - 1
       let high_wins = (v(sb)[last] lt @vdd[dc] / 2) and (v(s)[last] gt @vdd[dc] / 2)
       set high_ok = "$&high_wins"
       alterparam d = -$span
       reset
-      tran 2p 1.2n
+      tran 2p 1.2n 0 20p
       let last = length(v(s)) - 1
       let low_wins = (v(s)[last] lt @vdd[dc] / 2) and (v(sb)[last] gt @vdd[dc] / 2)
       if $high_ok and low_wins
@@ -65,7 +66,7 @@ foreach held 0 1
       set mid = "$&mid"
       alterparam d = $mid
       reset
-      tran 2p 1.2n
+      tran 2p 1.2n 0 20p
       let last = length(v(s)) - 1
       if v(sb)[last] lt v(s)[last]
         set hi = $mid

@@ -10,7 +10,8 @@ Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
 %loads%
 
 .control
-tran 1p 2.5n
+* step limit from the agreement table of the budget note
+tran 1p 2.5n 0 5p
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran clkm_rise when v(clkm)=$&half rise=1

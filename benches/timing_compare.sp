@@ -15,7 +15,8 @@ Xplain clkmp clk we wlenp saep donep rblp rwlp vdd 0 %instance%_timing_plain
 %plain_loads%
 
 .control
-tran 1p 2.5n
+* step limit from the agreement table of the budget note
+tran 1p 2.5n 0 5p
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran sae_adaptive when v(sae)=$&half rise=1

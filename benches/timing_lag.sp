@@ -14,7 +14,8 @@ Xdut clkm clk we wlen sae done x rbl rwl vdd 0 %instance%_timing
 * at ss_cold (about 1.4 ns). A run in which X has not fallen or the RBL has
 * not reached 10% fails its measure.
 .control
-tran 1p 2.5n
+* step limit from the agreement table of the budget note
+tran 1p 2.5n 0 5p
 let half = @vdd[dc] / 2
 let tenth = @vdd[dc] / 10
 meas tran rbl_low when v(rbl)=$&tenth fall=1

@@ -7,7 +7,8 @@ Xdut clk x twl_gd twl_rc vdd 0 %instance%_tracking
 Xfooter 0 x 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .control
-tran 1p 6n
+* step limit from the agreement table of the budget note
+tran 1p 6n 0 1p
 let half = @vdd[dc] / 2
 meas tran clk_rise when v(clk)=$&half rise=1
 meas tran clk_fall when v(clk)=$&half fall=1

@@ -92,7 +92,7 @@ pub fn tracking_views(instance: &Instance, sizes: &Sizes) -> Result<Views, Strin
 
 /// The timing benches, filled for an instance: the clock buffer model with
 /// its latch loads, WLEN on the wordline driver of each row, none selected, and
-/// SAE on the sense amplifiers and DOUT latches of every column.
+/// SAE on the sense amplifier, DOUT latch and precharge hold of every column.
 pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
     let gates = timing::gates(instance);
     let clock = |suffix: &str| {
@@ -122,6 +122,9 @@ pub fn timing_benches(instance: &Instance) -> Vec<(PathBuf, Vec<u8>)> {
                 (format!("s{column}{suffix}"), format!("sb{column}{suffix}"), format!("dout{column}{suffix}"));
             lines.push(format!("Xsense{column}{suffix} sae{suffix} vdd blb_read {s} {sb} vdd 0 {}", periphery::SENSE));
             lines.push(format!("Xdout{column}{suffix} {s} {sb} {dout} vdd 0 {}", periphery::DOUT));
+            let (hold_b, hold) = (format!("hold_b{column}{suffix}"), format!("hold{column}{suffix}"));
+            lines.push(format!("Xhold{column}{suffix} sae{suffix} {s} {sb} {hold_b} vdd 0 {}", periphery::HOLD));
+            lines.push(format!("Xhold_inv{column}{suffix} {hold_b} {hold} vdd 0 {}", periphery::HOLD_INV));
             lines.push(format!("Csae{column}{suffix} sae{suffix} 0 {}f", timing::SAE_WIRE_FF));
         }
         lines.join("\n")

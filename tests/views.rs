@@ -1,4 +1,5 @@
 use std::collections::BTreeSet;
+use std::path::PathBuf;
 
 use abbtrack::bitcell;
 use abbtrack::layers::{Layer, Purpose};
@@ -184,6 +185,7 @@ fn sae_load_grows_with_the_columns() {
         for name in ["timing.sp", "timing_lag.sp", "timing_compare.sp"] {
             let text = bench(instance, name);
             assert_eq!(loads_on(&text, "sae", "column_sense"), columns, "{instance} {name}");
+            assert_eq!(loads_on(&text, "sae", "column_hold"), columns, "{instance} {name}");
             assert_eq!(loads_on(&text, "sae", "C"), columns, "{instance} {name}");
             let copies = if name == "timing_compare.sp" { 2 } else { 1 };
             assert_eq!(
@@ -200,18 +202,24 @@ fn sae_load_grows_with_the_columns() {
 #[test]
 fn sae_gate_load_matches_hand_figure() {
     // Each sense amplifier puts its 2 um tail NMOS and two 0.5 um reset
-    // PMOS on SAE, so four columns give 12 um of gate.
-    let sense = abbtrack::cells::periphery::sense_netlist(&abbtrack::cells::periphery::SIZES);
-    let per_column: i64 = sense
-        .elements
-        .iter()
-        .filter_map(|e| match e {
-            abbtrack::netlist::Element::Mos(m) if m.gate == "SAE" => Some(m.width_nm),
-            _ => None,
-        })
-        .sum();
+    // PMOS on SAE, and each precharge hold one 1 um NMOS and one 0.3 um
+    // PMOS, so four columns give 17.2 um of gate.
+    use abbtrack::cells::periphery;
+    let on_sae = |cell: abbtrack::netlist::Subckt| -> i64 {
+        cell.elements
+            .iter()
+            .filter_map(|e| match e {
+                abbtrack::netlist::Element::Mos(m) if m.gate == "SAE" => Some(m.width_nm),
+                _ => None,
+            })
+            .sum()
+    };
+    let (sense, hold) =
+        (on_sae(periphery::sense_netlist(&periphery::SIZES)), on_sae(periphery::hold_netlist(&periphery::SIZES)));
     let text = bench("sram16x4", "timing.sp");
-    assert_eq!(per_column * loads_on(&text, "sae", "column_sense") as i64, 12_000);
+    let total =
+        sense * loads_on(&text, "sae", periphery::SENSE) as i64 + hold * loads_on(&text, "sae", periphery::HOLD) as i64;
+    assert_eq!(total, 17_200);
 }
 
 #[test]
@@ -237,4 +245,51 @@ fn sense_amplifier_views_are_the_same_for_both_instances() {
         let find = |views: &views::Views| views.iter().find(|(path, _)| path.ends_with(file)).unwrap().1.clone();
         assert_eq!(find(&small), find(&large), "{file}");
     }
+}
+
+#[test]
+fn column_blocks_differ_only_in_their_name() {
+    // the column rows run in the sram16x4 configuration only
+    let written = |name: &str| {
+        let instance = abbtrack::instance::Instance::parse(name).unwrap();
+        views::column_views(&instance).unwrap()
+    };
+    let renamed = |text: String| text.replace("sram16x16", "sram16x4");
+    let (small, large) = (written("sram16x4"), written("sram16x16"));
+    assert_eq!(small.len(), large.len());
+    let mut compared = 0;
+    for (path, bytes) in &large {
+        let path = PathBuf::from(renamed(path.to_string_lossy().into_owned()));
+        let (_, other) = small.iter().find(|(p, _)| *p == path).unwrap_or_else(|| panic!("{}", path.display()));
+        if path.extension().is_some_and(|e| e == "gds") {
+            let read = |bytes: &[u8]| renamed(format!("{:?}", GdsLibrary::from_bytes(bytes).unwrap()));
+            assert_eq!(read(bytes), read(other), "{}", path.display());
+        } else {
+            let text = |bytes: &[u8]| String::from_utf8(bytes.to_vec()).unwrap();
+            assert_eq!(renamed(text(bytes)), text(other), "{}", path.display());
+        }
+        compared += 1;
+    }
+    assert!(compared > 10);
+    assert!(large.iter().any(|(path, _)| path.ends_with("gds/sram16x16_column.gds")));
+}
+
+#[test]
+fn every_transient_has_a_step_limit() {
+    // tran TSTEP TSTOP 0 TMAX, with TMAX from the budget note
+    let mut seen = 0;
+    for entry in std::fs::read_dir("benches").unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_none_or(|e| e != "sp") {
+            continue;
+        }
+        for line in std::fs::read_to_string(&path).unwrap().lines() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() == Some(&"tran") {
+                assert_eq!(words.len(), 5, "{}: {line}", path.display());
+                seen += 1;
+            }
+        }
+    }
+    assert!(seen >= 7);
 }

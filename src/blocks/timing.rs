@@ -69,9 +69,10 @@ pub fn gates(instance: &Instance) -> Gates {
     Gates { sae_driver: Gate::inverter(driver, 2 * driver), ..GATES }
 }
 
-/// NMOS width of the SAE driver for each column. A sense amplifier loads
-/// SAE with 3 um of gate and about 1.8 fF of wiring, so this keeps the
-/// driver's fan-out near four.
+/// NMOS width of the SAE driver for each column. A column loads SAE with
+/// 4.3 um of gate (3 um in the sense amplifier, 1.3 um in the precharge
+/// hold) and about 1.8 fF of wiring, so this keeps the driver's fan-out
+/// near four.
 pub const SAE_NMOS_PER_COLUMN: i64 = 375;
 
 pub const GATES: Gates = Gates {
