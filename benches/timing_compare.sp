@@ -1,4 +1,7 @@
 * timing compare bench: SAE of %instance%_timing against %instance%_timing_plain in the same read
+* KLU alone failed the operating point of one mismatch sample of the
+* extracted block, so every node gets a 1 Tohm shunt (note Budget).
+.option rshunt=1e12
 Vdd vdd 0 {vdd}
 Vclk clk 0 pwl(0 0 200p 0 250p {vdd} 3.2n {vdd} 3.25n 0)
 Vwe we 0 0

@@ -4,7 +4,9 @@
 Takes the decks that `signoff sim --out DIR` wrote (DIR/spec/BENCH/CORNER),
 runs each as written and with the KLU solver, step limits and operating
 point options, and writes the figures, their differences and the CPU time
-of each run to a CSV file. Run outside CI, for example:
+of each run to a CSV file. STUDY_VARIANTS (names with commas) keeps some of
+the settings beside the reference, and STUDY_CORES sets the parallel runs.
+Run outside CI, for example:
 
     signoff sim signoff/sram16x4.toml timing timing_compare --corner ss_cold,ff_hot --samples 0 --out build/budget/sram16x4
     python3 doc/budget_study.py build/budget/sram16x4 build/budget/sram16x4.csv
@@ -19,7 +21,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-STEPS_PS = [2, 5, 10, 20]
+STEPS_PS = [1, 2, 5, 10, 20]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 # figures that are the difference of two blocks' times
 COMPARE = {"sae_pushout_ps", "sae_penalty_ps", "done_pushout_ps"}
@@ -54,8 +56,13 @@ def variants(deck):
             limited = tran.sub(lambda m: f"{m.group(1)} 0 {step}p", deck)
             out.append((f"klu_{step}p", with_option(limited, "klu")))
             out.append((f"klu_{step}p_noopiter", with_option(limited, "klu noopiter")))
+            out.append((f"klu_{step}p_rshunt", with_option(limited, "klu rshunt=1e12")))
     else:
         out.append(("klu_noopiter", with_option(deck, "klu noopiter")))
+        out.append(("klu_rshunt", with_option(deck, "klu rshunt=1e12")))
+    wanted = os.environ.get("STUDY_VARIANTS")
+    if wanted:
+        out = [(name, text) for name, text in out if name == "reference" or name in wanted.split(",")]
     return out
 
 

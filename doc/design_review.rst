@@ -514,10 +514,14 @@ worked cases through it by hand.
        run, and the instance compare bench. Pending row ``review:R25``.
      - partly built. The timing blocks place the RWL driver against the
        replica column as the instance will, and the footer at the column
-       foot. The schematic and extracted push-out still differ by about
-       55 ps, because the push-out rests on wiring that no drawn element
-       stands for (note Timing block, section Schematic against extracted),
-       and the penalty agrees within 6 ps.
+       foot. The schematic and extracted push-out differ by about 55 ps,
+       because the push-out rests on wiring that no drawn element stands for
+       (note Timing block, section Schematic against extracted). The revised
+       fix below drops the 10 ps agreement, and that comparison stays in the
+       note as a record. Revised fix: the sizing model takes C_RBL from the
+       extracted replica column and its route, and is checked against the
+       extracted compare bench within 10%. That model does not exist yet
+       (``review:R25``).
    * - R26: more replica cells cannot close the SAE gap, and they cost
        push-out
      - high
@@ -580,5 +584,139 @@ worked cases through it by hand.
      - "c" and "rc" are compared at every corner where an instance row is
        measured, within a tolerance below each row's present margin.
      - The comparison table in the budget note. Pending row ``review:R30``.
-     - not built. The instances and the budget note do not exist yet. The
-       timing blocks stay on "rc".
+     - not built. The instances do not exist yet, and the budget note has no
+       "c" against "rc" table yet. The timing blocks stay on "rc".
+
+Findings R31 to R38
+===================
+
+The timing blocks were run at crossed corners on their extracted netlists, and
+a proxy of the extracted ``sram16x16`` was timed in ngspice (R31 to R33). One
+reviewer then read the changed plan with the runs that it rests on (R34 to
+R38). R25 got a revised fix from the trace of the push-out, given in its row
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 28 28 26 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R31: slow devices at 125 C look fast to the GD tap
+     - high
+     - At slow devices, 1.08 V, 125 C and slow passives, X falls at 764 ps
+       instead of 1165 ps, and the X lag of ``sram16x16`` is -72 ps at mean
+       minus 3 sigma of 10 samples, with a penalty of 9.0 ps at nominal.
+     - The sizing step and the crossings study hold the slow rows at slow
+       devices at both temperatures and supplies and the push-out at fast
+       devices likewise. The failing crossing is kept as a stretch row of
+       the timing blocks until it is mended, and a tap that meets both sides
+       goes through a design review first.
+     - Stretch rows ``cross_penalty_slow_hot`` and ``cross_x_lag_slow_hot``
+       on both timing blocks at ss_cold and ss_fastrc with 125 C, and the
+       crossings study.
+     - partly built. The rows run in ``signoff run`` of both
+       configurations, and the X lag row misses (note Timing block, section
+       Crossed corners). The crossings study on the instances and a tap that
+       holds this crossing do not exist yet (``review:R31``).
+   * - R32: the instance benches do not fit CI with the simulator's default
+       solver
+     - high
+     - One read of the ``sram16x16`` proxy took 477 CPU seconds with the
+       default solver and a 5 ps step limit, about 29,000 CPU seconds for
+       the instance benches of both instances.
+     - Every bench runs on KLU with the largest step limit that moves none of
+       its figures by more than 1 ps or 1 mV.
+     - The agreement table in the budget note and the stage times of
+       ``.ci/run`` on two cores.
+     - built for every bench that exists. KLU and the step limits are in the
+       configurations and the decks, with the agreement table and the stage
+       times in the budget note. KLU failed the operating point of one
+       mismatch sample, and ``rshunt=1e12`` went in with it (note Budget,
+       section Operating point). The instance benches enter the table when
+       they are written.
+   * - R33: "c" extraction of the instance moves SAE by more than the penalty
+       margin
+     - medium
+     - On the proxy, "c" against "rc" moved DONE by 24 ps, SAE by 37 ps and
+       the differential by 27 mV at ss_cold.
+     - The instances stay on "rc", and the speed comes from the solver
+       settings.
+     - The "c" against "rc" table in the budget note, repeated on the built
+       instance.
+     - not built. The instance does not exist yet (``review:R33``). Every
+       extracted block is on "rc".
+   * - R34: half of the push-out is slope gain in the gates after the RBL
+     - high
+     - A model of load alone predicts 33 ps or 86 ps of push-out against 63
+       to 65 ps measured, because 19 to 23 ps come between the RBL and DONE
+       and 11 to 13 ps between DONE and SAE.
+     - The characterization gives the sense inverter and the SAE chain
+       against input slope as well as load, the model takes the VSS_VAR
+       capacitance and C_RBL from extraction, and every change to the sense
+       inverter or the SAE chain is checked at ff_hot and at fast devices,
+       1.32 V and -40 C.
+     - The sizing step's ``--check`` output and the compare bench.
+     - not built. The characterization and the sizing step do not exist yet
+       (``review:R34``). The stretch row ``cross_pushout_fast_cold`` now
+       runs the compare bench at fast devices, 1.32 V and -40 C in every
+       ``signoff run``.
+   * - R35: no GD chain of threshold-drop stages meets both 1.32 V crossings
+     - high
+     - At 1.32 V, X must fall after about 518 ps at slow devices and 125 C
+       and by about 216 ps at fast devices and -40 C, a ratio of 2.4, while
+       the chain gives at most 2.2.
+     - The sizing step holds the specification's corners with its guard band
+       and prints every crossing's margin, and a missed crossing is a stretch
+       row listed in ``signoff/pending`` with its figure and its effect on
+       the worst-case SAE.
+     - The crossings runs on the timing blocks and the crossings study.
+     - partly built. The timing blocks were run at all 16 crossings, and the
+       misses are stretch rows and ``crossings:`` rows of the pending list
+       with their figures (note Timing block, section Crossed corners). The
+       sizing step and the crossings study on the instances do not exist yet
+       (``review:R35``).
+   * - R36: a 20% band around a bound of 0 never adds mismatch samples
+     - medium
+     - A band relative to a nominal figure gives the X lag of 49 ps at slow
+       devices and 125 C no samples, so the -72 ps at mean minus 3 sigma is
+       never found.
+     - The rows with samples in the specification get their 10 samples at
+       every crossing where they are held.
+     - The crossings study and the X lag stretch row at slow devices and
+       125 C.
+     - partly built. The timing blocks' X lag ran with 10 samples at every
+       slow crossing, and the rows at slow devices and 125 C carry them. The
+       crossings study on the instances and the sizing guard band do not
+       exist yet (``review:R36``).
+   * - R37: the budget rule retires the crossing row before the case is
+       mended
+     - medium
+     - Once the instance's ss_x_lag row passes at ss_cold, the rule that
+       retires block rows would drop the X lag row at 125 C, which still
+       misses.
+     - A crossing row stays until its case is mended, and one that cannot be
+       mended is listed in ``signoff/pending`` with its best figure.
+     - The pending list and the configurations at each review.
+     - built. The crossing rows are in both configurations with a comment
+       that they stay until the case is mended, and each miss has its
+       ``crossings:`` row.
+   * - R38: the budget left out the fault runs and the step rule
+     - high
+     - The fault entries add about 32 read-sized runs and 3 patterns per
+       instance, and a 20 ps step moved SAE of ``sram16x4`` by 1.9 ps, so
+       the estimate of 4,100 CPU seconds was really 8,150 to 8,600.
+     - The budget counts every run with its fault entries, the step is
+       chosen by the rule at ss_cold and ff_hot, the operating point's
+       options get their own agreement test, and one whole ``signoff run``
+       of ``sram16x16`` with its faults is timed on two cores before further
+       instance benches are written.
+     - The budget note with that timed run, and the stage times of
+       ``.ci/run`` on two cores.
+     - partly built. The budget note has the step rule, the operating point
+       options and a projection with every fault entry. The timed run of the
+       instance does not exist yet (``review:R38``).
