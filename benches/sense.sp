@@ -39,13 +39,13 @@ foreach held 0 1
     if $found eq 0
       alterparam d = $span
       reset
-      tran 2p 1.2n 0 20p
+      tran 2p 1.2n 0 5p
       let last = length(v(s)) - 1
       let high_wins = (v(sb)[last] lt @vdd[dc] / 2) and (v(s)[last] gt @vdd[dc] / 2)
       set high_ok = "$&high_wins"
       alterparam d = -$span
       reset
-      tran 2p 1.2n 0 20p
+      tran 2p 1.2n 0 5p
       let last = length(v(s)) - 1
       let low_wins = (v(s)[last] lt @vdd[dc] / 2) and (v(sb)[last] gt @vdd[dc] / 2)
       if $high_ok and low_wins
@@ -66,7 +66,7 @@ foreach held 0 1
       set mid = "$&mid"
       alterparam d = $mid
       reset
-      tran 2p 1.2n 0 20p
+      tran 2p 1.2n 0 5p
       let last = length(v(s)) - 1
       if v(sb)[last] lt v(s)[last]
         set hi = $mid

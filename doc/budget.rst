@@ -18,7 +18,8 @@ schematic runs of ``signoff sim --schematic``, and nobody has to remember it in
 a new deck. The step limit is the fourth argument of each deck's ``tran``
 line, because the largest step that the rule admits differs from bench to
 bench. A unit test (``every_transient_has_a_step_limit``) fails on a ``tran``
-line without one.
+line without one. The three timing decks also carry ``.option rshunt=1e12``
+on a line of their own, for the reason given under Operating point below.
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +61,9 @@ line without one.
      - ``bl_diff_mv`` at ff_hot moved by 1.5 mV at 10 ps
    * - ``sense``
      - 2
-     - 20
-     - 20 ps was the largest step tried
+     - 5
+     - the offset of five of the 90 mismatch samples moved by more than 1 mV
+       (at most 1.46 mV) at 10 ps
 
 Before this change no ``tran`` line gave a step limit, so ngspice took the
 smaller of the print step and a fiftieth of the run, which was the print step
@@ -74,16 +76,22 @@ The decks were written by ``signoff sim signoff/NAME.toml BENCH ...
 --corner ss_cold,ff_hot --samples 0 --out build/genN`` on commit ``62a6b05``,
 at nominal, and ``python3 doc/budget_study.py build/genN build/budgetN.csv``
 ran each of them as written (the reference), with KLU, and with KLU and step
-limits of 2, 5, 10 and 20 ps, each also with ``noopiter``. The CPU time is the
-user and system time of the ngspice process, with five runs side by side on an
-eight-core machine. The rule is that no printed figure moves by more than 1 ps
-or 1 mV (the raw measures that ngspice prints in seconds and volts included),
-no compare difference by more than 0.5 ps, a read current by more than 1%,
-and a 0/1 figure not at all.
+limits of 2, 5, 10 and 20 ps, each also with ``noopiter``. A second run of the
+script on the same decks, with ``STUDY_VARIANTS`` set, added KLU with
+``rshunt=1e12`` at each step limit and a step limit of 1 ps. The CPU time is
+the user and system time of the ngspice process, with five or six runs side
+by side on an eight-core machine, and the reference of the same deck took up
+to 12% longer in one study run than in the other. The rule is that no printed
+figure moves by more than 1 ps or 1 mV (the raw measures that ngspice prints
+in seconds and volts included), no compare difference by more than 0.5 ps, a
+read current by more than 1%, and a 0/1 figure not at all.
 
 The table gives, for the settings now in use, the figure that moved most at
-each corner. The ``cell``, ``fo4`` and ``sense`` decks are the same in both
-configurations and were run from the ``sram16x4`` one.
+each corner, and for the compare bench also the compare difference. The rows
+of the three timing decks come from the second study run, with the node
+shunt, and the others from the first. The ``cell``, ``fo4`` and ``sense``
+decks are the same in both configurations and were run from the ``sram16x4``
+one.
 
 .. list-table::
    :header-rows: 1
@@ -172,12 +180,12 @@ configurations and were run from the ``sram16x4`` one.
    * - ``timing``
      - ``sram16x4``
      - ss_cold
-     - ``rbl_peak_mv``
-     - 91.554
-     - 91.303
-     - -0.251
-     - 36.14
-     - 5.33
+     - ``rwl_ps``
+     - 465.802
+     - 465.469
+     - -0.333
+     - 40.38
+     - 5.66
    * - ``timing``
      - ``sram16x4``
      - ff_hot
@@ -185,35 +193,35 @@ configurations and were run from the ``sram16x4`` one.
      - 87.794
      - 87.088
      - -0.706
-     - 30.67
-     - 4.73
+     - 34.29
+     - 4.97
    * - ``timing``
      - ``sram16x16``
      - ss_cold
-     - ``rbl_peak_mv``
-     - 90.777
-     - 90.629
-     - -0.148
-     - 78.17
-     - 11.72
+     - ``rwl_ps``
+     - 493.463
+     - 493.130
+     - -0.333
+     - 56.73
+     - 10.03
    * - ``timing``
      - ``sram16x16``
      - ff_hot
      - ``rbl_peak_mv``
      - 83.713
-     - 83.266
-     - -0.447
-     - 59.32
-     - 9.79
+     - 83.265
+     - -0.448
+     - 51.58
+     - 9.45
    * - ``timing_lag``
      - ``sram16x4``
      - ss_cold
      - ``x_lag_ps``
      - 342.493
-     - 342.397
-     - -0.097
-     - 38.66
-     - 6.19
+     - 342.708
+     - 0.215
+     - 35.87
+     - 6.41
    * - ``timing_lag``
      - ``sram16x4``
      - ff_hot
@@ -221,17 +229,17 @@ configurations and were run from the ``sram16x4`` one.
      -
      -
      -
-     - 30.98
-     - 5.08
+     - 33.79
+     - 4.88
    * - ``timing_lag``
      - ``sram16x16``
      - ss_cold
      - ``x_lag_ps``
      - 454.463
-     - 454.329
-     - -0.134
-     - 56.08
-     - 16.48
+     - 454.584
+     - 0.121
+     - 65.31
+     - 15.17
    * - ``timing_lag``
      - ``sram16x16``
      - ff_hot
@@ -239,24 +247,24 @@ configurations and were run from the ``sram16x4`` one.
      -
      -
      -
-     - 64.08
-     - 9.89
+     - 69.56
+     - 13.13
    * - ``timing_compare``
      - ``sram16x4``
      - ss_cold
      - ``sae_plain_ps``
      - 840.229
-     - 840.262
-     - 0.033
-     - 78.21
-     - 10.94
+     - 839.845
+     - -0.384
+     - 79.58
+     - 11.93
    * - ``timing_compare``
      - ``sram16x4``
      - ss_cold
      - ``sae_penalty_ps``
      - 7.164
-     - 7.143
-     - -0.021
+     - 7.284
+     - 0.120
      -
      -
    * - ``timing_compare``
@@ -264,17 +272,17 @@ configurations and were run from the ``sram16x4`` one.
      - ff_hot
      - ``sae_plain_ps``
      - 385.546
-     - 385.940
-     - 0.394
-     - 82.76
-     - 10.94
+     - 385.939
+     - 0.393
+     - 80.00
+     - 9.54
    * - ``timing_compare``
      - ``sram16x4``
      - ff_hot
      - ``sae_pushout_ps``
      - 63.285
-     - 63.230
-     - -0.055
+     - 63.231
+     - -0.054
      -
      -
    * - ``timing_compare``
@@ -282,17 +290,17 @@ configurations and were run from the ``sram16x4`` one.
      - ss_cold
      - ``sae_plain_ps``
      - 930.640
-     - 930.653
-     - 0.013
-     - 124.62
-     - 23.71
+     - 930.254
+     - -0.386
+     - 123.01
+     - 30.55
    * - ``timing_compare``
      - ``sram16x16``
      - ss_cold
      - ``sae_penalty_ps``
      - 7.349
-     - 7.341
-     - -0.008
+     - 7.471
+     - 0.122
      -
      -
    * - ``timing_compare``
@@ -302,15 +310,15 @@ configurations and were run from the ``sram16x4`` one.
      - 430.172
      - 430.503
      - 0.331
-     - 118.03
-     - 20.75
+     - 112.80
+     - 18.92
    * - ``timing_compare``
      - ``sram16x16``
      - ff_hot
      - ``sae_pushout_ps``
      - 65.231
-     - 65.198
-     - -0.033
+     - 65.197
+     - -0.034
      -
      -
    * - ``column``
@@ -336,19 +344,28 @@ configurations and were run from the ``sram16x4`` one.
      - ss_cold
      - ``offset_mv``
      - 1.514
-     - 1.611
-     - 0.098
+     - 1.514
+     - 0
      - 7.20
-     - 2.30
+     - 3.95
    * - ``sense``
      - both
      - ff_hot
      - ``offset_mv``
      - 2.612
-     - 2.905
-     - 0.293
+     - 2.661
+     - 0.049
      - 6.50
-     - 2.47
+     - 3.97
+   * - ``sense``
+     - both
+     - 90 samples
+     - ``offset_mv``, largest change
+     -
+     -
+     - 0.244
+     - 7.62 (mean)
+     - 4.38 (mean)
 
 The ``timing_lag`` bench finds no X lag at ff_hot in either setting, because
 X cuts the variable group before the RBL reaches 10% of VDD. Its row is taken
@@ -356,8 +373,52 @@ at slow devices only. The column bench's figures are the same on both
 instances (the block differs only in its name), and the ``sram16x16`` runs
 gave the same figures with 6.87 s and 5.81 s of CPU.
 
+A figure at nominal does not show everything. The sense bench first took
+20 ps, which moved its nominal offsets by at most 0.29 mV, but in ``signoff
+run`` on commit ``4213032`` the offsets of its mismatch samples at tt grew by
+up to 7.4 mV against the run of ``62a6b05``, and the row's mean plus 3 sigma
+went from 39.2 mV to 48.1 mV. The script was therefore run again on the 90
+sample decks of that row from the ``62a6b05`` run (``build/sensegen``, with
+``STUDY_VARIANTS=klu,klu_2p,klu_5p,klu_10p``), and the sense bench now takes
+5 ps, the largest step that kept every sample within 1 mV. The rows of the
+other benches that take samples were compared between the two sign-off runs
+as well. The ``column`` and ``cell`` rows gave the same figures. The
+``timing_lag`` samples of ``sram16x16`` moved by 1.9 to 2.0 ps, but its
+sample 1 deck from the ``62a6b05`` run moved by 0.08 ps with the new
+settings, so the rest comes from the precharge hold cells that the timing
+benches now load SAE with.
+
+Extraction is not exactly repeatable. Two runs of ``signoff sim
+signoff/sram16x4.toml timing_compare --corner ss_cold`` on the same commit
+split the VDD net into different pieces and gave 7.272 ps and 7.317 ps of
+penalty. The study therefore compares settings on one extracted netlist per
+instance, and differences of a few tenths of a picosecond between separate
+runs in the notes are of this kind.
+
 Operating point
 ===============
+
+KLU failed the operating point of one deck of the crossings runs (note Timing
+block, section Crossed corners): ``timing_lag`` of ``sram16x16`` at slow
+devices, fast passives, 1.08 V and -40 C, mismatch sample 7. Dynamic gmin
+stepping, true gmin stepping, source stepping and the transient operating
+point all failed with singular matrices at a VSS node of the extracted block,
+and the run ended with no data. The same deck with the default solver passed
+at the first gmin stepping and gave 352.29 ps of X lag. On this deck we
+tried with KLU:
+``pivrel=1e-2``, ``noopiter``, ``gminsteps=100``, ``gmin=1e-10`` and the
+transient operating point (``optran``), all of which failed, and
+``gmin=1e-11``, ``rshunt=1e12`` and ``rshunt=1e10``, which passed with 352.38,
+352.65 and 352.71 ps. A 1 Tohm shunt from every node to ground takes 1.2 pA at
+VDD.
+
+``rshunt=1e12`` passed the agreement rule on the tracking, fo4, sense and
+timing decks at their step limits, and on the cell bench. On the column bench
+it failed at ss_cold, where DOUT moved 8.6 ps and 20.5 ps earlier and the
+precharge return 41 ps earlier. We have not traced which node the shunt
+moves there. The shunt therefore goes only into the three
+timing decks, which hold the block whose operating point failed, and the
+other decks run on KLU alone.
 
 ``noopiter`` skips ngspice's first direct Newton iteration of the operating
 point and starts with gmin stepping. On the transient decks it moved no
@@ -366,4 +427,118 @@ by -43% to +48% with no clear direction. On the cell bench the operating point
 that it found gave a read current of 13.6 uA instead of 101.9 uA at ff_hot and
 0.1 uA instead of 40.2 uA at ss_cold. It is therefore not used. The instance
 decks, whose operating point under ``.ic`` took most of a read on the proxy
-below, get the same test on their own runs.
+below, get the same tests on their own runs, and a KLU failure on one of their
+samples would show as a run with no data, which fails its row.
+
+Stage times of CI
+=================
+
+``.ci/run`` ran on a clean clone of each commit with an empty ``HOME`` and
+``CI=true``, pinned to two cores with ``taskset``, while other runs used the
+other six cores of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - ``62a6b05``, before (s)
+     - AFTER_COMMIT, after (s)
+   * - setup
+     - 3
+     - AFTER_SETUP
+   * - cargo test
+     - 58
+     - AFTER_TEST
+   * - make
+     - 47
+     - AFTER_MAKE
+   * - signoff run ``sram16x4``
+     - 1066
+     - AFTER_4
+   * - signoff run ``sram16x16``
+     - 844
+     - AFTER_16
+   * - total
+     - 2018
+     - AFTER_TOTAL
+
+Projection of the instance benches
+==================================
+
+The instances do not exist yet, so their runs are projected from the proxy of
+the extracted ``sram16x16`` described in the plan (16 extracted columns, 16
+wordline drivers and the extracted timing block, about 17,000 equations). One
+read of it at ss_cold took 114 CPU seconds with KLU and a 5 ps step limit, and
+75 s with a 20 ps step limit, of which 55 s were the operating point under
+``.ic``. The timing decks admit 5 ps and not 10 ps, so the instance reads are
+counted at 114 s until the read bench has its own agreement run. A pattern
+cycle is counted as one read's transient (114 - 55 = 59 s) after one
+operating point, so a pattern of N cycles takes 55 + 59 N seconds. The plan
+allows at most 24 cycles. The pattern does not exist yet, and 12 cycles are
+assumed here. ``sram16x4`` is taken as a third of ``sram16x16``, as in R28. Every
+corner is costed at the ss_cold figure.
+
+The runs of one instance follow from the locked rows, the plan's benches and
+its Faults section. The configurations also hold the two crossed corners of
+``signoff/crossings.toml``, and every row without a corner list (``sae_delay``,
+``pattern``, ``wl_pulse``, ``access``) runs there as well, so those rows count
+five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs of one instance
+     - Count
+     - Read-sized runs
+     - Patterns
+   * - read, three corners with 10 samples each and their nominal runs
+       (``bl_diff``, ``ss_x_lag``, ``sae_delay``, ``wl_pulse``, ``access``)
+     - 33
+     - 33
+     -
+   * - read at the two crossed corners (``sae_delay``, ``wl_pulse``,
+       ``access``)
+     - 2
+     - 2
+     -
+   * - compare at ss_cold and ff_hot, two blocks each
+     - 2
+     - 4
+     -
+   * - pattern at five corners
+     - 5
+     -
+     - 5
+   * - wide footer against ``bl_diff``, 10 samples at three corners
+     - 30
+     - 30
+     -
+   * - wide footer against ``ff_pushout``
+     - 1
+     - 2
+     -
+   * - narrow footer against ``ss_penalty``
+     - 1
+     - 2
+     -
+   * - early precharge against ``pattern``, five corners
+     - 5
+     -
+     - 5
+   * - total
+     -
+     - 73
+     - 10
+
+For ``sram16x16`` that is 73 x 114 = 8,322 s of reads and 10 x (55 + 59 x 12)
+= 7,630 s of patterns, 15,952 CPU seconds, and with ``sram16x4`` at a third,
+about 21,300 CPU seconds for both instances, before their DRC, LVS and
+extraction and the extraction of each fault's copy. Two cores give 7,200 CPU
+seconds in 60 minutes, and the blocks' own sign-off took AFTER_BLOCKS s of
+that in the run above. If the instance reads admitted a 20 ps step, a read
+would take 75 s and a 12-cycle pattern 55 + 20 x 12 = 295 s, which gives 8,425
+s for ``sram16x16`` and about 11,200 s for both. Neither fits. The largest
+items are the wide-footer fault's 30 sampled reads, which R3 already shows
+cannot fail ``bl_diff``, and the ten patterns. The timed ``signoff run`` of
+``sram16x16`` with its fault entries, which R38 asks for before further
+instance benches are written, replaces this projection.

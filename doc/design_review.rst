@@ -461,12 +461,13 @@ A schematic run of the same compare bench was made for R24.
      - This corner joins the crossings study, and is mended and kept as a
        row, or listed.
      - The crossings study on both instances. Pending rows ``review:R23``
-       and ``crossings:*``.
+       and ``crossings:instances``.
      - partly built. At fast devices, 1.32 V and -40 C the compare bench
-       gives 53.0 ps (``sram16x4``) and 60.3 ps (``sram16x16``) of push-out
-       on SAE on the present timing blocks (note Timing block, section Fast
-       devices at 1.32 V and -40 C). The crossings study on the instances
-       does not exist yet.
+       gives 52.9 ps (``sram16x4``) and 60.4 ps (``sram16x16``) of push-out
+       on SAE on the present timing blocks, and the stretch row
+       ``cross_pushout_fast_cold`` runs there in both configurations (note
+       Timing block, section Crossed corners). The crossings study on the
+       instances does not exist yet.
    * - R24: the push-out rests on parasitics
      - high
      - The schematic compare gave 5.1 ps of push-out at ff_hot and 1.2 ps of
@@ -576,7 +577,7 @@ worked cases through it by hand.
      - The sizing unit tests and the crossings study. Pending row
        ``review:R29``.
      - not built. The sizing step does not exist yet. The fast and cold
-       compare run on the timing blocks is in the timing note (R23).
+       compare runs on the timing blocks are in the timing note (R23).
    * - R30: the "c" against "rc" check at ss_cold cannot see the push-out
      - medium
      - Agreement within 2 ps at ss_cold can hide about 12 ps of push-out at

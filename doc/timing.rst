@@ -466,17 +466,143 @@ sae_delay row of ``sram16x16`` (62 ps of margin) cannot pay. R25 therefore
 stays open in ``signoff/pending``, and the instance's compare bench has to
 confirm the push-out on the instance's own RBL.
 
-Fast devices at 1.32 V and -40 C
-================================
+Crossed corners
+===============
 
-``signoff sim signoff/NAME.toml timing_compare --corner ff_hot --at
-temp=-40`` on commit ``5a7ded0`` runs the compare bench at fast devices,
-1.32 V, fast passives and -40 C, where the plain path is quickest (R23). It
-gives 53.0 ps of push-out on SAE for ``sram16x4`` and 60.3 ps for
-``sram16x16`` (42.4 ps and 47.8 ps on DONE), so both clear the 50 ps of the
-push-out row, ``sram16x4`` by 3.0 ps only. The crossings study itself, with
-the other crossed corners and on the instances, has not been run, and its
-pending row stays.
+The specification's corners pair slow devices with slow passives at 1.08 V and
+-40 C, and fast devices with fast passives at 1.32 V and 125 C. Its ranges
+allow every other combination of device corner, supply, temperature and
+passive corner too, and at some of them the GD tap no longer comes first where
+the plan wants it. ``doc/crossings_runs.sh`` on commit ``4213032`` ran
+``timing_compare`` and ``timing_lag`` on both timing blocks at all 16
+combinations, nominal, and ``timing_lag`` with its 10 mismatch samples at the
+eight slow ones. The corners with crossed passives, ``ss_fastrc`` and
+``ff_slowrc``, are defined in ``signoff/crossings.toml``. Every run gave its
+figures, except ``timing_lag`` at fast devices, 1.32 V and 125 C, where the
+RBL stays above 10% of VDD, as it does at ff_hot.
+
+At slow devices the bounds are the penalty (-10 ps to 10 ps) and the X lag (at
+least 0 ps at mean minus 3 sigma). A penalty matters only where it makes SAE
+later than at ss_cold, which sets the access time, so the adaptive SAE is
+given beside it. At ss_cold the adaptive SAE comes at 857.7 ps
+(``sram16x4``) and 949.9 ps (``sram16x16``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passives, supply, temperature
+     - Penalty (ps)
+     - X lag, nominal (ps)
+     - X lag, mean - 3 sigma (ps)
+     - Adaptive SAE (ps)
+   * - slow, 1.08 V, -40 C (ss_cold)
+     - 7.4 / 7.3
+     - 343.0 / 456.2
+     - 292.3 / 379.8
+     - 857.7 / 949.9
+   * - slow, 1.32 V, -40 C
+     - 4.4 / 4.8
+     - 169.9 / 156.4
+     - 19.1 / 52.0
+     - 508.0 / 563.5
+   * - slow, 1.08 V, 125 C
+     - 8.6 / 9.1
+     - 73.7 / 48.1
+     - -93.8 / -72.7
+     - 846.8 / 937.6
+   * - slow, 1.32 V, 125 C
+     - 82.8 / 97.1
+     - -583.9 / -624.6
+     - -698.7 / -687.3
+     - 640.0 / 715.4
+   * - fast, 1.08 V, -40 C
+     - 7.9 / 7.8
+     - 265.5 / 374.3
+     - 221.2 / 301.6
+     - 858.3 / 950.3
+   * - fast, 1.32 V, -40 C
+     - 4.6 / 5.0
+     - 168.1 / 156.7
+     - 35.7 / 52.0
+     - 508.2 / 563.6
+   * - fast, 1.08 V, 125 C
+     - 8.9 / 9.4
+     - 67.6 / 48.6
+     - -73.1 / -72.9
+     - 847.2 / 937.9
+   * - fast, 1.32 V, 125 C
+     - 83.1 / 97.3
+     - -584.3 / -624.5
+     - -698.6 / -687.0
+     - 640.4 / 715.6
+
+Each cell gives ``sram16x4`` / ``sram16x16``. At 125 C the threshold-drop
+stage is fast while the cell current is not, so the GD tap comes first. At
+1.08 V it comes just after the RBL has reached 10% of VDD at nominal, but a
+few mismatch samples put it before, and the X lag misses by 73 ps to 94 ps at
+mean minus 3 sigma, while the penalty stays inside its bound by 0.6 ps to
+1.4 ps. At 1.32 V and 125 C, X falls about 315 ps after CLK (540 ps into the
+bench), long before the RBL is low, and the adaptive path behaves as at ff_hot, with 83 ps to 97 ps of
+penalty. In both cases the adaptive SAE stays earlier than at ss_cold (by
+10.5 ps to 12.3 ps at 1.08 V and by 217 ps to 235 ps at 1.32 V), so neither
+penalty moves the instance's latest SAE. The latest SAE of all comes at fast
+passives, 1.08 V and -40 C, 0.6 ps and 0.4 ps after ss_cold, where the RC tap
+is faster and the penalty is 7.9 ps and 7.8 ps. That difference is of the
+order of the spread between two extractions (note Budget), and SAE there is
+inside the 1.0 ns of the ``sae_delay`` row.
+
+At fast devices the bound is the push-out of at least 50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passives, supply, temperature
+     - Push-out (ps)
+     - Plain SAE (ps)
+   * - fast, 1.32 V, 125 C (ff_hot)
+     - 63.4 / 65.2
+     - 392.6 / 439.4
+   * - fast, 1.08 V, 125 C
+     - 92.7 / 97.4
+     - 539.6 / 602.4
+   * - fast, 1.32 V, -40 C
+     - 52.9 / 60.4
+     - 359.4 / 401.6
+   * - fast, 1.08 V, -40 C
+     - 6.0 / 6.7
+     - 540.2 / 602.6
+   * - slow, 1.32 V, 125 C
+     - 63.5 / 64.9
+     - 392.6 / 439.4
+   * - slow, 1.08 V, 125 C
+     - 92.7 / 97.1
+     - 539.6 / 602.4
+   * - slow, 1.32 V, -40 C
+     - 53.2 / 60.2
+     - 359.4 / 401.6
+   * - slow, 1.08 V, -40 C
+     - 6.1 / 6.3
+     - 540.2 / 602.6
+
+At fast devices, 1.08 V and -40 C, the GD tap falls after the RWL has risen,
+so the variable group has already done most of its work and the push-out is
+6 ps to 7 ps. There the plain SAE is already 148 ps to 163 ps later than at
+ff_hot,
+but the cell current is lower too, so only the instance's differential can
+show whether the small push-out matters. At 1.32 V and -40 C the push-out of
+``sram16x4`` clears the bound by 2.9 ps. The passive corner moves the penalty,
+the push-out and SAE by less than 1 ps. It moves the X lag more, most at
+1.08 V and -40 C, where the faster RC tap takes up to 82 ps off it.
+
+The crossings that miss or come within 2 ps of a bound, and the fast and cold
+push-out, are stretch rows of both configurations at the crossed corners
+(``cross_pushout_fast_cold``, ``cross_pushout_fast_cold_low``,
+``cross_penalty_slow_hot``, ``cross_x_lag_slow_hot``,
+``cross_penalty_slow_hot_high``, ``cross_x_lag_slow_hot_high``), and each
+miss has its ``crossings:`` row in ``signoff/pending``. They stay until the
+case is mended, which belongs to the sizing step and to a study of the GD tap
+(R31, R35). The crossings study on the instances, with the differential and
+CLK to SAE at every crossing, is not run yet.
 
 Trace of the push-out and the penalty floor
 ===========================================

@@ -27,11 +27,11 @@ The views are written as follows:
 | `build/cells/gds/CELL.gds`, `build/cells/lef/CELL.lef` | layout and abstract of the tracking block and of each gate, tracking row and RC line it places |
 | `build/cells/spice/NAME_timing.spice`, `build/cells/spice/NAME_timing_plain.spice` | the adaptive and the plain timing block of instance NAME, which include the replica column (`replica_column_r*`, `replica_cell`, `dummy_cell`), the wordline driver cell that drives the RWL (`wl_driver_*`) and their control gates, and in the adaptive block the tracking block and the footer (`nswitch_*`) |
 | `build/cells/benches/NAME/tracking.sp` | the tracking bench filled for instance NAME |
-| `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME, with the model of its main clock buffer and its latch loads, a wordline driver for each row on WLEN and a sense amplifier and DOUT latch for each column on SAE |
+| `build/cells/benches/NAME/timing.sp`, `timing_lag.sp`, `timing_compare.sp` | the timing benches filled for instance NAME, with the model of its main clock buffer and its latch loads, a wordline driver for each row on WLEN and a sense amplifier, DOUT latch and precharge hold for each column on SAE |
 | `build/cells/spice/NAME_column.spice` | the column block of instance NAME, which includes the bitcell and the periphery cells (`column_precharge`, `column_write`, `column_sense`, `column_dout`, the precharge hold and return cells `column_hold`, `column_hold_inv`, `column_return`, `column_return_inv`, and their gates) |
 | `build/cells/benches/NAME/column.sp` | the column bench filled for instance NAME |
 
-Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`.
+Each sign-off run writes its reports and tool logs to `build/signoff/NAME/`. Every bench runs on ngspice's KLU solver, set in `signoff/spice.toml`, with the step limit that the agreement table of `doc/budget.rst` admits on its `tran` line. Both configurations run the timing blocks' crossing rows at two crossed corners of their own (`signoff/crossings.toml`), and the column block's rows run in the `sram16x4` configuration only.
 
 CI runs `.ci/run`, which installs the Debian packages it needs, checks that the EDA tools and the PDK are in place, prints `signoff/pending` and then calls `make test`. It fetches the crates into `build/` and works with an empty `HOME`.
 
@@ -78,6 +78,6 @@ Both are the newest versions that the registry serves. The lef21 writer ends eac
 | `src/cells/` | one file for each cell kind: gates and their generator, tracking row, RC line, replica and dummy cells with the replica column, column tap, and the column periphery (netlists, sense amplifier layout, other periphery layouts) |
 | `src/blocks/` | one file for each block, and the channel router |
 | `benches/` | ngspice bench templates (`cell.sp`, `tracking.sp`, `fo4.sp`, `timing.sp`, `timing_lag.sp`, `timing_compare.sp`, `column.sp`) the column bench's measurement lines (`column_measure.sp`) and the sense amplifier's offset bench (`sense.sp`) |
-| `signoff/` | sign-off configurations, the copies of the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the copies of the locked limits, the simulator settings (`spice.toml`) and the crossed corners (`crossings.toml`) that both configurations include, and the pending list |
 | `tests/cases/` | inputs that we write ourselves |
-| `doc/` | the datasheet, the design review table, the notes on the tracking and timing blocks, and `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib (run outside CI) |
+| `doc/` | the datasheet, the design review table, the notes on the tracking, timing and column blocks and on the CI budget, and three scripts run outside CI: `timing_plots.py`, which writes the two plots of the timing note with `signoff sim` and matplotlib, `crossings_runs.sh`, which runs the timing blocks at every crossed corner, and `budget_study.py`, which runs the decks of a `signoff sim` folder with other solver and step settings |
