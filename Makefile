@@ -1,6 +1,7 @@
 # abbtrack: tool, cell views and sign-off
 
 CARGO ?= cargo
+PYTHON ?= python3
 SIGNOFF ?= signoff
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard build.rs) $(shell find src -name '*.rs') $(wildcard benches/*.sp)
@@ -36,6 +37,7 @@ $(VIEWS): $(TOOL)
 # at the end. They run one after the other because each uses every core.
 test:
 	@$(call timed,cargo test,$(CARGO) test --locked)
+	@$(call timed,budget study self-test,$(PYTHON) doc/budget_study.py --self-test)
 	@$(call timed,make,$(MAKE) --no-print-directory all)
 	@failed=""; \
 	for config in $(CONFIGS); do \

@@ -98,6 +98,8 @@ def run(job):
 
 
 def main():
+    if sys.argv[1:] == ["--self-test"]:
+        sys.exit(0 if self_test() else 1)
     if len(sys.argv) != 3:
         sys.exit("usage: budget_study.py SIM_OUT_DIR OUT.csv")
     root, out = Path(sys.argv[1]).resolve(), Path(sys.argv[2])
@@ -127,20 +129,66 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["bench", "corner", "variant", "cpu_s", "figure", "reference", "value", "difference", "within"])
         for (bench, corner, name), (status, cpu, found) in zip(keys, results):
-            base = reference[(bench, corner)][2]
-            if status != 0 or not found:
-                writer.writerow([bench, corner, name, f"{cpu:.2f}", "run failed", "", "", "", "no"])
-                continue
-            for figure, value in base.items():
-                if figure not in found:
-                    writer.writerow([bench, corner, name, f"{cpu:.2f}", figure, value, "missing", "", "no"])
-                    continue
-                difference = found[figure] - value
-                within = abs(difference) <= tolerance(figure, value)
-                writer.writerow(
-                    [bench, corner, name, f"{cpu:.2f}", figure, value, found[figure], f"{difference:.6g}",
-                     "yes" if within else "no"]
-                )
+            for row in judge(reference[(bench, corner)][2], found if status == 0 else {}):
+                writer.writerow([bench, corner, name, f"{cpu:.2f}", *row])
+
+
+def judge(base, found):
+    """One row for each figure of the reference: figure, reference, value,
+    difference and whether the rule admits it. A run with no figures is one
+    failed row."""
+    if not found:
+        return [["run failed", "", "", "", "no"]]
+    rows = []
+    for figure, value in base.items():
+        if figure not in found:
+            rows.append([figure, value, "missing", "", "no"])
+            continue
+        difference = found[figure] - value
+        within = abs(difference) <= tolerance(figure, value)
+        rows.append([figure, value, found[figure], f"{difference:.6g}", "yes" if within else "no"])
+    return rows
+
+
+def self_test():
+    """Cases at and just past each bound, a missing figure, a garbled line
+    and a failed run."""
+    cases = [
+        ("sae_ps", 800.0, 801.0, True),
+        ("sae_ps", 800.0, 801.01, False),
+        ("sae_ps", 800.0, 798.99, False),
+        ("rbl_peak_mv", 90.0, 91.0, True),
+        ("rbl_peak_mv", 90.0, 91.01, False),
+        ("sae_pushout_ps", 63.0, 63.5, True),
+        ("sae_pushout_ps", 63.0, 63.51, False),
+        ("sae_penalty_ps", 7.0, 6.49, False),
+        ("sae_delay_ns", 0.9, 0.9009, True),
+        ("sae_delay_ns", 0.9, 0.90101, False),
+        ("iread_ua", 100.0, 101.0, True),
+        ("iread_ua", 100.0, 101.01, False),
+        ("write_ok", 1.0, 1.0, True),
+        ("write_ok", 1.0, 0.0, False),
+        ("sae_rise", 1.0e-9, 1.0e-9 + 0.99e-12, True),
+        ("sae_rise", 1.0e-9, 1.0e-9 + 1.01e-12, False),
+        ("rbl_peak", 1.17, 1.1709, True),
+        ("rbl_peak", 1.17, 1.1711, False),
+    ]
+    failures = []
+    for figure, reference, value, expected in cases:
+        within = judge({figure: reference}, {figure: value})[0][-1] == "yes"
+        if within != expected:
+            failures.append(f"{figure} {reference} -> {value}: {within}")
+    if judge({"sae_ps": 800.0}, {"done_ps": 600.0})[0][2:] != ["missing", "", "no"]:
+        failures.append("a missing figure was admitted")
+    garbled = figures("sae_ps = 8.0e+02\nsae_plain_ps = nan(0x7)\ndone_ps = 6.0e02 ps\n")
+    if garbled != {"sae_ps": 800.0}:
+        failures.append(f"garbled lines read as {garbled}")
+    if judge({"sae_ps": 800.0}, {})[0][-1] != "no":
+        failures.append("a run with no figures was admitted")
+    for line in failures:
+        print("self-test:", line)
+    print(f"budget_study self-test: {len(failures)} failed")
+    return not failures
 
 
 if __name__ == "__main__":
