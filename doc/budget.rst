@@ -435,32 +435,39 @@ Stage times of CI
 
 ``.ci/run`` ran on a clean clone of each commit with an empty ``HOME`` and
 ``CI=true``, pinned to two cores with ``taskset``, while other runs used the
-other six cores of the machine.
+other six cores of the machine. The run after the change holds more than the
+one before: the crossing rows (8 compare and 40 ``timing_lag`` runs in each
+configuration), the rows without a corner list at the two crossed corners, and
+the precharge hold cells in the timing benches. The column rows left the
+``sram16x16`` configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - ``62a6b05``, before (s)
-     - AFTER_COMMIT, after (s)
+     - ``cc6fcf5``, after (s)
    * - setup
      - 3
-     - AFTER_SETUP
+     - 3
    * - cargo test
      - 58
-     - AFTER_TEST
+     - 53
+   * - budget study self-test
+     -
+     - 0
    * - make
      - 47
-     - AFTER_MAKE
+     - 47
    * - signoff run ``sram16x4``
      - 1066
-     - AFTER_4
+     - 605
    * - signoff run ``sram16x16``
      - 844
-     - AFTER_16
+     - 614
    * - total
      - 2018
-     - AFTER_TOTAL
+     - 1322
 
 Projection of the instance benches
 ==================================
@@ -534,8 +541,8 @@ For ``sram16x16`` that is 73 x 114 = 8,322 s of reads and 10 x (55 + 59 x 12)
 = 7,630 s of patterns, 15,952 CPU seconds, and with ``sram16x4`` at a third,
 about 21,300 CPU seconds for both instances, before their DRC, LVS and
 extraction and the extraction of each fault's copy. Two cores give 7,200 CPU
-seconds in 60 minutes, and the blocks' own sign-off took AFTER_BLOCKS s of
-that in the run above. If the instance reads admitted a 20 ps step, a read
+seconds in 60 minutes, and the two sign-off runs of the blocks took 1,219 s
+of wall time on the two cores in the run above, up to 2,438 CPU seconds. If the instance reads admitted a 20 ps step, a read
 would take 75 s and a 12-cycle pattern 55 + 20 x 12 = 295 s, which gives 8,425
 s for ``sram16x16`` and about 11,200 s for both. Neither fits. The largest
 items are the wide-footer fault's 30 sampled reads, which R3 already shows

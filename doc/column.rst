@@ -527,8 +527,13 @@ extraction of every listed cell (23 s at commit ``241e9ca`` for the bench with
 one copy and a 1 ps step). The whole ``signoff run`` took 1460 s for
 ``sram16x4`` and 1197 s for ``sram16x16`` on two cores. One sample of the
 sense bench (28 transient runs) took 7.9 s on one core at tt on the extracted
-cell at commit ``241e9ca``. In ``signoff run`` the column bench runs 33 times
-for each configuration and the sense bench 90 times, in ``sram16x4`` only.
+cell at commit ``241e9ca``. Both benches now run on KLU, and the sense bench
+with a 5 ps step limit, which took a sample from 7.6 s to 4.4 s of CPU (note
+Budget). The column block differs between the instances only in its name (unit
+test ``column_blocks_differ_only_in_their_name``), so in ``signoff run`` the
+column bench runs 30 times and the sense bench 90 times, both in the
+``sram16x4`` configuration only. The column bench stays in the ``sram16x16``
+configuration for ``signoff sim``.
 
 Attempts
 ========
@@ -565,16 +570,15 @@ Open points
 
 - The instance read bench with reads of 0 and 1 in one transient (R21, R28)
   does not exist yet.
-- The timing benches load SAE with a ``column_sense`` and a ``column_dout``
-  for each column. The hold cell adds 1 um of NMOS and 0.3 um of PMOS gate on
-  SAE in every column, which they do not include yet.
+- The timing benches load SAE with a ``column_sense``, a ``column_dout`` and
+  a ``column_hold`` with its inverter for each column, so the hold cell's 1 um
+  of NMOS and 0.3 um of PMOS gate on SAE is in the load. It took CLK to SAE at
+  ss_cold from 847.4 ps to 858.1 ps on ``sram16x4`` and from 937.9 ps to
+  950.1 ps on ``sram16x16`` (``signoff run`` at ``62a6b05`` and at
+  ``4213032``).
 - The sense bench drives a DOUT latch from S and SB but not the hold cell's
   gates or the routes up to it. In the block S and SB carry 6.26 fF and
   6.36 fF of wiring, within 0.1 fF of each other.
-- The hold cells are placed in the block and pass DRC and LVS inside it and
-  on their own (``signoff run`` on a working configuration listing them), but
-  the sign-off configurations do not list ``column_hold``,
-  ``column_hold_inv``, ``column_return`` and ``column_return_inv`` as cells.
 - The bitlines rise up to 0.15 V above VDD in the schematic runs when the
   precharge turns off within 30 ps, through the gate overlap of the 2.5 um
   of precharge PMOS. PREG now comes from the block's own driver, two stages

@@ -154,8 +154,9 @@ Timing block
 Each instance has an adaptive timing block (``sram16x4_timing``,
 ``sram16x16_timing``) and a plain one for comparison. Their circuit, layout,
 figures and the runs that chose the 14 um footer are in our note Timing block.
-The figures below are on the extracted blocks, from ``signoff sim
-signoff/NAME.toml BENCH --corner CORNER`` at commit ``c308157``.
+The figures below are on the extracted blocks, from ``signoff run
+signoff/NAME.toml`` at commit ``4213032``, with CLK through the model of the
+instance's clock buffer and every figure timed from the clock source.
 
 .. list-table::
    :header-rows: 1
@@ -164,17 +165,17 @@ signoff/NAME.toml BENCH --corner CORNER`` at commit ``c308157``.
      - sram16x4
      - sram16x16
    * - CLK to DONE, tt / ff_hot / ss_cold
-     - 438 / 363 / 705 ps
-     - 438 / 363 / 705 ps
+     - 424 / 362 / 684 ps
+     - 445 / 375 / 711 ps
    * - CLK to SAE, tt / ff_hot / ss_cold
-     - 551 / 454 / 891 ps
-     - 583 / 481 / 934 ps
-   * - DONE push-out against the plain block at ff_hot
-     - 51.8 ps
-     - 52.2 ps
-   * - DONE penalty against the plain block at ss_cold
-     - 8.5 ps
-     - 9.0 ps
+     - 536 / 456 / 858 ps
+     - 599 / 504 / 950 ps
+   * - SAE push-out against the plain block at ff_hot
+     - 63.5 ps
+     - 64.9 ps
+   * - SAE penalty against the plain block at ss_cold
+     - 7.4 ps
+     - 7.2 ps
 
 Column block
 ============

@@ -637,9 +637,9 @@ above.
      - built for every bench that exists. KLU and the step limits are in the
        configurations and the decks, with the agreement table and the stage
        times in the budget note. KLU failed the operating point of one
-       mismatch sample, and ``rshunt=1e12`` went in with it (note Budget,
-       section Operating point). The instance benches enter the table when
-       they are written.
+       mismatch sample of a timing deck, so the timing decks also carry
+       ``rshunt=1e12`` (note Budget, section Operating point). The instance
+       benches enter the table when they are written.
    * - R33: "c" extraction of the instance moves SAE by more than the penalty
        margin
      - medium

@@ -321,6 +321,13 @@ RWL driver at the column and the shorter RWL took the path to 837 ps and
 uncommitted trials between ``596b120`` and ``5a7ded0``). A NAND2 wider than
 2.1 um does not fold into the gate row with the present generator.
 
+The table above leaves out the precharge hold cell of each column, whose
+NAND3 also sits on SAE. With it in the benches' SAE load, ``signoff run`` at
+``4213032`` gives 174.2 ps (``sram16x4``) and 238.4 ps (``sram16x16``) from
+DONE to SAE, and 857.7 ps and 949.7 ps from the source to SAE, with the other
+stages within 0.3 ps of the table. ``sram16x16`` keeps 50 ps to the 1.0 ns of
+the ``sae_delay`` row.
+
 Operating point
 ===============
 
