@@ -380,13 +380,14 @@ up to 7.4 mV against the run of ``62a6b05``, and the row's mean plus 3 sigma
 went from 39.2 mV to 48.1 mV. The script was therefore run again on the 90
 sample decks of that row from the ``62a6b05`` run (``build/sensegen``, with
 ``STUDY_VARIANTS=klu,klu_2p,klu_5p,klu_10p``), and the sense bench now takes
-5 ps, the largest step that kept every sample within 1 mV. The rows of the
+5 ps, the largest step that kept every sample within 1 mV. With it the row
+gave 39.4 mV in the CI run of ``cc6fcf5`` below. The rows of the
 other benches that take samples were compared between the two sign-off runs
 as well. The ``column`` and ``cell`` rows gave the same figures. The
 ``timing_lag`` samples of ``sram16x16`` moved by 1.9 to 2.0 ps, but its
 sample 1 deck from the ``62a6b05`` run moved by 0.08 ps with the new
-settings, so the rest comes from the precharge hold cells that the timing
-benches now load SAE with.
+settings. The rest comes from the changed bench (the precharge hold cells on
+SAE) and from the extraction, which we did not separate.
 
 Extraction is not exactly repeatable. Two runs of ``signoff sim
 signoff/sram16x4.toml timing_compare --corner ss_cold`` on the same commit
