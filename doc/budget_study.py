@@ -91,8 +91,8 @@ def run(job):
     cpu = usage.ru_utime + usage.ru_stime
     text = (work / "run.log").read_text(errors="replace")
     if post:
-        command = post.replace(str(source), str(work))
-        result = subprocess.run(["bash", "-c", command], capture_output=True, text=True)
+        environment = dict(os.environ, SIGNOFF_DIR=str(work))
+        result = subprocess.run(["bash", "-c", post], capture_output=True, text=True, env=environment)
         text += result.stdout
     return status, cpu, figures(text)
 
@@ -108,18 +108,11 @@ def main():
         if not (folder / "run.sp").is_file():
             continue
         bench, corner = folder.parent.name, folder.name
-        post = ""
-        if (folder / "post.log.cmd").is_file():
-            post = (folder / "post.log.cmd").read_text().strip()
-            post = post.replace("$SIGNOFF_DIR", str(folder))
-            post = f"export SIGNOFF_DIR={folder}; {post}"
+        # the post command reads the run's files through $SIGNOFF_DIR
+        command = folder / "post.log.cmd"
+        post = command.read_text().strip() if command.is_file() else ""
         for name, deck in variants((folder / "run.sp").read_text()):
-            work = root / "study" / bench / corner / name
-            if post:
-                job_post = post.replace(f"SIGNOFF_DIR={folder}", f"SIGNOFF_DIR={work}")
-            else:
-                job_post = ""
-            jobs.append((folder, work, deck, job_post))
+            jobs.append((folder, root / "study" / bench / corner / name, deck, post))
             keys.append((bench, corner, name))
     cores = int(os.environ.get("STUDY_CORES", "6"))
     with ThreadPoolExecutor(cores) as pool:
