@@ -160,7 +160,8 @@ figures and the runs that chose the 14 um footer are in our note Timing block.
 The figures below are on the extracted blocks, from ``signoff run
 signoff/NAME.toml`` at commit ``5d373b2``, with CLK through the model of the
 instance's clock buffer as the control block draws it (note Row and control
-blocks) and every figure timed from the clock source.
+blocks). Every figure is timed from the CLK pin at VDD/2, and the pin is
+driven by an ideal source whose edge takes 50 ps from 0 V to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -181,13 +182,28 @@ blocks) and every figure timed from the clock source.
      - 7.5 ps
      - 7.0 ps
 
+On the CLK pin sit the first stage of the main clock buffer (a 10/20 um
+inverter) and one input of the PRE NAND2 (1/0.5 um) in the control block, and
+in the adaptive timing block also the tracking branch, the first inverter of
+the TWL driver (1/2 um) and the threshold-drop stage. The plain block has
+nothing on its tracking port. A clock driver of finite strength therefore
+gives the adaptive pin a later and slower edge than the plain one, and the
+difference adds to the SAE penalty of the ss_penalty row, which keeps 2.5 ps
+(``sram16x4``) and 3.0 ps (``sram16x16``) to its 10 ps with the ideal source.
+The driver also delays CLK to SAE, which keeps 48 ps to the 1.0 ns of the
+sae_delay row in ``sram16x16`` at ss_cold. None of our benches drives the pin
+from a clock driver, so the figures above are not given for one. A design
+that drives CLK from a standard-cell buffer must be simulated with that
+buffer on the pin.
+
 Row and control blocks
 ======================
 
 Each instance has a row block (``sram16x4_rows``, ``sram16x16_rows``) with the
 predecoder and the 16 wordline drivers, and a control block
 (``sram16x4_control``, ``sram16x16_control``) with the input latches, the main
-clock buffer and the read, write and precharge controls. From the same runs:
+clock buffer and the read, write and precharge controls. From the same runs,
+with the CLK pin driven as in the Timing block section:
 
 .. list-table::
    :header-rows: 1
@@ -214,22 +230,36 @@ Column block
 
 Each instance has a column block, ``sram16x4_column`` and
 ``sram16x16_column``, one bitline pair with 16 bitcells and its periphery,
-3.57 um by 63.96 um. Its circuit, layout, benches and figures are in our note
-Column block. On the extracted block at commit ``241e9ca`` (``signoff sim``
-with the column bench, nominal) the write and the read of a 1 pass at every
-corner, and:
+3.81 um by 79.90 um. Its circuit, layout, benches and figures are in our note
+Column block. The column bench writes the top-row cell and then reads it
+against 15 cells holding the opposite value, with SAE 150 ps after the
+wordline (both at VDD/2). It reads a 1 and a 0. The figures below come from
+the run of the note's Figures section, ``signoff sim signoff/sram16x4.toml
+column --corner CORNER --samples 0 -j 2`` on the extracted block at commit
+``4ccbda6``, in which both writes and both reads pass at every corner. The
+differential is taken toward the stored value, BL minus BLB for a 1 and BLB
+minus BL for a 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt / ff_hot / ss_cold
-   * - BL minus BLB at SAE, SAE 150 ps after the wordline
-     - 513 / 684 / 274 mV
-   * - SAE to DOUT
-     - 134 / 93 / 250 ps
-   * - sense amplifier offset, sigma of 30 samples
-     - 10.8 / 10.6 / 10.3 mV
+   * - differential at SAE, read of 1
+     - 371 / 510 / 205 mV
+   * - differential at SAE, read of 0
+     - 346 / 483 / 186 mV
+   * - SAE to DOUT, read of 1
+     - 137 / 99 / 238 ps
+   * - SAE to DOUT, read of 0
+     - 216 / 150 / 408 ps
+
+A read of 0 is the slower one, so an access time or CLK high time budgeted
+from this table must take 408 ps from SAE to DOUT at ss_cold. The sense
+amplifier's input offset has a sigma of 10.8 / 10.6 / 10.3 mV in 30 mismatch
+samples at tt / ff_hot / ss_cold, from ``signoff sim signoff/sram16x4.toml
+sense --corner CORNER --samples 30`` on the extracted ``column_sense`` at
+commit ``241e9ca`` (note Column block, section Sense amplifier offset).
 
 Clock
 =====
