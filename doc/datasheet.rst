@@ -182,19 +182,19 @@ driven by an ideal source whose edge takes 50 ps from 0 V to VDD.
      - 7.5 ps
      - 7.0 ps
 
-On the CLK pin sit the first stage of the main clock buffer (a 10/20 um
-inverter) and one input of the PRE NAND2 (1/0.5 um) in the control block, and
-in the adaptive timing block also the tracking branch, the first inverter of
-the TWL driver (1/2 um) and the threshold-drop stage. The plain block has
-nothing on its tracking port. A clock driver of finite strength therefore
-gives the adaptive pin a later and slower edge than the plain one, and the
-difference adds to the SAE penalty of the ss_penalty row, which keeps 2.5 ps
-(``sram16x4``) and 3.0 ps (``sram16x16``) to its 10 ps with the ideal source.
-The driver also delays CLK to SAE, which keeps 48 ps to the 1.0 ns of the
-sae_delay row in ``sram16x16`` at ss_cold. None of our benches drives the pin
-from a clock driver, so the figures above are not given for one. A design
-that drives CLK from a standard-cell buffer must be simulated with that
-buffer on the pin.
+The CLK pin drives two gates in the control block, the first stage of the main
+clock buffer (a 10/20 um inverter) and one input of the PRE NAND2 (1/0.5 um).
+In the adaptive timing block it also drives the tracking branch, which is the
+first inverter of the TWL driver (1/2 um) and the threshold-drop stage. The
+plain block has nothing on its tracking port. A clock driver of finite
+strength therefore gives the adaptive pin a later and slower edge than the
+plain one, and the difference adds to the SAE penalty of the ss_penalty row,
+which keeps 2.5 ps (``sram16x4``) and 3.0 ps (``sram16x16``) to its 10 ps with
+the ideal source. The driver also delays CLK to SAE, which keeps 48 ps to the
+1.0 ns of the sae_delay row in ``sram16x16`` at ss_cold. None of our benches
+drives the pin from a clock driver, so the figures above are not given for
+one. A design that drives CLK from a standard-cell buffer must be simulated
+with that buffer on the pin.
 
 Row and control blocks
 ======================
